@@ -1,0 +1,230 @@
+=============================
+ipc12t design review findings
+=============================
+
+The plan of the ipc12t library went through one review round before any design
+work started. Three readers each hunted one kind of failure (ordinary
+operation, then limits, errors and mode changes, then budgets) and read the
+requirements and the whole plan side by side. Each fault was shown with a
+failing case worked with numbers from the kit's rules and the readers' own
+ngspice and Magic runs at schematic level. No requirement was eased. The full
+findings are in the design review of the ipctune plan, and the fixes are
+carried in the ipctune architecture.
+
+Where a row says not built yet, the part named there carries the check, and
+its item is on the pending list ``signoff/pending`` until it exists.
+
+
+1. First review
+===============
+
+The table below lists the eleven findings of the first review. The Plan column
+gives the section of the ipctune architecture that holds each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 6 21
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Plan
+     - Covered by
+   * - R1
+     - inv_1, three sites wide, with its gate on x = 0.46 um. The source
+       licon (0.145 to 0.315 um) needs 0.04 um of diffusion around it, so
+       diffusion comes within 0.105 um of the side. Beside its mirror image
+       the diffusions are 0.21 um apart, under difftap.3 (0.27 um). Without
+       the contact the 0.25 um overhang gives exactly 0.27 um, still under
+       the 0.31 um target.
+     - high
+     - Poly sits on site centres x = 0.23 + 0.46k, and diffusion contacts and
+       li1 pin columns on site boundaries x = 0.46k. No gate is placed in a
+       cell's first or last site. Side clearances are diffusion 0.155 um,
+       poly 0.125 um and npc 0.135 um, with li1 0.10 um and met1 0.085 um
+       added by the second review. Gate contacts are staggered in height and
+       their poly pads offset, so pads in neighbouring columns stay 0.25 um
+       apart.
+     - 1.1
+     - The frame test (``tests/test_frame.py``) on every generated cell, and
+       signoff abutment on tap, fill, inv_1 and c2_1.
+   * - R2
+     - Start sizing (stack nfet 0.42 um, pfet 0.84 um, ratioed keeper
+       0.42/0.15) with A and B falling from Y = 1. The internal node peaks at
+       0.13 to 0.18 V against a 0.88 V trip, so Y never falls, even at tt and
+       1.8 V. Sizings that flip at 1.44 V at both corners need stack pfets
+       near 2.6 um or a keeper L of 1 to 2 um, and then draw 1.57 to 1.91
+       times the handshake energy of maj3_1 (bound 1.0).
+     - high
+     - Every C-element is static and free of contention. c2_1 is the static
+       12-device C-element, with its Y-gated hold devices in series with the
+       inputs. At minimum sizes this measured 0.52 to 0.71 of the delay and
+       0.78 to 0.86 of the energy of maj3_1 with feedback. The keeper rows
+       stay and still run, and the tuner rejects a candidate that fails a
+       binding row of its cell.
+     - 2.1
+     - The function of c2_1 is checked now by ``tests/test_cdl.py``. Not
+       built yet: the keeper bench (ss, 1.44 V, 30 mismatch samples), the
+       handshake bench and the tuner's infeasible-neighbour test.
+   * - R3
+     - One nfet_01v8 at W = 0.36, 0.37, 0.41 or 0.419 um, at tt or ss, aborts
+       with "could not find a valid modelname", because every bin of the
+       combined models starts at 0.42 um. A start sizing or tuner bound at
+       0.36 um evaluates nothing, and signoff's logic and arcs fail.
+     - high
+     - 0.42 um is the lower width bound for both devices, in
+       ``tech/ipc12t.yaml``, the start CDLs and the tuner.
+     - 1.1
+     - ``tests/test_cdl.py`` checks every width against the model bins
+       (0.41 um refused, 0.42 um accepted). The tuner's bound is not built
+       yet and comes with the tuner.
+   * - R4
+     - ``lib/ipc12t_tt.lib`` is committed from an older CDL. If ``make``
+       copies ``build/lib`` over ``lib/`` before ``signoff run``, the rebuilt
+       check compares the build with its own copy and passes.
+     - high
+     - ``make views`` and ``make datasheets`` are hand targets, run before a
+       commit and never by ``make``, ``make test`` or CI. Datasheets read the
+       committed Liberty, the locked limits and a committed copy of a named
+       signoff run's figures.
+     - 3.1
+     - ``tests/test_make.py`` reads ``make -n`` for ``make`` and
+       ``make test`` and finds no write to ``lef/``, ``lib/``, ``verilog/``
+       or ``doc/``. The rebuilt comparison of the Liberty is not built yet
+       and comes with the characteriser.
+   * - R5
+     - Power-up in stage states (1,0,0,0) with both requests and the output
+       acknowledge low. The pipeline passes on a token that no client sent,
+       and 15 of the 16 power-up states do so. In Verilog every c2_1 starts
+       at X and C(0, X) holds X, so the test sees no acknowledge.
+     - medium
+     - The first block's test deposits random states with fixed seeds,
+       drains the pipeline with constant inputs, and only then checks
+       exclusion and acknowledgement. The power-up token is a listed miss
+       until c2r_1 exists. Every stage then becomes a c2r_1 on a block
+       RESET_B.
+     - 6
+     - Not built yet: the block pipe4_arb2 and its gate-level handshake test
+       from random starts.
+   * - R6
+     - The plan gave c2p_1 as "B in the pull-up stack only". Read on a cell
+       with an internal node and an output inverter, that gives a Y that
+       rises on A alone and falls only when both inputs are low, the reverse
+       of the function. Such a cell passes LVS against its own CDL and fails
+       signoff logic, and the planted swap fault would then test a broken
+       cell.
+     - medium
+     - The cell table gives the next-state function of each cell (c2p_1 has
+       Y' = A·(B + Y)).
+     - 2.1
+     - ``tests/test_cdl.py`` runs every CDL at switch level in every input and
+       state. c2p_1 is not built yet and joins that test when its CDL is
+       written.
+   * - R7
+     - c2r_1 at ss and 1.44 V with A = B = 1 and Y = 1, reset asserted at
+       5 ns, with a reset device in series in the pull-down and the keeper
+       cut. The internal node has no path to VPWR and stays at -0.03 V, and Y
+       is still at 1.44 V after 1 us.
+     - medium
+     - An active-low RESET_B cuts the pull-down of the internal node and
+       pulls the node high. The Liberty carries the RESET_B arc and a
+       recovery check for release while A and B are high.
+     - 2.1
+     - Not built yet: c2r_1, the reset bench from every state at 1.44 V, and
+       signoff logic and arcs on c2r_1.
+   * - R8
+     - Two cross-coupled nand2_1 at tt. From 1e-12 to 1e-17 s the resolution
+       time grows 112.5 ps a decade (tau 48.9 ps), but the decade above
+       1e-12 s gives 97.6 ps, and an offset of 1e-18 s aborts with "Timestep
+       too small". Two points below the floor move the numpy fit error from
+       -0.2% to -9.3%.
+     - medium
+     - Bisection stops at a 1e-18 s bracket. The sweep covers offsets from
+       2e-12 to 2e-18 s with a step of 1 fs or less, and an abort fails the
+       run. The estimator refuses a sweep whose decade slopes differ by more
+       than 10%.
+     - 3.5
+     - Not built yet: the mutex bench and its estimator tests on synthetic
+       data with a flat top decade and a floor.
+   * - R9
+     - tap, fill and tie have no handshake, so all eight other cells must
+       improve to reach 8 of 11. With an FO4 load that grows with the
+       candidate, the delay of inv_1 stays constant while its energy grows
+       with W. Its start is then already optimal and the count tops out at
+       7.
+     - medium
+     - The load is four times the input capacitance of the starting inv_1,
+       fixed once in the technology file. tie, tap and fill are printed as
+       misses, and the report shows the margin of each cell.
+     - 4.1, 4.2
+     - Not built yet: the tuner, the tune bench and the tuner report.
+   * - R10
+     - The 10.0096 um² of maj3_1 over the 4.08 um height allows 2.45 um, five
+       sites. The static C-element needs six gate columns, which is eight
+       sites with the side clearances of R1.
+     - medium
+     - The area-only stretch row is replaced by a stretch row on area times
+       delay times energy against maj3_1, and the datasheet prints both
+       areas side by side. As drawn, c2_1 is nine sites wide (4.14 um by
+       4.08 um, 16.89 um², 1.69 times maj3_1). The template's 0.20 um li1
+       pitch and 0.25 um poly space leave room for only three rows of li1
+       between the strips at the starting sizes. The A and B gate pairs are
+       therefore joined by poly loops in channels above and below the
+       strips, and one spacer site keeps the gate contacts of A and B apart.
+     - 7.1
+     - Not built yet: the handshake bench, which reports the area, delay and
+       energy product.
+   * - R11
+     - Four planted faults, each built with ``make``, re-characterise the
+       library in their own copy. That adds about 40 minutes on 2 cores to a
+       run of about 30 minutes.
+     - medium
+     - The build of a fault is ``make cells`` or the one step it needs.
+     - 7
+     - Not built yet: the planted faults, whose cost shows in the CI run
+       time printed at the end of ``.ci/run``.
+
+
+2. Second review
+================
+
+A later review found four more cases. One person read the plan and the
+specification, and nothing was simulated. The table below gives each case,
+its fix and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - During a handover both mutex grants can be high at once when the
+       releasing grant drives the larger load.
+     - The filter of each grant takes the other grant as a second input.
+     - Not built yet: mutex_1 and the mutex bench, a later issue. The bench
+       is to count handover runs with the largest load on the releasing
+       grant.
+   * - 2
+     - Input capacitance costs nothing in the sizing cost or the handshake
+       figures, so a cell with oversized inputs wins.
+     - The handshake and tune benches drive every input, those of the kit
+       references too, through one fixed-size inverter. Delay is measured
+       from that inverter's input, and its supply energy is added.
+     - Not built yet: the handshake bench and the tune bench.
+   * - 3
+     - The mutex Verilog gives no defined output when both requests rise
+       together.
+     - The Verilog grants exactly one client by a fixed choice and keeps the
+       other waiting.
+     - Not built yet: the Verilog of mutex_1 and the gate-level test of the
+       block pipe4_arb2, which raises both requests at once.
+   * - 4
+     - The frame set no side clearance for li1 or met1, so nothing kept the
+       li1 and met1 of abutted cells apart.
+     - Fixed in the template. li1 keeps 0.10 um and met1 0.085 um from each
+       side, rails and their tie straps aside.
+     - ``tests/test_frame.py`` on every generated cell.

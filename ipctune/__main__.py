@@ -1,0 +1,38 @@
+# ============================================================================
+# __main__.py  command line of the generators
+# ============================================================================
+
+import argparse
+import sys
+from pathlib import Path
+
+from .tech import ROOT
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ipctune")
+    commands = parser.add_subparsers(dest="command", required=True)
+    cells = commands.add_parser("cells", help="generate GDS and LEF of every cell")
+    cells.add_argument("names", nargs="*")
+    cells.add_argument("--cdl", default=str(ROOT / "cells"), help="folder of the CDL schematics")
+    cells.add_argument("--out", default=str(ROOT / "build"))
+    commands.add_parser("tech", help="write the site LEF and the track file")
+    args = parser.parse_args(argv)
+
+    if args.command == "tech":
+        from .views import write_tech_views
+        for path in write_tech_views(ROOT):
+            print(f"wrote {path.relative_to(ROOT)}")
+        return 0
+
+    from .views import build_cell
+    from .cells import GENERATORS
+    names = args.names or list(GENERATORS)
+    for name in names:
+        gds, lef = build_cell(name, Path(args.cdl) / f"{name}.cdl", Path(args.out))
+        print(f"{name}: {gds} {lef}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
