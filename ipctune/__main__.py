@@ -16,21 +16,26 @@ def main(argv=None):
     cells.add_argument("names", nargs="*")
     cells.add_argument("--cdl", default=str(ROOT / "cells"), help="folder of the CDL schematics")
     cells.add_argument("--out", default=str(ROOT / "build"))
-    commands.add_parser("tech", help="write the site LEF and the track file")
+    tech = commands.add_parser("tech", help="write the site LEF and the track file")
+    tech.add_argument("--out", default=str(ROOT))
     args = parser.parse_args(argv)
 
     if args.command == "tech":
         from .views import write_tech_views
-        for path in write_tech_views(ROOT):
-            print(f"wrote {path.relative_to(ROOT)}")
+        for path in write_tech_views(Path(args.out)):
+            print(f"wrote {path}")
         return 0
 
-    from .views import build_cell
+    from .cdl import CdlError
     from .cells import GENERATORS
-    names = args.names or list(GENERATORS)
-    for name in names:
-        gds, lef = build_cell(name, Path(args.cdl) / f"{name}.cdl", Path(args.out))
-        print(f"{name}: {gds} {lef}")
+    from .views import GenerateError, build_cell
+    for name in args.names or list(GENERATORS):
+        try:
+            gds, lef = build_cell(name, Path(args.cdl) / f"{name}.cdl", Path(args.out))
+        except (CdlError, GenerateError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        print(f"{name}: {gds.name} {lef.name}")
     return 0
 
 

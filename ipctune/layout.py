@@ -7,6 +7,7 @@ from pathlib import Path
 import gdstk
 import numpy as np
 from laygo2.object.database import Design
+from laygo2.object.grid import OneDimGrid, PlacementGrid
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
@@ -26,12 +27,23 @@ Y_NW = nm(FRAME["y_nw"])
 GATE_ROW = nm(FRAME["gate_row"])
 
 
+# ----------------------------------------------------------------------------
+# Grids
+# ----------------------------------------------------------------------------
+
+# Even points of the placement grid are site boundaries (diffusion contacts and
+# li1 pin columns), odd points are site centres (poly).
+PLACEMENT = PlacementGrid(
+    name=FRAME["site"],
+    vgrid=OneDimGrid(name="site_x", scope=[0, SITE], elements=[0, SITE // 2]),
+    hgrid=OneDimGrid(name="row_y", scope=[0, HEIGHT], elements=[0]))
+
 def site_centre(index):
-    return SITE * index + SITE // 2
+    return int(PLACEMENT[2 * index + 1, 0][0])
 
 
 def boundary(index):
-    return SITE * index
+    return int(PLACEMENT[2 * index, 0][0])
 
 
 # ----------------------------------------------------------------------------

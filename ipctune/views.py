@@ -15,15 +15,22 @@ def _um(value):
     return f"{value / 1000:.3f}"
 
 
-def cell_widths(cdl_path):
-    from .cdl import read_cdl
-    return {device.name: device.w for device in read_cdl(cdl_path).devices}
+class GenerateError(Exception):
+    pass
 
 
 def build_cell(name, cdl_path, out):
+    from .cdl import widths as cdl_widths
     from .cells import GENERATORS
-    widths = cell_widths(cdl_path)
-    cell = GENERATORS[name](widths)
+    if name not in GENERATORS:
+        raise GenerateError(f"{name}: no generator")
+    generator, devices = GENERATORS[name]
+    widths = cdl_widths(cdl_path)
+    missing = sorted(set(devices) - set(widths))
+    unknown = sorted(set(widths) - set(devices))
+    if missing or unknown:
+        raise GenerateError(f"{cdl_path}: devices missing {missing or 'none'}, unknown {unknown or 'none'}")
+    cell = generator(widths)
     gds = write_gds(cell, Path(out) / "gds" / f"{name}.gds")
     lef = Path(out) / "lef" / f"{name}.lef"
     lef.parent.mkdir(parents=True, exist_ok=True)
@@ -105,17 +112,26 @@ def site_lef():
 
 
 def track_file():
+    """OpenROAD make_tracks lines; the cross direction follows the neighbouring layer."""
+    tracks = TECH["tracks"]
+    names = list(tracks)
     lines = ["# ipc12t.tracks written by ipctune.views from tech/ipc12t.yaml"]
-    for layer, track in TECH["tracks"].items():
-        axis = "X" if track["direction"] == "vertical" else "Y"
-        lines.append(f"{layer} {axis} {track['offset']:.2f} {track['pitch']:.2f}")
+    for index, layer in enumerate(names):
+        track = tracks[layer]
+        neighbours = names[index - 1:index] + names[index + 1:index + 2]
+        cross = next(tracks[name] for name in neighbours if tracks[name]["direction"] != track["direction"])
+        vertical, horizontal = (track, cross) if track["direction"] == "vertical" else (cross, track)
+        lines.append(
+            f"make_tracks {layer} -x_offset {vertical['offset']:.2f} -x_pitch {vertical['pitch']:.2f}"
+            f" -y_offset {horizontal['offset']:.2f} -y_pitch {horizontal['pitch']:.2f}")
     return "\n".join(lines) + "\n"
 
 
 def write_tech_views(root):
     root = Path(root)
     written = []
-    for path, text in ((root / "lef" / "ipc12t_site.lef", site_lef()), (root / "tech" / "ipc12t.tracks", track_file())):
+    views = ((root / "lef" / "ipc12t_site.lef", site_lef()), (root / "tech" / "ipc12t.tracks", track_file()))
+    for path, text in views:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
         written.append(path)

@@ -5,8 +5,8 @@
 from . import c2, inv, wells
 
 GENERATORS = {
-    "tap": wells.tap,
-    "fill": wells.fill,
-    "inv_1": inv.inv_1,
-    "c2_1": c2.c2_1,
+    "tap": (wells.tap, ()),
+    "fill": (wells.fill, ()),
+    "inv_1": (inv.inv_1, inv.DEVICES),
+    "c2_1": (c2.c2_1, c2.DEVICES),
 }

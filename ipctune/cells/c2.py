@@ -21,6 +21,7 @@ N_NODES = ["nh", "VGND", "VGND", "nh", "xb", None, "VGND", "Y"]
 P_NODES = ["ph", "VPWR", "VPWR", "ph", "xb", None, "VPWR", "Y"]
 N_GATES = ["MN_B2", None, "MN_A2", "MN_YH", "MN_A", "MN_B", "MN_X"]
 P_GATES = ["MP_B2", None, "MP_A2", "MP_YH", "MP_A", "MP_B", "MP_X"]
+DEVICES = tuple(name for name in N_GATES + P_GATES if name)
 
 
 def c2_1(widths):
@@ -99,7 +100,6 @@ def c2_1(widths):
     cell.li(x - 100, p_low, edge, p_low + 200)
     cell.li(centre[4] - 85 - 80, row_mid - 100, edge, row_mid + 100)
     cell.pin("Y", x - 100, n_contact(8)[1], x + 100, n_high)
-    cell.pin("Y", x - 100, row_mid - 100, x + 100, row_mid + 100)
 
     # inputs
     pin_low = hook_low + 100 + LI_SPACE

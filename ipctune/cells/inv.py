@@ -5,6 +5,7 @@
 from ..layout import GATE_ROW, HEIGHT, NDIFF_BOTTOM, PDIFF_TOP, Cell, boundary, site_centre
 
 ENDCAP = 130
+DEVICES = ("MN", "MP")
 
 
 def inv_1(widths):

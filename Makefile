@@ -1,0 +1,55 @@
+# ============================================================================
+# Makefile  build, extract and sign off the ipc12t library
+# ============================================================================
+
+PYTHON  ?= python3.11
+VENV    := .venv
+PY      := $(VENV)/bin/python
+CELLS   := tap fill inv_1 c2_1
+KIT     := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__nand2_1
+CONFIG  := signoff/ipc.toml
+
+.PHONY: all test venv cells extract signoff views clean
+
+all: signoff
+
+# ----------------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------------
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Flow
+# ----------------------------------------------------------------------------
+
+cells: venv
+	$(PY) -m ipctune cells $(CELLS)
+	$(PY) -m ipctune tech --out build
+
+extract: cells
+	signoff extract $(CONFIG) $(CELLS) $(KIT)
+
+signoff: extract
+	signoff run $(CONFIG)
+
+test: venv
+	$(PY) -m pytest -q
+	$(MAKE) all
+
+# ----------------------------------------------------------------------------
+# Hand targets, never run by make, make test or CI
+# ----------------------------------------------------------------------------
+
+views: cells
+	cp build/lef/*.lef lef/
+	cp build/tech/ipc12t.tracks tech/
+
+clean:
+	rm -rf build

@@ -1,0 +1,4 @@
+* DELIBERATE BAD INPUT: the .SUBCKT card is missing.
+XMN Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP Y A VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ENDS inv_1

@@ -1,0 +1,201 @@
+# =============================================================================
+# test_cdl.py  CDL reader, model bins and switch-level checks
+# =============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from ipctune.cdl import CdlError, check_size, model_bins, read_cdl, widths
+from ipctune.switch import FUNCTIONS, SwitchError, check_cell, settle
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+CELLS = REPOSITORY / "cells"
+CASES = Path(__file__).resolve().parent / "cases" / "cdl"
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+FIRST_CELLS = {"inv_1", "c2_1", "tap", "fill"}
+
+
+# -----------------------------------------------------------------------------
+# Committed cells
+# -----------------------------------------------------------------------------
+
+def test_committed_cells_present():
+    names = {path.stem for path in CELLS.glob("*.cdl")}
+    assert FIRST_CELLS <= names
+
+
+@pytest.mark.parametrize("path", sorted(CELLS.glob("*.cdl")), ids=lambda path: path.stem)
+def test_committed_cell_matches_function(path):
+    cell = read_cdl(path)
+    assert cell.name == path.stem
+    assert check_cell(cell) == []
+
+
+def test_c2_1_devices():
+    cell = read_cdl(CELLS / "c2_1.cdl")
+    hold = cell.device("MN_YH")
+    assert (hold.drain, hold.gate, hold.source, hold.bulk) == ("xb", "Y", "nh", "VGND")
+    assert hold.model == NFET and hold.kind == "nfet"
+    assert len(cell.devices) == 12
+
+
+def test_case_and_continuation():
+    cell = read_cdl(CASES / "inv_1_lowercase.cdl")
+    assert widths(cell) == {"MN": 0.42, "mp": 0.84}
+    assert cell.device("mp").model == PFET
+    assert cell.device("MN").l == 0.15
+    assert check_cell(cell) == []
+
+
+def test_widths_by_device_name():
+    sizes = widths(CELLS / "inv_1.cdl")
+    assert set(sizes) == {"MN", "MP"}
+    assert sizes == widths(read_cdl(CELLS / "inv_1.cdl"))
+    assert all(width >= 0.42 for width in sizes.values())
+
+
+# -----------------------------------------------------------------------------
+# Switch level
+# -----------------------------------------------------------------------------
+
+def test_stack_reversed_fails():
+    path = CASES / "c2_1_stack_reversed.cdl"
+    assert path.read_text().startswith("* DELIBERATE TEST BUG")
+    failures = check_cell(read_cdl(path))
+    assert any("A=1 B=0, previous Y=1: fight" in line for line in failures)
+    assert any("A=0 B=1, previous Y=1: fight" in line for line in failures)
+    assert any("A=1 B=0, previous Y=0" in line for line in failures)
+
+
+def test_c2_1_holds_both_states():
+    cell = read_cdl(CELLS / "c2_1.cdl")
+    for stored in (0, 1):
+        for inputs in ({"A": 1, "B": 0}, {"A": 0, "B": 1}):
+            settled = settle(cell, inputs, {"Y": stored})
+            assert settled.values["Y"] == stored
+            assert "Y" in settled.driven
+    assert settle(cell, {"A": 1, "B": 1}, {"Y": 0}).values["Y"] == 1
+    assert settle(cell, {"A": 0, "B": 0}, {"Y": 1}).values["Y"] == 0
+
+
+def test_undriven_output_fails():
+    failures = check_cell(read_cdl(CASES / "inv_1_no_pullup.cdl"))
+    assert failures == [
+        "inv_1 A=0, previous Y=0: Y is not driven",
+        "inv_1 A=0, previous Y=1: Y is not driven",
+    ]
+
+
+def test_device_in_cell_without_logic_fails():
+    assert check_cell(read_cdl(CASES / "tap_with_device.cdl")) != []
+
+
+def test_oscillation_is_an_error():
+    ring = read_cdl(CASES / "ring3.cdl")
+    with pytest.raises(SwitchError, match="oscillation"):
+        settle(ring, {}, {"a": 0, "b": 0, "c": 0})
+
+
+def test_cell_without_reference_is_an_error():
+    with pytest.raises(SwitchError, match="no reference"):
+        check_cell(read_cdl(CASES / "ring3.cdl"))
+
+
+def test_reference_table():
+    assert set(FUNCTIONS) == FIRST_CELLS
+
+
+# -----------------------------------------------------------------------------
+# Model bins
+# -----------------------------------------------------------------------------
+
+def test_nfet_width_at_bin_edge():
+    with pytest.raises(CdlError, match="no model bin"):
+        check_size(NFET, 0.41, 0.15)
+    assert check_size(NFET, 0.42, 0.15).wmin == 0.42
+
+
+def test_bin_upper_limit_excluded():
+    with pytest.raises(CdlError):
+        check_size(NFET, 1010.0, 0.15)
+    check_size(NFET, 1009.995, 0.15)
+    with pytest.raises(CdlError):
+        check_size(PFET, 0.84, 20.2)
+    check_size(PFET, 0.84, 20.195)
+
+
+def test_length_under_bins():
+    with pytest.raises(CdlError):
+        check_size(PFET, 0.84, 0.145)
+
+
+def test_size_beyond_bins_in_cdl():
+    with pytest.raises(CdlError, match="no sky130_fd_pr__nfet_01v8 bin") as caught:
+        read_cdl(CASES / "length_beyond_bins.cdl")
+    assert caught.value.line == 4
+
+
+def test_missing_model_file(tmp_path):
+    missing = tmp_path / "nokit" / "models_fet.spice"
+    with pytest.raises(CdlError, match="cannot read model file"):
+        check_size(NFET, 0.42, 0.15, missing)
+    for name in ("inv_1", "tap"):
+        with pytest.raises(CdlError, match="cannot read model file"):
+            read_cdl(CELLS / f"{name}.cdl", models=missing)
+
+
+def test_model_file_without_fets():
+    with pytest.raises(CdlError, match="no .subckt"):
+        model_bins(NFET, CASES / "models_without_fets.spice")
+
+
+def test_missing_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(CdlError, match="PDK_ROOT"):
+        read_cdl(CELLS / "inv_1.cdl")
+
+
+# -----------------------------------------------------------------------------
+# Bad input
+# -----------------------------------------------------------------------------
+
+BAD = [
+    ("width_under_bound.cdl",   3,    "under the minimum width"),
+    ("length_under_bound.cdl",  4,    "under the minimum length"),
+    ("off_grid_width.cdl",      3,    "off the 0.005 um grid"),
+    ("unknown_model.cdl",       3,    "not a library device"),
+    ("missing_length.cdl",      3,    "has no l"),
+    ("non_numeric_width.cdl",   3,    "is not a number"),
+    ("wrong_node_count.cdl",    3,    "has 3 nodes"),
+    ("unknown_card.cdl",        4,    "unknown card RLOAD"),
+    ("duplicate_device.cdl",    4,    "appears twice"),
+    ("orphan_continuation.cdl", 2,    "continuation"),
+    ("no_subckt.cdl",           2,    "instance outside"),
+    ("no_ends.cdl",             None, "no .ENDS"),
+    ("comments_only.cdl",       None, "no .SUBCKT"),
+]
+
+
+@pytest.mark.parametrize("name, line, message", BAD, ids=[case[0] for case in BAD])
+def test_bad_cdl(name, line, message):
+    path = CASES / name
+    assert path.read_text().startswith("* DELIBERATE BAD INPUT")
+    with pytest.raises(CdlError, match=message) as caught:
+        read_cdl(path)
+    assert caught.value.path == path
+    assert caught.value.line == line
+
+
+def test_missing_cdl(tmp_path):
+    path = tmp_path / "missing.cdl"
+    with pytest.raises(CdlError, match="cannot read CDL") as caught:
+        read_cdl(path)
+    assert caught.value.path == path
+
+
+def test_missing_tech_file(tmp_path):
+    with pytest.raises(CdlError, match="technology file"):
+        read_cdl(CELLS / "inv_1.cdl", tech=tmp_path / "missing.yaml")

@@ -1,0 +1,74 @@
+# ipctune
+
+ipctune generates ipc12t, a library of asynchronous control cells for SKY130 (sky130A). Every cell is drawn by its own Python generator on one 12-track template, extracted with Magic and judged by the sign-off command `signoff`. The cells are meant for designers who close handshakes with C-elements and arbiters instead of kit gates.
+
+## 1. Commands
+
+The two commands below are all a fresh clone needs. Both first set up the package in `.venv` with Python 3.11.
+
+| Command | What it does |
+|---|---|
+| `make` | generates every cell, extracts it and runs `signoff run signoff/ipc.toml` |
+| `make test` | runs the unit tests with pytest, then `make` |
+
+`make views` is run by hand before a commit. It copies the built LEF, the site LEF and the track file to their committed paths, and it is never run by `make`, `make test` or CI. Sign-off compares the committed views with the ones just built.
+
+## 2. Tools
+
+The project needs the tools below on `PATH`. CI checks for each and fails when one is missing.
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the library's sign-off: DRC, LVS, LEF, abutment, originality, extraction and the later model checks |
+| Magic, Netgen, KLayout, ngspice | run by `signoff` |
+| Python 3.11, make | the generators and the flow |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and no release is cut while that list holds a row.
+
+## 3. Template
+
+The template follows "CMOS VLSI Design, Lab 1" (sections "Design rule" and "Cell Library Guidelines"), drawn in SKY130 numbers. `tech/ipc12t.yaml` holds the kit's layers, the frame, the derivation of the nwell edge, the routing tracks, the yield rule table and the fixed tuning load. `lef/ipc12t_site.lef` and `tech/ipc12t.tracks` are written from it.
+
+The frame of every cell is listed below.
+
+| Item | Value |
+|---|---|
+| Height | 12 tracks of 0.34 um, 4.08 um |
+| Site | `ipc12t`, 0.46 um by 4.08 um |
+| Rails | met1, 0.48 um, centred on y = 0 (VGND) and y = 4.08 um (VPWR) |
+| Ties | 0.18 um tap strips centred on the rails, one licon and one mcon in every site column |
+| nfet strip | bottom edge at 0.705 um |
+| pfet strip | top edge at 3.375 um |
+| nwell bottom | 1.91 um in every cell |
+| Poly | on site centres, x = 0.23 + 0.46k |
+| Contacts and pins | on site boundaries, x = 0.46k, pins on li1 |
+| Poly loop channels | 0.145 to 0.325 um and 3.755 to 3.935 um |
+
+The strips stand 0.615 um off the tie strips. The gap holds a poly channel on each side, where a cell can join two gates of one input around the gates between them.
+
+The primitives (the frame with its rails and ties, a diffusion strip with its gates and contacts, a gate contact) are laygo2 `UserDefinedTemplate`s. Each cell is a laygo2 `Design` whose columns come from a laygo2 `PlacementGrid`, with site boundaries on even points and site centres on odd points. laygo2's routing grids are not used, because they need a via template for every layer pair from a technology package that laygo2 does not ship for sky130. The wires are drawn as rectangles on the site grid instead. gdstk writes the database to GDS in the kit's layer numbers.
+
+## 4. Cells
+
+The cells below are built. Their device sizes come from `cells/CELL.cdl`, the only source of sizes. Areas and wiring capacitances are the figures of `signoff run signoff/ipc.toml` on this commit.
+
+| Cell | Function | Sites | Area (um²) | Wiring (fF) |
+|---|---|---|---|---|
+| tap | ties and rails | 1 | 1.8768 | 0.356 |
+| fill | rails and well | 1 | 1.8768 | 0.403 |
+| inv_1 | Y = !A | 3 | 5.6304 | 1.491 |
+| c2_1 | Y' = A·B + Y·(A + B) | 9 | 16.891 | 5.667 |
+
+c2_1 is the static C-element with twelve devices. The hold devices are gated by Y and sit in series with the inputs, so no device fights another. Its gates run B2, spacer, A2, YH, A, B and X in sites 1 to 7. The strips at the starting sizes (nfet 0.42 um, pfet 0.84 um) leave room for only three li1 rows between them at the 0.40 um li1 pitch of the yield table. Therefore the two A gates are joined by a poly loop over the pfet strip, the two B gates by a loop under the nfet strip, and an empty site keeps the gate contacts of B2 and A2 0.25 um apart in poly. The cell is one site wider than a packing without the spacer, and 1.69 times the area of sky130_fd_sc_hd__maj3_1 (10.0096 um²).
+
+## 5. Layout
+
+| Path | Contents |
+|---|---|
+| `ipctune/` | package: technology loader, CDL reader, switch-level evaluator, frame checker, templates, views |
+| `ipctune/cells/` | one generator a family |
+| `cells/` | hand-written CDL schematics |
+| `lef/` | committed LEF views, generated |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | unit tests, with own inputs in `tests/cases/` |
+| `doc/design_review.rst` | the design review of the plan and what covers each fault |
