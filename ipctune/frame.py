@@ -75,6 +75,9 @@ class Rules:
     li1_rail_width: float
     tie_height:     float
     cut:            float
+    grid:           float
+    met1_pitch:     float
+    met1_offset:    float
     sides:          dict
 
     @classmethod
@@ -103,6 +106,9 @@ class Rules:
             li1_rail_width=_length(tech, "frame", "li1_rail_width"),
             tie_height=_length(tech, "frame", "tie_height"),
             cut=_length(tech, "frame", "cut"),
+            grid=_length(tech, "grid"),
+            met1_pitch=_length(tech, "tracks", "met1", "pitch"),
+            met1_offset=_length(tech, "tracks", "met1", "offset"),
             sides=sides,
         )
 
@@ -231,6 +237,15 @@ class _Cell:
         return (k + 0.5) * self.rules.site
 
     # outline
+
+    def check_grid(self) -> None:
+        grid = self.rules.grid
+        for layer, boxes in self.shapes.items():
+            for box in boxes:
+                for value in box:
+                    if abs(value / grid - round(value / grid)) * grid > TOLERANCE / 10:
+                        self.report("off_grid", box.cx, box.cy, f"{layer} edge {value:.4f} um off the {grid} um grid")
+                        break
 
     def check_outline(self) -> None:
         rules = self.rules
@@ -407,6 +422,22 @@ class _Cell:
 
     # pins
 
+    def free_tracks(self) -> list[float]:
+        """met1 tracks whose centre lies outside both rails."""
+        pitch, offset = self.rules.met1_pitch, self.rules.met1_offset
+        half = self.rules.rail_width / 2
+        count = int(self.rules.height / pitch) + 1
+        tracks = [offset + pitch * index for index in range(count)]
+        return [y for y in tracks if half < y < self.rules.height - half]
+
+    def reachable(self, pin: Box) -> bool:
+        """An mcon centred on a free met1 track fits inside the pin."""
+        half = self.rules.cut / 2
+        if pin.x1 - pin.x0 < self.rules.cut - TOLERANCE:
+            return False
+        return any(pin.y0 <= y - half + TOLERANCE and y + half - TOLERANCE <= pin.y1
+                   for y in self.free_tracks())
+
     def check_pins(self) -> None:
         site = self.rules.site
         pins = self.shapes["li1_pin"]
@@ -420,6 +451,9 @@ class _Cell:
                             f"pin centre {pin.cx:.3f} um is not on an inner site boundary")
             else:
                 columns.setdefault(k, []).append(pin)
+            if not self.reachable(pin):
+                self.report("pin_access", pin.cx, pin.cy,
+                            "pin holds no mcon on a met1 track clear of the rails")
             inside = [l.text for l in texts if pin.contains(l.x, l.y)]
             if len(inside) != 1:
                 self.report("pin_label", pin.cx, pin.cy, f"pin holds {len(inside)} li1 labels, expected one")
@@ -460,6 +494,7 @@ def check_shapes(rects: Iterable[tuple], labels: Iterable[tuple], tech: dict | N
     if fill is None:
         fill = not any(cell.shapes[layer] for layer in TIE_LAYERS)
 
+    cell.check_grid()
     cell.check_outline()
     cell.check_well()
     cell.check_rails()

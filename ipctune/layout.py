@@ -19,6 +19,7 @@ SITE = nm(FRAME["site_width"])
 HEIGHT = nm(FRAME["height"])
 CUT = nm(FRAME["cut"])
 HALF_CUT = CUT // 2
+GRID = nm(TECH["grid"])
 GATE_HALF = nm(FRAME["gate_length"]) // 2
 LI_HALF = 100
 NDIFF_BOTTOM = nm(FRAME["ndiff_bottom"])
@@ -37,6 +38,10 @@ PLACEMENT = PlacementGrid(
     name=FRAME["site"],
     vgrid=OneDimGrid(name="site_x", scope=[0, SITE], elements=[0, SITE // 2]),
     hgrid=OneDimGrid(name="row_y", scope=[0, HEIGHT], elements=[0]))
+
+class GenerateError(Exception):
+    pass
+
 
 def site_centre(index):
     return int(PLACEMENT[2 * index + 1, 0][0])
@@ -109,7 +114,7 @@ def _contact_stack(y0, y1):
     """Cut centres that fit in a diffusion span, centred, at the kit's pitch."""
     inner = (y1 - y0) - 2 * 40
     count = max(1, (inner + 170) // 340)
-    middle = (y0 + y1) // 2
+    middle = (y0 + y1) // 2 // GRID * GRID
     first = middle - (count - 1) * 170
     return [first + 340 * index for index in range(count)]
 
@@ -235,6 +240,20 @@ class Cell:
     # devices
 
     def strip(self, kind, first, nodes, widths):
+        limit = TECH["derived"]["nfet_width_max" if kind == "n" else "pfet_width_max"]
+        for index, width in enumerate(widths):
+            if width and width > limit + 1e-9:
+                raise GenerateError(f"{self.name}: {kind}fet in site {first + index} is {width} um wide, "
+                                    f"over the template's {limit} um")
+
+        # A node between two gates is 0.31 um wide. A step in its diffusion
+        # would need 0.25 um of overhang past the wider gate (poly.7) and
+        # 0.075 um to the narrower gate's poly (poly.4), so both must match.
+        for index in range(len(widths) - 1):
+            left, right = widths[index], widths[index + 1]
+            if left and right and abs(left - right) > 1e-9:
+                raise GenerateError(f"{self.name}: {kind}fets in sites {first + index} and {first + index + 1} "
+                                    f"share a diffusion node but are {left} and {right} um wide")
         params = {"kind": kind, "first": first, "nodes": nodes, "widths": widths}
         self.place(STRIP_TEMPLATE, params)
         _, contacts = _strip_elements(params)

@@ -4,7 +4,7 @@
 
 from pathlib import Path
 
-from .layout import HEIGHT, SITE, TECH, write_gds
+from .layout import HEIGHT, TECH, GenerateError, write_gds
 from .tech import nm
 
 OUTPUTS = {"Y"}
@@ -13,10 +13,6 @@ CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 
 def _um(value):
     return f"{value / 1000:.3f}"
-
-
-class GenerateError(Exception):
-    pass
 
 
 def build_cell(name, cdl_path, out):

@@ -236,7 +236,7 @@ def test_tap_outside_strip_keeps_diff_clearance(tech):
 
 def test_pin_on_outer_boundary(tech):
     rects, labels = hand_cell("inv_1")
-    rects += [("li1_pin", 1.295, 1.3, 1.465, 1.6)]
+    rects += [("li1_pin", 1.295, 1.3, 1.465, 1.7)]
     labels += [("li1_label", "Z", 1.38, 1.45)]
     assert rules_of(check_shapes(rects, labels, tech)) == {"pin_column"}
 

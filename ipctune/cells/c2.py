@@ -2,7 +2,7 @@
 # c2.py  static C-element generator
 # ============================================================================
 
-from ..layout import FRAME, GATE_ROW, HEIGHT, NDIFF_BOTTOM, PDIFF_TOP, Cell, boundary, site_centre
+from ..layout import FRAME, GATE_ROW, HEIGHT, NDIFF_BOTTOM, PDIFF_TOP, Cell, GenerateError, boundary, site_centre
 from ..tech import nm
 
 ENDCAP = 130
@@ -47,6 +47,10 @@ def c2_1(widths):
     row_mid = GATE_ROW
     hook_low = max(n_contact(k)[2] for k in (2, 3, 7)) + LI_SPACE + 100
     hook_high = min(p_contact(k)[1] for k in (2, 3, 7)) - LI_SPACE - 100
+    pitch = 2 * 100 + LI_SPACE
+    if row_mid - row_low < pitch or row_high - row_mid < pitch:
+        raise GenerateError(f"c2_1: the strips leave {(row_high - row_low) / 1000:.3f} um for three li1 rows, "
+                            f"which need {2 * pitch / 1000:.3f} um")
 
     # gates, loops and contacts
     bottom = NDIFF_BOTTOM - ENDCAP

@@ -1,11 +1,12 @@
 # Deliberate test bug for the frame check, applied to a copy of c2_1.
-# Two labelled li1 pins are added in column 1 (x = 0.46 um), one under the
-# nfet row and one over the pfet row. Column 1 then holds at least two pins.
+# Two labelled li1 pins are added in column 1 (x = 0.46 um), one on the met1
+# track at 0.51 um and one on the track at 3.57 um, so each could be reached.
+# Column 1 then holds at least two pins.
 # The names P and Q are placeholders. It must give two_pins_column.
 base: c2_1
 expect: two_pins_column
 edits:
-  - {op: add_rect, layer: li1_pin, rect: [0.375, 0.25, 0.545, 0.45]}
-  - {op: add_label, layer: li1_label, text: P, at: [0.46, 0.35]}
-  - {op: add_rect, layer: li1_pin, rect: [0.375, 3.50, 0.545, 3.70]}
-  - {op: add_label, layer: li1_label, text: Q, at: [0.46, 3.60]}
+  - {op: add_rect, layer: li1_pin, rect: [0.375, 0.42, 0.545, 0.60]}
+  - {op: add_label, layer: li1_label, text: P, at: [0.46, 0.51]}
+  - {op: add_rect, layer: li1_pin, rect: [0.375, 3.48, 0.545, 3.66]}
+  - {op: add_label, layer: li1_label, text: Q, at: [0.46, 3.57]}

@@ -1,0 +1,17 @@
+* c2_1 with the pfet XMP_B2 narrowed to 0.70 um and every other device at the
+* starting size. XMP_B2 stands alone between the cell's edge and the spacer
+* site, so its diffusion may step, and the generator must draw that width.
+.SUBCKT c2_1 A B Y VGND VPWR
+XMN_A   xb  A  ns  VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN_B   ns  B  VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN_YH  xb  Y  nh  VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN_A2  nh  A  VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN_B2  nh  B  VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP_A   xb  A  ps  VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMP_B   ps  B  VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMP_YH  xb  Y  ph  VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMP_A2  ph  A  VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMP_B2  ph  B  VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.70 l=0.15
+XMN_X   Y   xb VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP_X   Y   xb VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ENDS c2_1

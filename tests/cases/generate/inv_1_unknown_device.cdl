@@ -1,0 +1,6 @@
+* DELIBERATE BAD INPUT: the pfet is named XMP_Z, a name the inv_1 generator
+* does not draw, so the cell cannot be generated from it.
+.SUBCKT inv_1 A Y VGND VPWR
+XMN Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP_Z Y A VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ENDS inv_1

@@ -1,0 +1,76 @@
+# ============================================================================
+# test_generate.py  generators read sizes from the CDL and refuse bad input
+# ============================================================================
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def generate(cell, cdl_folder, out):
+    command = [sys.executable, "-m", "ipctune", "cells", cell, "--cdl", str(cdl_folder), "--out", str(out)]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+
+def test_committed_cells_generate(tmp_path):
+    result = generate("c2_1", ROOT / "cells", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "gds" / "c2_1.gds").is_file()
+    assert (tmp_path / "lef" / "c2_1.lef").read_text().startswith("# c2_1.lef written by ipctune.views")
+
+
+@pytest.mark.parametrize("cell, case", [
+    ("inv_1", "cdl/width_under_bound.cdl"),
+    ("inv_1", "cdl/unknown_model.cdl"),
+    ("inv_1", "cdl/non_numeric_width.cdl"),
+    ("inv_1", "cdl/unknown_card.cdl"),
+    ("inv_1", "generate/inv_1_unknown_device.cdl"),
+    ("inv_1", "generate/inv_1_over_template.cdl"),
+    ("c2_1", "generate/c2_1_unequal_neighbours.cdl"),
+    ("inv_1", None),
+], ids=["width under bound", "unknown model", "garbled width", "garbled card", "unknown device",
+        "over the template", "unequal neighbours", "missing CDL"])
+def test_bad_input_writes_nothing(tmp_path, cell, case):
+    cdl_folder = tmp_path / "cdl"
+    cdl_folder.mkdir()
+    if case:
+        shutil.copy(CASES / case, cdl_folder / f"{cell}.cdl")
+    out = tmp_path / "build"
+    result = generate(cell, cdl_folder, out)
+    assert result.returncode == 1
+    assert result.stderr.startswith("error: ")
+    assert not list(out.rglob("*.gds")) and not list(out.rglob("*.lef"))
+
+
+def test_width_at_template_bound(tmp_path):
+    cdl_folder = tmp_path / "cdl"
+    cdl_folder.mkdir()
+    shutil.copy(CASES / "generate" / "inv_1_at_template.cdl", cdl_folder / "inv_1.cdl")
+    result = generate("inv_1", cdl_folder, tmp_path / "build")
+    assert result.returncode == 0, result.stderr
+
+
+def test_width_follows_cdl(tmp_path):
+    cdl_folder = tmp_path / "cdl"
+    cdl_folder.mkdir()
+    shutil.copy(CASES / "generate" / "c2_1_narrow_b2.cdl", cdl_folder / "c2_1.cdl")
+    result = generate("c2_1", cdl_folder, tmp_path / "build")
+    assert result.returncode == 0, result.stderr
+
+    library = gdstk.read_gds(str(tmp_path / "build" / "gds" / "c2_1.gds"))
+    gate_x = 0.23 + 0.46 * 1
+    heights = set()
+    for polygon in library.top_level()[0].polygons:
+        if (polygon.layer, polygon.datatype) != (65, 20):
+            continue
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        if x0 < gate_x < x1 and y0 > 2.0:
+            heights.add(round(y1 - y0, 3))
+    assert heights == {0.7}

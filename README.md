@@ -46,6 +46,8 @@ The frame of every cell is listed below.
 
 The strips stand 0.615 um off the tie strips. The gap holds a poly channel on each side, where a cell can join two gates of one input around the gates between them.
 
+Two gates that share a diffusion node must have equal widths. The node is 0.31 um wide, and a step in it would need 0.25 um of overhang past the wider gate (poly.7) and 0.075 um to the narrower gate's poly (poly.4). A width may step only across an empty site or at the end of a strip. The generators refuse any other sizing, and any width over the template's bounds (nfet 0.83 um, pfet 1.245 um).
+
 The primitives (the frame with its rails and ties, a diffusion strip with its gates and contacts, a gate contact) are laygo2 `UserDefinedTemplate`s. Each cell is a laygo2 `Design` whose columns come from a laygo2 `PlacementGrid`, with site boundaries on even points and site centres on odd points. laygo2's routing grids are not used, because they need a via template for every layer pair from a technology package that laygo2 does not ship for sky130. The wires are drawn as rectangles on the site grid instead. gdstk writes the database to GDS in the kit's layer numbers.
 
 ## 4. Cells
@@ -59,7 +61,7 @@ The cells below are built. Their device sizes come from `cells/CELL.cdl`, the on
 | inv_1 | Y = !A | 3 | 5.6304 | 1.491 |
 | c2_1 | Y' = A·B + Y·(A + B) | 9 | 16.891 | 5.667 |
 
-c2_1 is the static C-element with twelve devices. The hold devices are gated by Y and sit in series with the inputs, so no device fights another. Its gates run B2, spacer, A2, YH, A, B and X in sites 1 to 7. The strips at the starting sizes (nfet 0.42 um, pfet 0.84 um) leave room for only three li1 rows between them at the 0.40 um li1 pitch of the yield table. Therefore the two A gates are joined by a poly loop over the pfet strip, the two B gates by a loop under the nfet strip, and an empty site keeps the gate contacts of B2 and A2 0.25 um apart in poly. The cell is one site wider than a packing without the spacer, and 1.69 times the area of sky130_fd_sc_hd__maj3_1 (10.0096 um²).
+c2_1 is the static C-element with twelve devices. The hold devices are gated by Y and sit in series with the inputs, so no device fights another. Its gates run B2, spacer, A2, YH, A, B and X in sites 1 to 7. The strips at the starting sizes (nfet 0.42 um, pfet 0.84 um) leave room for only three li1 rows between them at the 0.40 um li1 pitch of the yield table. Therefore the two A gates are joined by a poly loop over the pfet strip, the two B gates by a loop under the nfet strip, and an empty site keeps the gate contacts of B2 and A2 0.25 um apart in poly. The cell is one site wider than a packing without the spacer, and 1.69 times the area of sky130_fd_sc_hd__maj3_1 (10.0096 um²). The three rows fit only while the nfets stay at 0.42 um and the pfets at 0.84 um or less, so the generator refuses wider devices in c2_1.
 
 ## 5. Layout
 
