@@ -158,7 +158,9 @@ gives the section of the ipctune architecture that holds each fix.
        fixed once in the technology file. tie, tap and fill are printed as
        misses, and the report shows the margin of each cell.
      - 4.1, 4.2
-     - Not built yet: the tuner, the tune bench and the tuner report.
+     - The fixed load is in ``tech/ipc12t.yaml`` (8.75 fF, four times the
+       2.188 fF that ``tech/tuning_load.sp`` measured on the extracted
+       inv_1). Not built yet: the tuner, the tune bench and the tuner report.
    * - R10
      - The 10.0096 um² of maj3_1 over the 4.08 um height allows 2.45 um, five
        sites. The static C-element needs six gate columns, which is eight
