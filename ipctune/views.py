@@ -5,7 +5,6 @@
 from pathlib import Path
 
 from .layout import HEIGHT, TECH, GenerateError, write_gds
-from .tech import nm
 
 OUTPUTS = {"Y"}
 CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}

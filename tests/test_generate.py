@@ -19,6 +19,14 @@ def generate(cell, cdl_folder, out):
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
+def generate_case(tmp_path, cell, case):
+    cdl_folder = tmp_path / "cdl"
+    cdl_folder.mkdir()
+    if case:
+        shutil.copy(CASES / case, cdl_folder / f"{cell}.cdl")
+    return generate(cell, cdl_folder, tmp_path / "build")
+
+
 def test_committed_cells_generate(tmp_path):
     result = generate("c2_1", ROOT / "cells", tmp_path)
     assert result.returncode == 0, result.stderr
@@ -38,30 +46,20 @@ def test_committed_cells_generate(tmp_path):
 ], ids=["width under bound", "unknown model", "garbled width", "garbled card", "unknown device",
         "over the template", "unequal neighbours", "missing CDL"])
 def test_bad_input_writes_nothing(tmp_path, cell, case):
-    cdl_folder = tmp_path / "cdl"
-    cdl_folder.mkdir()
-    if case:
-        shutil.copy(CASES / case, cdl_folder / f"{cell}.cdl")
-    out = tmp_path / "build"
-    result = generate(cell, cdl_folder, out)
+    result = generate_case(tmp_path, cell, case)
     assert result.returncode == 1
     assert result.stderr.startswith("error: ")
+    out = tmp_path / "build"
     assert not list(out.rglob("*.gds")) and not list(out.rglob("*.lef"))
 
 
 def test_width_at_template_bound(tmp_path):
-    cdl_folder = tmp_path / "cdl"
-    cdl_folder.mkdir()
-    shutil.copy(CASES / "generate" / "inv_1_at_template.cdl", cdl_folder / "inv_1.cdl")
-    result = generate("inv_1", cdl_folder, tmp_path / "build")
+    result = generate_case(tmp_path, "inv_1", "generate/inv_1_at_template.cdl")
     assert result.returncode == 0, result.stderr
 
 
 def test_width_follows_cdl(tmp_path):
-    cdl_folder = tmp_path / "cdl"
-    cdl_folder.mkdir()
-    shutil.copy(CASES / "generate" / "c2_1_narrow_b2.cdl", cdl_folder / "c2_1.cdl")
-    result = generate("c2_1", cdl_folder, tmp_path / "build")
+    result = generate_case(tmp_path, "c2_1", "generate/c2_1_narrow_b2.cdl")
     assert result.returncode == 0, result.stderr
 
     library = gdstk.read_gds(str(tmp_path / "build" / "gds" / "c2_1.gds"))
