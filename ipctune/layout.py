@@ -262,13 +262,11 @@ class Cell:
 
     def implants(self):
         tie = nm(FRAME["tie_height"]) // 2 + nm(FRAME["implant_tie"])
-        pfet_low = min(low for _, low, _ in self.contacts["p"].values())
         pfet_bottom = min(
             r.xy[0][1] for inst in self.design.virtual_instances.values()
             if inst.cellname == "strip_p" for r in inst.native_elements.values() if r.layer[0] == "diff")
         self.rect("nsdm", 0, tie, self.width, Y_NW)
         self.rect("psdm", 0, pfet_bottom - 125, self.width, HEIGHT - tie)
-        return pfet_low
 
     def gate(self, site, bottom, top):
         x = site_centre(site)
