@@ -170,7 +170,13 @@ def _strip_elements(params):
         low = centres[0] - HALF_CUT - 80
         high = centres[-1] + HALF_CUT + 80
         add(f"li{index}", "li1", x - LI_HALF, low, x + LI_HALF, high)
-        contacts[index] = (node, x, low, high)
+
+        # node diffusion, from gate edge to gate edge or to the strip's end
+        gate_edge = SITE // 2 - GATE_HALF
+        left = x - HALF_CUT - 60 if index == 0 else x - (gate_edge if widths[index - 1] else SITE // 2)
+        right = x + HALF_CUT + 60 if index == len(widths) else x + (gate_edge if widths[index] else SITE // 2)
+        area = (right - left) * nm(max(sides)) / 1e6
+        contacts[index] = (node, x, low, high, area)
     return shapes, contacts
 
 
@@ -220,6 +226,7 @@ class Cell:
         self.count = 0
         self.pins = {}
         self.contacts = {"n": {}, "p": {}}
+        self.diffusion = {}
         self.gate_rows = []
         self.place(FRAME_TEMPLATE, {"sites": sites, "ties": ties})
 
@@ -257,8 +264,9 @@ class Cell:
         params = {"kind": kind, "first": first, "nodes": nodes, "widths": widths}
         self.place(STRIP_TEMPLATE, params)
         _, contacts = _strip_elements(params)
-        for node, x, low, high in contacts.values():
+        for node, x, low, high, area in contacts.values():
             self.contacts[kind][x] = (node, low, high)
+            self.diffusion[node] = self.diffusion.get(node, 0.0) + area
 
     def implants(self):
         tie = nm(FRAME["tie_height"]) // 2 + nm(FRAME["implant_tie"])

@@ -15,12 +15,14 @@ def _um(value):
 
 
 def build_cell(name, cdl_path, out):
+    from .cdl import read_cdl
     from .cdl import widths as cdl_widths
     from .cells import GENERATORS
     if name not in GENERATORS:
         raise GenerateError(f"{name}: no generator")
     generator, devices = GENERATORS[name]
-    widths = cdl_widths(cdl_path)
+    schematic = read_cdl(cdl_path)
+    widths = cdl_widths(schematic)
     missing = sorted(set(devices) - set(widths))
     unknown = sorted(set(widths) - set(devices))
     if missing or unknown:
@@ -29,7 +31,10 @@ def build_cell(name, cdl_path, out):
     gds = write_gds(cell, Path(out) / "gds" / f"{name}.gds")
     lef = Path(out) / "lef" / f"{name}.lef"
     lef.parent.mkdir(parents=True, exist_ok=True)
-    lef.write_text(cell_lef(cell))
+    gate_area = {}
+    for device in schematic.devices:
+        gate_area[device.gate] = gate_area.get(device.gate, 0.0) + device.w * device.l
+    lef.write_text(cell_lef(cell, gate_area))
     return gds, lef
 
 
@@ -37,7 +42,7 @@ def build_cell(name, cdl_path, out):
 # LEF
 # ----------------------------------------------------------------------------
 
-def cell_lef(cell):
+def cell_lef(cell, gate_area):
     header = TECH["frame"]
     pin_rects = {tuple(r) for rects in cell.pins.values() for r in rects}
     rails = {tuple(box) for _, box in cell.rail_pins()}
@@ -56,8 +61,14 @@ def cell_lef(cell):
     ]
 
     for name in sorted(cell.pins):
-        direction = "OUTPUT" if name in OUTPUTS else "INPUT"
-        lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", "    USE SIGNAL ;", "    PORT", "      LAYER li1 ;"]
+        lines += [f"  PIN {name}"]
+        if name in OUTPUTS:
+            lines += ["    DIRECTION OUTPUT ;", "    USE SIGNAL ;",
+                      f"    ANTENNADIFFAREA {cell.diffusion[name]:.4f} ;"]
+        else:
+            lines += ["    DIRECTION INPUT ;", "    USE SIGNAL ;",
+                      f"    ANTENNAGATEAREA {gate_area[name]:.4f} ;"]
+        lines += ["    PORT", "      LAYER li1 ;"]
         for x0, y0, x1, y1 in cell.pins[name]:
             lines.append(f"        RECT {_um(x0)} {_um(y0)} {_um(x1)} {_um(y1)} ;")
         lines += ["    END", f"  END {name}"]

@@ -12,6 +12,7 @@ MACRO c2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.3780 ;
     PORT
       LAYER li1 ;
         RECT 1.280 1.680 1.480 2.020 ;
@@ -20,6 +21,7 @@ MACRO c2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.3780 ;
     PORT
       LAYER li1 ;
         RECT 0.820 1.680 1.020 2.020 ;
@@ -28,6 +30,7 @@ MACRO c2_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3780 ;
     PORT
       LAYER li1 ;
         RECT 3.580 0.750 3.780 1.080 ;

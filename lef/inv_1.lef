@@ -12,6 +12,7 @@ MACRO inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.1890 ;
     PORT
       LAYER li1 ;
         RECT 0.360 1.280 0.560 2.420 ;
@@ -20,6 +21,7 @@ MACRO inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3780 ;
     PORT
       LAYER li1 ;
         RECT 0.820 0.750 1.020 1.510 ;

@@ -72,3 +72,20 @@ def test_width_follows_cdl(tmp_path):
         if x0 < gate_x < x1 and y0 > 2.0:
             heights.add(round(y1 - y0, 3))
     assert heights == {0.7}
+
+
+def antenna(lef_text, pin):
+    block = lef_text.split(f"  PIN {pin}\n", 1)[1].split(f"  END {pin}\n", 1)[0]
+    return {line.split()[0]: float(line.split()[1]) for line in block.splitlines() if "ANTENNA" in line}
+
+
+def test_antenna_areas_by_hand(tmp_path):
+    result = generate("c2_1", ROOT / "cells", tmp_path)
+    assert result.returncode == 0, result.stderr
+    lef = (tmp_path / "lef" / "c2_1.lef").read_text()
+
+    # A gates two nfets of 0.42 um and two pfets of 0.84 um, all 0.15 um long
+    assert antenna(lef, "A") == {"ANTENNAGATEAREA": pytest.approx((2 * 0.42 + 2 * 0.84) * 0.15, abs=1e-4)}
+
+    # Y's drains run 0.30 um from gate X's edge to the strip's end, in both strips
+    assert antenna(lef, "Y") == {"ANTENNADIFFAREA": pytest.approx(0.30 * (0.42 + 0.84), abs=1e-4)}
