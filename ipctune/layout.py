@@ -39,6 +39,7 @@ PLACEMENT = PlacementGrid(
     vgrid=OneDimGrid(name="site_x", scope=[0, SITE], elements=[0, SITE // 2]),
     hgrid=OneDimGrid(name="row_y", scope=[0, HEIGHT], elements=[0]))
 
+
 class GenerateError(Exception):
     pass
 
@@ -55,11 +56,11 @@ def boundary(index):
 # Primitive templates
 # ----------------------------------------------------------------------------
 
-def _virtual(name, cellname, elements, size, pins=None):
+def _virtual(name, cellname, elements, size, pins=None, params=None):
     return VirtualInstance(
         name=name, libname="ipc12t", cellname=cellname, xy=np.array([0, 0]),
         native_elements=elements, shape=None, pitch=None, unit_size=size,
-        pins=pins or {}, transform="R0", params=None)
+        pins=pins or {}, transform="R0", params=params)
 
 
 def _frame_elements(params):
@@ -124,14 +125,17 @@ def _strip_elements(params):
 
     params: kind ('n' or 'p'), first (index of the first contact boundary),
     nodes (one per boundary, None where the node takes no contact), widths
-    (one per gate site, None for a spacer site without a gate).
+    (one per gate site, None for a spacer site without a gate). The li1 over
+    each contact is a pin of the template named by its node, and the node's
+    diffusion area goes in the instance's params.
     """
     kind = params["kind"]
     first = params["first"]
     nodes = params["nodes"]
     widths = params["widths"]
     shapes = {}
-    contacts = {}
+    pins = {}
+    areas = {}
 
     def add(key, layer, x0, y0, x1, y1):
         shapes[key] = Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, "drawing"])
@@ -176,20 +180,22 @@ def _strip_elements(params):
         left = x - HALF_CUT - 60 if index == 0 else x - (gate_edge if widths[index - 1] else SITE // 2)
         right = x + HALF_CUT + 60 if index == len(widths) else x + (gate_edge if widths[index] else SITE // 2)
         area = (right - left) * nm(max(sides)) / 1e6
-        contacts[index] = (node, x, low, high, area)
-    return shapes, contacts
+        pins[f"contact{index}"] = Pin(xy=[[x - LI_HALF, low], [x + LI_HALF, high]], layer=["li1", "drawing"],
+                                      netname=node)
+        areas[f"contact{index}"] = area
+    return shapes, pins, areas
 
 
 def _strip_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
-    shapes, _ = _strip_elements(params)
+    shapes, pins, areas = _strip_elements(params)
     size = [len(params["widths"]) * SITE, HEIGHT]
-    return _virtual(name, f"strip_{params['kind']}", shapes, size)
+    return _virtual(name, f"strip_{params['kind']}", shapes, size, pins, {"areas": areas})
 
 
 STRIP_TEMPLATE = UserDefinedTemplate(
     name="strip",
     bbox_func=lambda params: np.array([[0, 0], [len(params["widths"]) * SITE, HEIGHT]]),
-    pins_func=lambda params: {},
+    pins_func=lambda params: _strip_elements(params)[1],
     generate_func=_strip_generate)
 
 
@@ -261,12 +267,12 @@ class Cell:
             if left and right and abs(left - right) > 1e-9:
                 raise GenerateError(f"{self.name}: {kind}fets in sites {first + index} and {first + index + 1} "
                                     f"share a diffusion node but are {left} and {right} um wide")
-        params = {"kind": kind, "first": first, "nodes": nodes, "widths": widths}
-        self.place(STRIP_TEMPLATE, params)
-        _, contacts = _strip_elements(params)
-        for node, x, low, high, area in contacts.values():
-            self.contacts[kind][x] = (node, low, high)
-            self.diffusion[node] = self.diffusion.get(node, 0.0) + area
+        strip = self.place(STRIP_TEMPLATE, {"kind": kind, "first": first, "nodes": nodes, "widths": widths})
+        for key, contact in strip.pins.items():
+            (x0, low), (x1, high) = contact.xy
+            node = contact.netname
+            self.contacts[kind][int(x0 + x1) // 2] = (node, int(low), int(high))
+            self.diffusion[node] = self.diffusion.get(node, 0.0) + strip.params["areas"][key]
 
     def implants(self):
         tie = nm(FRAME["tie_height"]) // 2 + nm(FRAME["implant_tie"])

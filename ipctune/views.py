@@ -15,8 +15,7 @@ def _um(value):
 
 
 def build_cell(name, cdl_path, out):
-    from .cdl import read_cdl
-    from .cdl import widths as cdl_widths
+    from .cdl import read_cdl, widths as cdl_widths
     from .cells import GENERATORS
     if name not in GENERATORS:
         raise GenerateError(f"{name}: no generator")
