@@ -371,19 +371,28 @@ class _Cell:
 
     # side clearances
 
-    def rail_exempt(self, layer: str, box: Box) -> bool:
+    def outside_rails(self, layer: str, box: Box) -> list[Box]:
+        """The parts of a box that the side rule judges: rails and their straps
+        are exempt only inside their own band."""
         width = {"tap": self.rules.tie_height, "li1": self.rules.li1_rail_width,
                  "met1": self.rules.rail_width}.get(layer)
         if width is None:
-            return False
-        return any(box.overlaps_rows(low, high) for _, _, low, high in self.rail_rows(width))
+            return [box]
+        parts = [box]
+        for _, _, low, high in self.rail_rows(width):
+            clipped = []
+            for part in parts:
+                if part.y0 < low - TOLERANCE:
+                    clipped.append(Box(part.x0, part.y0, part.x1, min(part.y1, low)))
+                if part.y1 > high + TOLERANCE:
+                    clipped.append(Box(part.x0, max(part.y0, high), part.x1, part.y1))
+            parts = [part for part in clipped if part.y1 - part.y0 > TOLERANCE]
+        return parts
 
     def check_sides(self) -> None:
         for rule, layer, key in SIDE_RULES:
             side = self.rules.sides[key]
-            for box in self.shapes[layer]:
-                if self.rail_exempt(layer, box):
-                    continue
+            for box in (part for whole in self.shapes[layer] for part in self.outside_rails(layer, whole)):
                 if box.x0 < side - TOLERANCE:
                     self.report(rule, box.x0, box.cy,
                                 f"{layer} {box.x0:.3f} um from the left side, limit {side}")
