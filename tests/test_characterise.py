@@ -1,0 +1,224 @@
+# =============================================================================
+# test_characterise.py  characteriser against hand calculations
+# =============================================================================
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ipctune import characterise as ch
+from ipctune import measure, ngspice
+from ipctune.arcs import find_arcs
+from ipctune.switch import Function
+
+CASES = Path(__file__).resolve().parent / "cases" / "char"
+TT = ch.Corner("tt", "tt", 1.8, 25.0)
+
+# Slews down to 0.1 ps, so the first row is a step; RC stays under 0.5 ns.
+GRID = ch.Grid((0.0001, 0.01, 0.02, 0.05, 0.1, 0.2, 0.5),
+               (0.001, 0.002, 0.005, 0.01, 0.02, 0.03, 0.05))
+
+BUFFER = Function(("A",), ("Y",), lambda values: {"Y": values["A"]})
+INVERTER = Function(("A",), ("Y",), lambda values: {"Y": 1 - values["A"]})
+FUNCTIONS = {"rc_1": BUFFER, "swinv_1": INVERTER, "stuck_1": INVERTER,
+             "unknown_model": INVERTER}
+
+
+@pytest.fixture(scope="module")
+def models(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("char")
+    return ch.characterise(["rc_1", "swinv_1"], TT, GRID, folder, workers=2,
+                           netlists=CASES, functions=FUNCTIONS)
+
+
+def arc(model, out_edge):
+    return next(tables for tables in model.arcs if tables.arc.out_edge == out_edge)
+
+
+# -----------------------------------------------------------------------------
+# Hand calculations
+# -----------------------------------------------------------------------------
+
+def test_rc_delay_is_ln2_rc(models):
+    load = GRID.loads[3] * 1e-12
+    expected = math.log(2) * 10e3 * load * 1e9
+    for edge in ("rise", "fall"):
+        assert arc(models["rc_1"], edge).delay[0, 3] == pytest.approx(expected, rel=0.01)
+
+
+def test_rc_transition_is_ln4_rc(models):
+    load = GRID.loads[5] * 1e-12
+    expected = math.log(4) * 10e3 * load * 1e9
+    assert arc(models["rc_1"], "rise").transition[0, 5] == pytest.approx(expected, rel=0.01)
+
+
+def test_rise_and_fall_keep_their_own_resistance(models):
+    load = GRID.loads[3] * 1e-12
+    rise = arc(models["swinv_1"], "rise").delay[0, 3]
+    fall = arc(models["swinv_1"], "fall").delay[0, 3]
+    assert rise == pytest.approx(math.log(2) * 20e3 * load * 1e9, rel=0.02)
+    assert fall == pytest.approx(math.log(2) * 10e3 * load * 1e9, rel=0.02)
+
+
+def test_charging_energy_is_cv2(models):
+    # The table holds the supply energy less C V squared, so a switch
+    # inverter with no inner capacitance leaves nearly nothing.
+    load = GRID.loads[4] * 1e-12
+    cv2 = load * 1.8 ** 2 * 1e12
+    rise = arc(models["swinv_1"], "rise").energy[2, 4]
+    fall = arc(models["swinv_1"], "fall").energy[2, 4]
+    assert abs(rise) < 0.02 * cv2
+    assert abs(fall) < 0.02 * cv2
+
+
+def test_pin_capacitance_is_the_known_capacitor(models):
+    for tables in models["swinv_1"].arcs:
+        assert tables.capacitance == pytest.approx(0.002, rel=0.01)
+
+
+def test_leakage_is_v2_over_r(models):
+    expected = 1.8 ** 2 / 1e9 * 1e9
+    powers = list(models["swinv_1"].leakage.values())
+    assert len(powers) == 2
+    for power in powers:
+        assert power == pytest.approx(expected, rel=0.01)
+
+
+# -----------------------------------------------------------------------------
+# Failures
+# -----------------------------------------------------------------------------
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(ch.CharacteriseError, match="swinv_1: extracted netlist"):
+        ch.characterise(["swinv_1"], TT, GRID, tmp_path / "run", workers=1,
+                        netlists=tmp_path, functions=FUNCTIONS)
+
+
+def stuck_jobs(folder):
+    return ch.jobs_for("stuck_1", TT, GRID, folder, CASES, INVERTER)
+
+
+def test_stuck_output_names_the_point(tmp_path):
+    job = next(job for job in stuck_jobs(tmp_path) if job.arc is not None)
+    with pytest.raises(ch.CharacteriseError, match=r"stuck_1 A\w_Y\w at tt, slew 0.0001 ns, load 0.001 pF"):
+        ch.run_arc(job)
+
+
+def test_stuck_output_names_the_state(tmp_path):
+    job = next(job for job in stuck_jobs(tmp_path) if job.arc is None)
+    with pytest.raises(ch.CharacteriseError, match=r"stuck_1 leakage at tt, state .*Y settles at 0 V"):
+        ch.run_leakage(job)
+
+
+def test_ngspice_error_fails(tmp_path):
+    with pytest.raises(ch.CharacteriseError, match="unknown_model"):
+        ch.characterise(["unknown_model"], TT, GRID, tmp_path, workers=3,
+                        netlists=CASES, functions=FUNCTIONS)
+
+
+def test_garbled_waveform_fails(tmp_path, monkeypatch):
+    job = next(job for job in ch.jobs_for("swinv_1", TT, GRID, tmp_path, CASES, INVERTER)
+               if job.arc is not None)
+
+    def garbled(deck, folder, name):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "points.txt").write_text("time v(a)\n0.0 1.0e-x\n")
+        return ""
+
+    monkeypatch.setattr(ngspice, "run", garbled)
+    with pytest.raises(ch.CharacteriseError, match="swinv_1 A\\w_Y\\w at tt"):
+        ch.run_arc(job)
+
+
+def test_missing_value_in_log_fails():
+    with pytest.raises(ngspice.SimulationError, match="not printed: power_1"):
+        ngspice.values("power_0 = 1.0e-9\n", ["power_0", "power_1"])
+
+
+def test_garbled_value_in_log_fails():
+    with pytest.raises(ngspice.SimulationError, match="not a number"):
+        ngspice.values("power_0 = 1.0e-x\n", ["power_0"])
+
+
+# -----------------------------------------------------------------------------
+# Table check
+# -----------------------------------------------------------------------------
+
+def tables_with(delay):
+    arcs = find_arcs(INVERTER)
+    return ch.ArcTables(arcs[0], delay, delay + 0.01, np.zeros_like(delay), 0.002)
+
+
+def test_rising_table_passes():
+    delay = np.add.outer(np.arange(7) * 0.01, np.arange(7) * 0.1) + 0.02
+    ch.check_tables("swinv_1", tables_with(delay), GRID)
+
+
+def test_swapped_entries_fail():
+    delay = np.add.outer(np.arange(7) * 0.01, np.arange(7) * 0.1) + 0.02
+    delay[2, 3], delay[2, 4] = delay[2, 4], delay[2, 3]
+    with pytest.raises(ch.CharacteriseError, match="slew 0.02 ns, load 0.02 pF"):
+        ch.check_tables("swinv_1", tables_with(delay), GRID)
+
+
+def test_equal_neighbours_fail():
+    delay = np.add.outer(np.arange(7) * 0.01, np.arange(7) * 0.1) + 0.02
+    delay[6, 6] = delay[6, 5]
+    with pytest.raises(ch.CharacteriseError, match="load 0.05 pF"):
+        ch.check_tables("swinv_1", tables_with(delay), GRID)
+
+
+# -----------------------------------------------------------------------------
+# Measurements
+# -----------------------------------------------------------------------------
+
+def test_crossing_interpolates():
+    time = np.array([0.0, 1.0, 2.0])
+    assert measure.crossing(time, [0.0, 0.5, 1.5], 1.0, "rise") == pytest.approx(1.5)
+
+
+def test_crossing_of_the_wrong_edge_fails():
+    with pytest.raises(measure.MeasureError, match="no fall"):
+        measure.crossing([0.0, 1.0, 2.0], [0.0, 0.5, 1.5], 1.0, "fall")
+
+
+def test_integral_outside_the_run_fails():
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        measure.integral([0.0, 1.0], [1.0, 1.0], 0.5, 1.5)
+
+
+# -----------------------------------------------------------------------------
+# ngspice runs
+# -----------------------------------------------------------------------------
+
+LOOP_DECK = """* deck that fails at its second point
+V1 A 0 1
+R1 A 0 1k
+.control
+echo point 0 0
+op
+echo point 0 1
+tran 1p 0
+.endc
+.end
+"""
+
+
+def test_failure_names_the_last_point(tmp_path):
+    with pytest.raises(ngspice.SimulationError) as caught:
+        ngspice.run(LOOP_DECK, tmp_path, "loop")
+    assert caught.value.point == (0, 1)
+    assert "TSTOP" in str(caught.value)
+
+
+def test_clean_deck_passes(tmp_path):
+    log = ngspice.run(LOOP_DECK.replace("tran 1p 0", "tran 1p 1n"), tmp_path, "loop")
+    assert "point 0 1" in log
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ngspice.SimulationError, match="ngspice not found"):
+        ngspice.run(LOOP_DECK, tmp_path, "loop")
