@@ -1,0 +1,18 @@
+/* index_2 has three loads, the second row of values has two entries. */
+library (garbled) {
+    cell (inv_1) {
+        pin (Y) {
+            direction : output;
+            timing () {
+                related_pin : "A";
+                cell_fall (del_3_3) {
+                    index_1("0.01, 0.1, 1.0");
+                    index_2("0.001, 0.01, 0.1");
+                    values("0.10, 0.20, 0.30", \
+                           "0.11, 0.21", \
+                           "0.12, 0.22, 0.32");
+                }
+            }
+        }
+    }
+}
