@@ -9,7 +9,7 @@ CELLS   := tap fill inv_1 c2_1
 KIT     := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__nand2_1
 CONFIG  := signoff/ipc.toml
 
-.PHONY: all test venv cells extract signoff views clean
+.PHONY: all test venv cells extract lib signoff views bench-char clean
 
 all: signoff
 
@@ -36,7 +36,11 @@ cells: venv
 extract: cells
 	signoff extract $(CONFIG) $(CELLS) $(KIT)
 
-signoff: extract
+lib: extract
+	$(PY) -m ipctune lib $(CELLS)
+	$(PY) -m ipctune verilog $(CELLS)
+
+signoff: lib
 	signoff run $(CONFIG)
 
 test: venv
@@ -47,9 +51,15 @@ test: venv
 # Hand targets, never run by make, make test or CI
 # ----------------------------------------------------------------------------
 
-views: cells
+views: lib
+	mkdir -p lib verilog
 	cp build/lef/*.lef lef/
 	cp build/tech/ipc12t.tracks tech/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+
+bench-char: extract
+	$(PY) -m ipctune bench-char inv_1 c2_1
 
 clean:
 	rm -rf build

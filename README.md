@@ -8,10 +8,10 @@ The two commands below are all a fresh clone needs. Both first set up the packag
 
 | Command | What it does |
 |---|---|
-| `make` | generates every cell, extracts it and runs `signoff run signoff/ipc.toml` |
+| `make` | generates every cell, extracts it, characterises it at tt and ss and runs `signoff run signoff/ipc.toml` |
 | `make test` | runs the unit tests with pytest, then `make` |
 
-`make views` is run by hand before a commit. It copies the built LEF, the site LEF and the track file to their committed paths, and it is never run by `make`, `make test` or CI. Sign-off compares the committed views with the ones just built.
+Two targets are run by hand, never by `make`, `make test` or CI. `make views` copies the built LEF, site LEF, track file, Liberty and Verilog to their committed paths before a commit, and sign-off compares the committed views with the ones just built. `make bench-char` times the characterisation of inv_1 and c2_1 at each corner.
 
 ## 2. Tools
 
@@ -19,8 +19,10 @@ The project needs the tools below on `PATH`. CI checks for each and fails when o
 
 | Tool | Used for |
 |---|---|
-| `signoff` | the library's sign-off: DRC, LVS, LEF, abutment, originality, extraction and the later model checks |
-| Magic, Netgen, KLayout, ngspice | run by `signoff` |
+| `signoff` | the library's sign-off: DRC, LVS, LEF, abutment, originality, extraction, and the Liberty and Verilog against fresh ngspice runs |
+| Magic, Netgen, KLayout, OpenSTA, Yosys | run by `signoff` |
+| ngspice | the characteriser, and `signoff` |
+| Icarus Verilog, Yosys | the unit tests of the Verilog views |
 | Python 3.11, make | the generators and the flow |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and no release is cut while that list holds a row.
@@ -63,14 +65,54 @@ The cells below are built. Their device sizes come from `cells/CELL.cdl`, the on
 
 c2_1 is the static C-element with twelve devices. The hold devices are gated by Y and sit in series with the inputs, so no device fights another. Its gates run B2, spacer, A2, YH, A, B and X in sites 1 to 7. The strips at the starting sizes (nfet 0.42 um, pfet 0.84 um) leave room for only three li1 rows between them at the 0.40 um li1 pitch of the yield table. Therefore the two A gates are joined by a poly loop over the pfet strip, the two B gates by a loop under the nfet strip, and an empty site keeps the gate contacts of B2 and A2 0.25 um apart in poly. The cell is one site wider than a packing without the spacer, and 1.69 times the area of sky130_fd_sc_hd__maj3_1 (10.0096 um²). The three rows fit only while the nfets stay at 0.42 um and the pfets at 0.84 um or less, so the generator refuses wider devices in c2_1.
 
-## 5. Layout
+## 5. Characterisation
+
+`make lib` characterises every cell with logic on the netlist that `signoff extract` writes, at the two corners of the locked limits. The kit's `libs.tech/combined` models are used. The Liberty files are `lib/ipc12t_tt_025C_1v80.lib` and `lib/ipc12t_ss_100C_1v60.lib`, and `verilog/CELL.v` is written from the tt file. tap and fill appear in the Liberty with their area and supplies only.
+
+The measurements follow the table below.
+
+| Figure | Measurement |
+|---|---|
+| Delay | 50% of the input ramp to 50% of the output |
+| Transition | 20% to 80% of the output, which is also the input slew of the index |
+| Input | a straight ramp, 0 to 100% in the slew over 0.6 |
+| Internal energy | energy from VPWR from the input edge until the output has settled, less the quiet current before the edge, less C V² of the load on a rising output |
+| Pin capacitance | charge from the input's source over the swing, at the middle table point, the greatest over the pin's arcs for each edge |
+| Leakage | power from every source at the DC operating point of each input vector and held state, the state set by `.nodeset` |
+
+The grid is the 7 by 7 grid of sky130_fd_sc_hd__maj3_1 in the kit's Liberty (slews 0.01 to 1.5 ns, loads 0.0005 to 0.1557 pF), so the two cells can be read side by side at any point. Arcs are found from the cell's next-state function. Each input edge that moves the output gives an arc under a `when` condition on the other inputs, and the inputs are first walked from a vector that sets the state. A state-holding cell gets a one-node `statetable`.
+
+One ngspice process runs every point of an arc through a `.control` loop with `alterparam` and `reset`, so the models are loaded once. A process pool runs one process a core, each job in its own folder under `build/char`. An ngspice error, a missing crossing, an output that has not settled to within 2% of its rail, or a table that does not rise along the load axis stops the run with the cell, the arc and the table point named.
+
+The delays of c2_1 at the middle table point (slew 0.1225 ns, load 8.82 fF) are set beside those of sky130_fd_sc_hd__maj3_1 in the table below. The c2_1 figures are read from `lib/ipc12t_tt_025C_1v80.lib` as committed, and those of maj3_1 from the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`.
+
+| Arc | c2_1 (ps) | maj3_1 (ps) |
+|---|---|---|
+| A rising to output rising | 220.3 | 213.2 |
+| A falling to output falling | 237.8 | 412.1 |
+| B rising to output rising | 212.6 | 212.3 |
+| B falling to output falling | 244.6 | 392.6 |
+
+`make bench-char` gave the figures below on this commit, on a machine of 8 cores with 8 workers. Each cell and corner runs in a fresh process, and the peak is the largest resident set in its process tree.
+
+| Cell | Corner | Seconds | ngspice processes | Peak (MiB) |
+|---|---|---|---|---|
+| inv_1 | tt | 11.7 | 3 | 77 |
+| inv_1 | ss | 14.5 | 3 | 77 |
+| c2_1 | tt | 21.7 | 5 | 77 |
+| c2_1 | ss | 22.1 | 5 | 77 |
+
+tap and fill have no logic. The testbench `benches/rails.sp` stands in for them in sign-off. It holds the DC current between each cell's rails under 1 pA and prints the rail capacitance, which `signoff sim signoff/ipc.toml rails` gave as 0.356 fF for tap and 0.080 fF for fill at both corners.
+
+## 6. Layout
 
 | Path | Contents |
 |---|---|
-| `ipctune/` | package: technology loader, CDL reader, switch-level evaluator, frame checker, templates, views |
+| `ipctune/` | package: technology loader, CDL reader, switch-level evaluator, frame checker, templates, views, characteriser, Liberty reader and writer, Verilog writer |
 | `ipctune/cells/` | one generator a family |
 | `cells/` | hand-written CDL schematics |
-| `lef/` | committed LEF views, generated |
+| `lef/`, `lib/`, `verilog/` | committed views, generated |
+| `benches/` | testbenches that sign-off runs |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | unit tests, with own inputs in `tests/cases/` |
 | `doc/design_review.rst` | the design review of the plan and what covers each fault |
