@@ -11,7 +11,7 @@ import sys
 import time
 from pathlib import Path
 
-from ipctune.characterise import corners
+from ipctune.characterise import cores, corners
 from ipctune.tech import ROOT
 
 
@@ -40,8 +40,8 @@ def bench_char(cells: list[str], out: Path, jobs: int | None = None) -> int:
             runs = len(list((folder / "char").rglob("*.sp")))
             rows.append((cell, corner.name, seconds, runs, usage.ru_maxrss / 1024))
 
-    workers = jobs or os.cpu_count()
-    print(f"characterisation, {workers} workers on {os.cpu_count()} cores")
+    workers = jobs or cores()
+    print(f"characterisation, {workers} workers on {cores()} cores")
     print(f"{'cell':<8} {'corner':<6} {'seconds':>8} {'ngspice':>8} {'peak MiB':>9}")
     for cell, corner, seconds, runs, peak in rows:
         print(f"{cell:<8} {corner:<6} {seconds:>8.1f} {runs:>8d} {peak:>9.0f}")

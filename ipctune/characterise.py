@@ -377,6 +377,11 @@ def check_tables(cell: str, tables: ArcTables, table: Grid) -> None:
 # Cells
 # -----------------------------------------------------------------------------
 
+def cores() -> int:
+    """Cores this process may run on, which taskset and CI runners can limit."""
+    return len(os.sched_getaffinity(0)) or 1
+
+
 @dataclass
 class CellModel:
     name:      str
@@ -406,7 +411,7 @@ def characterise(cells: list[str], corner: Corner, table: Grid, folder: Path,
     models = {cell: CellModel(cell, functions[cell]) for cell in cells}
     jobs = [job for cell in cells
             for job in jobs_for(cell, corner, table, folder, netlists, functions[cell])]
-    workers = workers or os.cpu_count() or 1
+    workers = workers or cores()
     with ProcessPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(_run, job): job for job in jobs}
         try:
