@@ -91,8 +91,8 @@ gives the section of the ipctune architecture that holds each fix.
      - 3.1
      - ``tests/test_make.py`` reads ``make -n`` for ``make`` and
        ``make test`` and finds no write to ``lef/``, ``lib/``, ``verilog/``
-       or ``doc/``. The rebuilt comparison of the Liberty is not built yet
-       and comes with the characteriser.
+       or ``doc/``. signoff rebuilt compares the committed LEF, track file,
+       Liberty and Verilog with the ones just built.
    * - R5
      - Power-up in stage states (1,0,0,0) with both requests and the output
        acknowledge low. The pipeline passes on a token that no client sent,
@@ -230,3 +230,50 @@ its fix and what covers it.
      - Fixed in the template. li1 keeps 0.10 um and met1 0.085 um from each
        side, rails and their tie straps aside.
      - ``tests/test_frame.py`` on every generated cell.
+
+
+3. Review of the c2_1 redraw
+============================
+
+A third review read the requirements, the plan and a change to the c2_1
+arrangement (eight sites, pins on two met1 tracks, a width range for the
+tuner and range corners in a second configuration). It used the kit's rule
+numbers, one Magic spacing run and one signoff run on a scratch copy. The
+table below gives its four findings. None of their fixes is built yet, and
+each has a row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Item
+     - Failing case
+     - Fix
+     - Covered by
+   * - R12
+     - The gate order B2, B, A, YH, A2, X puts the hold-node contacts on
+       both sides of xb, so pin B reaches only the met1 track at 1.87 um.
+     - The order keeps both hold nodes on one side of xb (B2, A2, YH, A, B,
+       X).
+     - Not built yet: the eight-site c2_1 (``cell:c2_1_eight_sites``). The
+       frame test's pin_access count runs on every cell drawn now.
+   * - R13
+     - At nfet 0.65 um and pfet 1.00 um no eight-site order fits its gate
+       contacts between the strips.
+     - The stack range is capped by nfet plus pfet at 1.58 um, and the
+       output inverter grows only in the nine-site arrangement.
+     - Not built yet: the width ranges in the technology file
+       (``tech:width_ranges``) and the range corners in
+       ``signoff/sizes.toml`` (``step:sizes``).
+   * - R14
+     - In an unbroken strip every neighbouring gate pair shares a node, so a
+       search that moves one device width is refused at every step.
+     - The tuner's variables are width groups of the arrangement, and the
+       arrangement itself.
+     - Not built yet: the tuner and its group-move test (``tuner``,
+       ``tune:c2_1_bounds``).
+   * - R15
+     - The range corners were to be checked by kit DRC and LVS only, which
+       pass the faults of R12 and R13.
+     - The frame test runs on every range corner, and so will ``make dfm``.
+     - Not built yet: ``step:sizes`` and ``step:dfm``.

@@ -135,15 +135,14 @@ def edge_time(arc: arclib.Arc) -> float:
 def arc_deck(cell: str, netlist: Path, arc: arclib.Arc, corner: Corner, table: Grid,
              output_file: str = "points.txt") -> str:
     names = ports(netlist, cell)
-    function = FUNCTIONS[cell] if cell in FUNCTIONS else None
-    inputs = function.inputs if function else (arc.pin,) + tuple(name for name, _ in arc.side)
+    inputs = [name for name, _ in arc.path[0].inputs]
     edge_at = edge_time(arc)
     slews = " ".join(f"{value * 1e-9:.6g}" for value in table.slews)
     loads = " ".join(f"{value * 1e-12:.6g}" for value in table.loads)
     probes = " ".join([f"v({arc.pin})", f"v({arc.output})", "i(vvpwr)", f"i(v{arc.pin})"])
 
     lines = [f"* {cell} {arc.name} at {corner.name}",
-             ngspice.header(corner.__dict__, [netlist]),
+             ngspice.header(corner.process, corner.temp, [netlist]),
              f".param vdd={corner.vdd} slew={table.slews[0] * 1e-9:.6g} load={table.loads[0] * 1e-12:.6g}",
              "VVPWR VPWR 0 {vdd}",
              "VVGND VGND 0 0"]
@@ -191,7 +190,7 @@ def leakage_deck(cell: str, netlist: Path, states: list[arclib.Node], corner: Co
     inputs = [name for name, _ in states[0].inputs]
     held = [name for name, _ in states[0].state]
     lines = [f"* {cell} leakage at {corner.name}",
-             ngspice.header(corner.__dict__, [netlist]),
+             ngspice.header(corner.process, corner.temp, [netlist]),
              ".param " + " ".join(f"level_{net}=0" for net in inputs + held),
              ".options abstol=1e-15",
              f"VVPWR VPWR 0 {corner.vdd}",

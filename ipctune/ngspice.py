@@ -37,10 +37,10 @@ class SimulationError(Exception):
         self.point = point
 
 
-def header(corner, netlists):
+def header(process, temp, netlists):
     """Model, temperature and netlist cards of a deck at one corner."""
-    lines = [f'.lib "{MODELS}" {corner["process"]}',
-             f'.temp {corner["temp"]}']
+    lines = [f'.lib "{MODELS}" {process}',
+             f'.temp {temp}']
     lines += [f'.include "{Path(path).resolve()}"' for path in netlists]
     return "\n".join(lines)
 
