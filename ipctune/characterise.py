@@ -132,8 +132,7 @@ def edge_time(arc: arclib.Arc) -> float:
     return len(arc.path) * SETUP_STEP
 
 
-def arc_deck(cell: str, netlist: Path, arc: arclib.Arc, corner: Corner, table: Grid,
-             output_file: str = "points.txt") -> str:
+def arc_deck(cell: str, netlist: Path, arc: arclib.Arc, corner: Corner, table: Grid) -> str:
     names = ports(netlist, cell)
     inputs = [name for name, _ in arc.path[0].inputs]
     edge_at = edge_time(arc)
@@ -170,7 +169,7 @@ def arc_deck(cell: str, netlist: Path, arc: arclib.Arc, corner: Corner, table: G
               f"    let step = stop/{SAMPLES}",
               "    echo point $&i $&j",
               "    tran $&step $&stop",
-              f"    wrdata {output_file} {probes}",
+              f"    wrdata points.txt {probes}",
               "    let j = j + 1",
               "  end",
               "  let i = i + 1",
@@ -242,13 +241,8 @@ def split_points(path: Path, columns: list[str], count: int):
             raise ngspice.SimulationError(f"{path.name}: data before the first header")
     if len(blocks) != count:
         raise ngspice.SimulationError(f"{path.name}: {len(blocks)} runs, expected {count}")
-    runs = []
-    for index, block in enumerate(blocks):
-        single = path.with_name(f"{path.stem}.{index}.txt")
-        single.write_text("\n".join(block) + "\n")
-        runs.append(ngspice.read_wrdata(single, columns))
-        single.unlink()
-    return runs
+    return [ngspice.parse_wrdata(block, f"{path.name} run {index}", columns)
+            for index, block in enumerate(blocks)]
 
 
 def measure_point(time, waves, arc: arclib.Arc, vdd: float, load: float, edge_at: float):

@@ -116,23 +116,27 @@ def read_wrdata(path, columns):
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"{path.name}: no waveform written")
-    lines = path.read_text().splitlines()
+    return parse_wrdata(path.read_text().splitlines(), path.name, columns)
+
+
+def parse_wrdata(lines, source, columns):
+    """Parse the header and rows of one wrdata run; `source` names it in errors."""
     if len(lines) < 3:
-        raise SimulationError(f"{path.name}: fewer than two samples")
+        raise SimulationError(f"{source}: fewer than two samples")
 
     names = [name.lower() for name in lines[0].split()]
     wanted = ["time"] + [column.lower() for column in columns]
     if names != wanted:
-        raise SimulationError(f"{path.name}: columns {' '.join(names)}, "
+        raise SimulationError(f"{source}: columns {' '.join(names)}, "
                               f"expected {' '.join(wanted)}")
     try:
         data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
     except ValueError as error:
-        raise SimulationError(f"{path.name}: {error}") from None
+        raise SimulationError(f"{source}: {error}") from None
     if data.ndim != 2 or data.shape[1] != len(wanted):
-        raise SimulationError(f"{path.name}: rows of unequal length")
+        raise SimulationError(f"{source}: rows of unequal length")
     if not np.all(np.isfinite(data)):
-        raise SimulationError(f"{path.name}: a value is not finite")
+        raise SimulationError(f"{source}: a value is not finite")
     if np.any(np.diff(data[:, 0]) < 0):
-        raise SimulationError(f"{path.name}: time runs backwards")
+        raise SimulationError(f"{source}: time runs backwards")
     return data[:, 0], {column: data[:, index + 1] for index, column in enumerate(columns)}

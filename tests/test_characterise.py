@@ -222,3 +222,12 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ngspice.SimulationError, match="ngspice not found"):
         ngspice.run(LOOP_DECK, tmp_path, "loop")
+
+
+def test_too_few_runs_in_the_waveform_file_fail(tmp_path):
+    run = "time v(a)\n0.0 0.0\n1.0e-9 1.8\n"
+    path = tmp_path / "points.txt"
+    path.write_text(run * 2)
+    with pytest.raises(ngspice.SimulationError, match="2 runs, expected 49"):
+        ch.split_points(path, ["v(a)"], 49)
+    assert len(ch.split_points(path, ["v(a)"], 2)) == 2
