@@ -13,6 +13,7 @@ from pathlib import Path
 
 import yaml
 
+from ipctune.errors import SourceError
 from ipctune.tech import TECH_FILE as TECH
 from ipctune.tech import TechError, load_tech
 
@@ -32,18 +33,8 @@ BIN_LIMIT = re.compile(r"(?<![\w.])(lmin|lmax|wmin|wmax)\s*=\s*([-+.\w]+)", re.I
 # Data
 # -----------------------------------------------------------------------------
 
-class CdlError(Exception):
+class CdlError(SourceError):
     """A CDL, technology or model file that cannot be read or breaks a rule."""
-
-    def __init__(self, message: str, path: str | os.PathLike | None = None,
-                 line: int | None = None):
-        self.message = message
-        self.path = None if path is None else Path(path)
-        self.line = line
-        where = "" if path is None else str(path)
-        if line is not None:
-            where += f":{line}"
-        super().__init__(f"{where}: {message}" if where else message)
 
 
 @dataclass(frozen=True)

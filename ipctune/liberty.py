@@ -10,23 +10,15 @@ from bisect import bisect_right
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ipctune.errors import SourceError
+
 
 # -----------------------------------------------------------------------------
 # Reader
 # -----------------------------------------------------------------------------
 
-class LibertyError(Exception):
+class LibertyError(SourceError):
     """A Liberty file that cannot be read, or a table that does not fit."""
-
-    def __init__(self, message: str, path: str | os.PathLike | None = None,
-                 line: int | None = None):
-        self.message = message
-        self.path = None if path is None else str(path)
-        self.line = line
-        where = "" if path is None else str(path)
-        if line is not None:
-            where += f":{line}"
-        super().__init__(f"{where}: {message}" if where else message)
 
 
 @dataclass(eq=False)
