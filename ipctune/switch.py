@@ -6,7 +6,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 from itertools import product
-from typing import Callable, Mapping
+from typing import Callable, Iterator, Mapping
 
 from ipctune.cdl import Cell
 
@@ -34,7 +34,9 @@ class Function:
     next_state maps the inputs and the previous outputs (and any internal nets
     listed in held) to the new outputs. A cell with next_state None carries no
     logic and must contain no devices. With driven set, every output must be
-    driven through a conducting path in every input and state.
+    driven through a conducting path in every input and state. Where defined
+    is given, the reference holds only in the inputs and previous states for
+    which it returns true.
     """
 
     inputs:     tuple[str, ...]
@@ -42,6 +44,10 @@ class Function:
     next_state: Callable[[Mapping[str, int]], dict[str, int]] | None
     held:       tuple[str, ...] = ()
     driven:     bool = True
+    defined:    Callable[[Mapping[str, int]], bool] | None = None
+
+    def holds(self, values: Mapping[str, int]) -> bool:
+        return self.defined is None or self.defined(values)
 
     @property
     def state_nets(self) -> tuple[str, ...]:
@@ -57,11 +63,25 @@ def _c_element(values: Mapping[str, int]) -> dict[str, int]:
     return {"Y": a & b | y & (a | b)}
 
 
+def _mutex(values: Mapping[str, int]) -> dict[str, int]:
+    g1b, g2b = values["g1b"], values["g2b"]
+    if not (values["R1"] and values["R2"]):
+        g1b, g2b = 1 - values["R1"], 1 - values["R2"]
+    return {"g1b": g1b, "g2b": g2b, "G1": g2b & (1 - g1b), "G2": g1b & (1 - g2b)}
+
+
+def _mutex_defined(values: Mapping[str, int]) -> bool:
+    # Both requests high with the latch holding no grant (or both) has no
+    # defined winner: the latch resolves by its own noise and mismatch.
+    return not (values["R1"] and values["R2"] and values["g1b"] == values["g2b"])
+
+
 NO_LOGIC = Function((), (), None)
 
 FUNCTIONS: dict[str, Function] = {
     "inv_1": Function(("A",),     ("Y",), _inverter),
     "c2_1":  Function(("A", "B"), ("Y",), _c_element),
+    "mutex_1": Function(("R1", "R2"), ("G1", "G2"), _mutex, held=("g1b", "g2b"), defined=_mutex_defined),
     "tap":   NO_LOGIC,
     "fill":  NO_LOGIC,
 }
@@ -77,8 +97,8 @@ def _conducts(kind: str, gate: int | None) -> bool:
     return gate == 1 if kind == "nfet" else gate == 0
 
 
-def _resolve(cell: Cell, drivers: Mapping[str, int],
-             values: Mapping[str, int | None]) -> tuple[dict[str, int | None], set[str]]:
+def _resolve(cell: Cell, drivers: Mapping[str, int], values: Mapping[str, int | None],
+             gates: Mapping[str, int]) -> tuple[dict[str, int | None], set[str]]:
     """One pass: the value of every free net from the gates of this pass."""
     parent = {net: net for net in values}
 
@@ -91,7 +111,7 @@ def _resolve(cell: Cell, drivers: Mapping[str, int],
     # channels that conduct
     attached = []
     for device in cell.devices:
-        gate = drivers.get(device.gate, values.get(device.gate))
+        gate = _gate_level(device.gate, drivers, values, gates)
         if not _conducts(device.kind, gate):
             continue
         drain, source = device.drain, device.source
@@ -131,13 +151,24 @@ def _resolve(cell: Cell, drivers: Mapping[str, int],
     return resolved, driven
 
 
-def settle(cell: Cell, inputs: Mapping[str, int],
+def _gate_level(net: str, drivers: Mapping[str, int], values: Mapping[str, int | None],
+                gates: Mapping[str, int]) -> int | None:
+    if net in gates:
+        return gates[net]
+    return drivers.get(net, values.get(net))
+
+
+def passes(cell: Cell, inputs: Mapping[str, int],
            previous: Mapping[str, int] | None = None,
-           limit: int | None = None) -> Settled:
-    """Iterate the cell to a fixed point.
+           limit: int | None = None,
+           gates: Mapping[str, int] | None = None) -> Iterator[Settled]:
+    """Yield the nets after each pass, ending with the pass that changes nothing.
 
     Nets not named in previous start unknown. A net reached through
     conducting channels from neither supply nor an input keeps its value.
+    A free net named in gates shows that level to every gate it drives,
+    whatever its own channels give it, so a slow node can be held while
+    the rest of the cell moves on.
     """
     nets = cell.nets
     drivers = dict(SUPPLIES)
@@ -149,29 +180,38 @@ def settle(cell: Cell, inputs: Mapping[str, int],
         drivers[net] = level
 
     values: dict[str, int | None] = {net: None for net in nets if net not in drivers}
-    for net, level in (previous or {}).items():
+    held = dict(gates or {})
+    for net, level in [*(previous or {}).items(), *held.items()]:
         if net not in values:
             raise SwitchError(f"{net} is not a free net of {cell.name}")
         if level not in (0, 1):
             raise SwitchError(f"{net}={level} is not 0 or 1")
-        values[net] = level
+    values.update(previous or {})
 
     # Each pass updates every net from the values of the pass before, so
     # feedback (Y gating the hold devices) is first seen with the previous Y.
     limit = limit or 4 * len(nets) + 8
     for _ in range(limit):
-        resolved, driven = _resolve(cell, drivers, values)
+        resolved, driven = _resolve(cell, drivers, values, held)
+        yield Settled({**drivers, **resolved}, frozenset(driven))
         if resolved == values:
-            break
+            return
         values = resolved
-    else:
-        raise SwitchError(f"no fixed point after {limit} passes (oscillation)")
+    raise SwitchError(f"no fixed point after {limit} passes (oscillation)")
+
+
+def settle(cell: Cell, inputs: Mapping[str, int],
+           previous: Mapping[str, int] | None = None,
+           limit: int | None = None,
+           gates: Mapping[str, int] | None = None) -> Settled:
+    """Iterate the cell to a fixed point, as the last of its passes."""
+    *_, settled = passes(cell, inputs, previous, limit, gates)
 
     for device in cell.devices:
-        if device.gate not in drivers and values.get(device.gate) is None:
+        if _gate_level(device.gate, {}, settled.values, gates or {}) is None:
             raise SwitchError(f"gate {device.gate} of X{device.name} is undetermined")
 
-    return Settled({**drivers, **values}, frozenset(driven))
+    return settled
 
 
 # -----------------------------------------------------------------------------
@@ -207,6 +247,8 @@ def check_cell(cell: Cell, functions: Mapping[str, Function] = FUNCTIONS) -> lis
             label = " ".join(f"{net}={level}" for net, level in inputs.items())
             label += ", previous " + " ".join(f"{net}={level}" for net, level in previous.items())
             label = f"{cell.name} {label}"
+            if not function.holds({**inputs, **previous}):
+                continue
             expected = function.next_state({**inputs, **previous})
 
             try:

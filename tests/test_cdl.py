@@ -2,12 +2,13 @@
 # test_cdl.py  CDL reader, model bins and switch-level checks
 # =============================================================================
 
+from itertools import product
 from pathlib import Path
 
 import pytest
 
 from ipctune.cdl import CdlError, check_size, model_bins, read_cdl, widths
-from ipctune.switch import FUNCTIONS, SwitchError, check_cell, settle
+from ipctune.switch import FUNCTIONS, SwitchError, check_cell, passes, settle
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CELLS = REPOSITORY / "cells"
@@ -15,7 +16,7 @@ CASES = Path(__file__).resolve().parent / "cases" / "cdl"
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
-FIRST_CELLS = {"inv_1", "c2_1", "tap", "fill"}
+FIRST_CELLS = {"inv_1", "c2_1", "mutex_1", "tap", "fill"}
 
 
 # -----------------------------------------------------------------------------
@@ -106,6 +107,187 @@ def test_cell_without_reference_is_an_error():
 
 def test_reference_table():
     assert set(FUNCTIONS) == FIRST_CELLS
+
+
+def test_passes_end_at_fixed_point():
+    cell = read_cdl(CELLS / "c2_1.cdl")
+    steps = list(passes(cell, {"A": 1, "B": 1}, {"Y": 0}))
+    assert steps[0].values["Y"] == 0
+    assert steps[-1].values == steps[-2].values
+    assert steps[-1] == settle(cell, {"A": 1, "B": 1}, {"Y": 0})
+
+
+def test_pass_limit_edge():
+    cell = read_cdl(CELLS / "c2_1.cdl")
+    count = len(list(passes(cell, {"A": 1, "B": 1}, {"Y": 0})))
+    assert settle(cell, {"A": 1, "B": 1}, {"Y": 0}, limit=count).values["Y"] == 1
+    with pytest.raises(SwitchError, match=f"no fixed point after {count - 1} passes"):
+        settle(cell, {"A": 1, "B": 1}, {"Y": 0}, limit=count - 1)
+
+
+def test_passes_oscillation_is_an_error():
+    ring = read_cdl(CASES / "ring3.cdl")
+    with pytest.raises(SwitchError, match="no fixed point after 5 passes"):
+        list(passes(ring, {}, {"a": 0, "b": 0, "c": 0}, limit=5))
+
+
+def test_bad_gate_levels():
+    cell = read_cdl(CELLS / "c2_1.cdl")
+    for gates, message in (({"A": 1},    "A is not a free net"),
+                           ({"VPWR": 1}, "VPWR is not a free net"),
+                           ({"zz": 1},   "zz is not a free net"),
+                           ({"Y": 2},    "Y=2 is not 0 or 1")):
+        with pytest.raises(SwitchError, match=message):
+            settle(cell, {"A": 1, "B": 0}, {"Y": 0}, gates=gates)
+
+
+# -----------------------------------------------------------------------------
+# Mutex
+# -----------------------------------------------------------------------------
+
+MUTEX = FUNCTIONS["mutex_1"]
+
+# Both grants are high in the first pass from these states. No input holds
+# both latch nodes low, but power-up can start there, and from it every
+# filter pfet conducts while the latch pull-ups recharge the other node.
+OVERLAP_MISSES = [
+    "R1=0 R2=0, previous G1=0 G2=0 g1b=0 g2b=0",
+    "R1=0 R2=1, previous G1=0 G2=0 g1b=0 g2b=0",
+    "R1=1 R2=0, previous G1=0 G2=0 g1b=0 g2b=0",
+]
+
+
+def mutex_states(defined=True):
+    for levels in product((0, 1), repeat=len(MUTEX.inputs)):
+        inputs = dict(zip(MUTEX.inputs, levels))
+        for stored in product((0, 1), repeat=len(MUTEX.state_nets)):
+            previous = dict(zip(MUTEX.state_nets, stored))
+            if MUTEX.holds({**inputs, **previous}) == defined:
+                yield inputs, previous
+
+
+def state_label(inputs, previous):
+    return (" ".join(f"{net}={level}" for net, level in inputs.items()) + ", previous "
+            + " ".join(f"{net}={level}" for net, level in previous.items()))
+
+
+def overlaps(cell):
+    return [state_label(inputs, previous) for inputs, previous in mutex_states()
+            if any(step.values["G1"] == step.values["G2"] == 1
+                   for step in passes(cell, inputs, previous))]
+
+
+def handover_failures(cell):
+    # The other grant is held high at the gates only, as if it were still
+    # falling into a large load, while its own node settles from the latch.
+    failures = []
+    for grant, other in (("G1", "G2"), ("G2", "G1")):
+        for inputs, previous in mutex_states():
+            label = f"{grant} with {other} high, {state_label(inputs, previous)}"
+            try:
+                settled = settle(cell, inputs, previous, gates={other: 1})
+            except SwitchError as error:
+                failures.append(f"{label}: {error}")
+                continue
+            if grant not in settled.driven:
+                failures.append(f"{label}: {grant} is not driven")
+            elif settled.values[grant] != 0:
+                failures.append(f"{label}: {grant}={settled.values[grant]}")
+    return failures
+
+
+def grant_and_wait(cell, inputs, previous):
+    settled = settle(cell, inputs, previous)
+    assert {"G1", "G2"} <= settled.driven
+    return settled.values["G1"], settled.values["G2"]
+
+
+def test_mutex_single_request_grants():
+    cell = read_cdl(CELLS / "mutex_1.cdl")
+    for stored in product((0, 1), repeat=len(MUTEX.state_nets)):
+        previous = dict(zip(MUTEX.state_nets, stored))
+        assert grant_and_wait(cell, {"R1": 1, "R2": 0}, previous) == (1, 0)
+        assert grant_and_wait(cell, {"R1": 0, "R2": 1}, previous) == (0, 1)
+
+
+def test_mutex_second_request_waits():
+    cell = read_cdl(CELLS / "mutex_1.cdl")
+    first  = {"G1": 1, "G2": 0, "g1b": 0, "g2b": 1}
+    second = {"G1": 0, "G2": 1, "g1b": 1, "g2b": 0}
+    assert grant_and_wait(cell, {"R1": 1, "R2": 1}, first) == (1, 0)
+    assert grant_and_wait(cell, {"R1": 1, "R2": 1}, second) == (0, 1)
+
+
+def test_mutex_release_hands_over():
+    cell = read_cdl(CELLS / "mutex_1.cdl")
+    first  = {"G1": 1, "G2": 0, "g1b": 0, "g2b": 1}
+    second = {"G1": 0, "G2": 1, "g1b": 1, "g2b": 0}
+    assert grant_and_wait(cell, {"R1": 0, "R2": 1}, first) == (0, 1)
+    assert grant_and_wait(cell, {"R1": 1, "R2": 0}, second) == (1, 0)
+
+
+def test_mutex_undefined_states():
+    left_out = list(mutex_states(defined=False))
+    assert len(left_out) == 8
+    for inputs, previous in left_out:
+        assert inputs == {"R1": 1, "R2": 1}
+        assert previous["g1b"] == previous["g2b"]
+
+
+def test_mutex_grants_exclusive_when_settled():
+    cell = read_cdl(CELLS / "mutex_1.cdl")
+    for inputs, previous in mutex_states():
+        settled = settle(cell, inputs, previous)
+        assert not settled.values["G1"] == settled.values["G2"] == 1, state_label(inputs, previous)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: both grants high in the first pass "
+                                       "from the states in OVERLAP_MISSES")
+def test_mutex_grants_exclusive_in_every_pass():
+    assert overlaps(read_cdl(CELLS / "mutex_1.cdl")) == []
+
+
+def test_mutex_overlap_only_in_listed_states():
+    assert overlaps(read_cdl(CELLS / "mutex_1.cdl")) == OVERLAP_MISSES
+
+
+def test_mutex_handover():
+    cell = read_cdl(CELLS / "mutex_1.cdl")
+    assert handover_failures(cell) == []
+
+    # R1 released while R2 waits, G1 still high at the gates
+    previous = {"G1": 1, "G2": 0, "g1b": 0, "g2b": 1}
+    settled = settle(cell, {"R1": 0, "R2": 1}, previous, gates={"G1": 1})
+    assert (settled.values["g1b"], settled.values["g2b"]) == (1, 0)
+    assert settled.values["G1"] == settled.values["G2"] == 0
+    assert "G2" in settled.driven
+
+
+def test_mutex_filter_on_own_node_fails():
+    path = CASES / "mutex_1_filter_own_node.cdl"
+    assert path.read_text().startswith("* DELIBERATE TEST BUG\n")
+    expected = [f"mutex_1 {state_label(inputs, previous)}: G1=0, expected 1"
+                for inputs, previous in mutex_states()
+                if MUTEX.next_state({**inputs, **previous})["G1"] == 1]
+    assert len(expected) == 20
+    assert "mutex_1 R1=1 R2=0, previous G1=0 G2=0 g1b=1 g2b=1: G1=0, expected 1" in expected
+    assert check_cell(read_cdl(path)) == expected
+
+
+def test_mutex_without_handover_fails():
+    path = CASES / "mutex_1_no_handover.cdl"
+    assert path.read_text().startswith("* DELIBERATE TEST BUG\n")
+    cell = read_cdl(path)
+    assert check_cell(cell) == []
+
+    # fails exactly where the latch has handed over to the grant
+    expected = [f"{grant} with {other} high, {state_label(inputs, previous)}: {grant}=1"
+                for grant, other in (("G1", "G2"), ("G2", "G1"))
+                for inputs, previous in mutex_states()
+                if MUTEX.next_state({**inputs, **previous})[grant] == 1]
+    assert len(expected) == 40
+    assert "G2 with G1 high, R1=0 R2=1, previous G1=1 G2=0 g1b=0 g2b=1: G2=1" in expected
+    assert handover_failures(cell) == expected
 
 
 # -----------------------------------------------------------------------------
