@@ -5,8 +5,9 @@
 from pathlib import Path
 
 from .layout import HEIGHT, TECH, GenerateError, write_gds
+from .switch import FUNCTIONS
 
-OUTPUTS = {"Y"}
+OUTPUTS = {output for function in FUNCTIONS.values() for output in function.outputs}
 CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 
 
@@ -33,7 +34,7 @@ def build_cell(name, cdl_path, out):
     gate_area = {}
     for device in schematic.devices:
         gate_area[device.gate] = gate_area.get(device.gate, 0.0) + device.w * device.l
-    lef.write_text(cell_lef(cell, gate_area))
+    lef.write_text(cell_lef(cell, gate_area, schematic.ports))
     return gds, lef
 
 
@@ -41,7 +42,7 @@ def build_cell(name, cdl_path, out):
 # LEF
 # ----------------------------------------------------------------------------
 
-def cell_lef(cell, gate_area):
+def cell_lef(cell, gate_area, ports=()):
     header = TECH["frame"]
     pin_rects = {tuple(r) for rects in cell.pins.values() for r in rects}
     rails = {tuple(box) for _, box in cell.rail_pins()}
@@ -59,7 +60,8 @@ def cell_lef(cell, gate_area):
         f"  SITE {header['site']} ;",
     ]
 
-    for name in sorted(cell.pins):
+    order = {name: index for index, name in enumerate(ports)}
+    for name in sorted(cell.pins, key=lambda pin: (order.get(pin, len(order)), pin)):
         lines += [f"  PIN {name}"]
         if name in OUTPUTS:
             lines += ["    DIRECTION OUTPUT ;", "    USE SIGNAL ;",

@@ -19,6 +19,7 @@ from ipctune.frame import FrameError, check_gds, check_shapes, read_gds
 REPO = Path(__file__).resolve().parents[1]
 CASES = sorted((REPO / "tests" / "cases" / "frame").glob("*.yaml"))
 CELLS = ("tap", "fill", "inv_1", "c2_1")
+GENERATED = CELLS + ("mutex_1",)
 SITE = 0.46
 HEIGHT = 4.08
 
@@ -452,16 +453,16 @@ def generated(tmp_path_factory):
             return state["dir"]
 
         build = REPO / "build" / "gds"
-        if all((build / f"{name}.gds").is_file() for name in CELLS):
+        if all((build / f"{name}.gds").is_file() for name in GENERATED):
             state["dir"] = build
             return build
 
         work = tmp_path_factory.mktemp("build")
         environment = dict(os.environ, PYTHONPATH=os.pathsep.join(
             filter(None, [str(REPO), os.environ.get("PYTHONPATH")])))
-        result = subprocess.run([sys.executable, "-m", "ipctune", "cells", *CELLS, "--out", str(work)],
+        result = subprocess.run([sys.executable, "-m", "ipctune", "cells", *GENERATED, "--out", str(work)],
                                 cwd=work, env=environment, capture_output=True, text=True, timeout=600)
-        missing = [name for name in CELLS if not (work / "gds" / f"{name}.gds").is_file()]
+        missing = [name for name in GENERATED if not (work / "gds" / f"{name}.gds").is_file()]
         if result.returncode != 0 or missing:
             state["error"] = (f"cell generator failed (exit {result.returncode}, missing {missing})\n"
                               f"{result.stderr[-2000:]}")
@@ -472,7 +473,7 @@ def generated(tmp_path_factory):
     return folder
 
 
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name", GENERATED)
 def test_generated_cell_clean(name, tech, generated):
     findings = check_gds(generated() / f"{name}.gds", tech)
     assert findings == [], "\n".join(map(str, findings))

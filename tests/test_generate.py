@@ -42,9 +42,11 @@ def test_committed_cells_generate(tmp_path):
     ("inv_1", "generate/inv_1_unknown_device.cdl"),
     ("inv_1", "generate/inv_1_over_template.cdl"),
     ("c2_1", "generate/c2_1_unequal_neighbours.cdl"),
+    ("mutex_1", "generate/mutex_1_wide_pfets.cdl"),
+    ("mutex_1", "generate/mutex_1_unequal_strips.cdl"),
     ("inv_1", None),
 ], ids=["width under bound", "unknown model", "garbled width", "garbled card", "unknown device",
-        "over the template", "unequal neighbours", "missing CDL"])
+        "over the template", "unequal neighbours", "mutex rows", "mutex strips", "missing CDL"])
 def test_bad_input_writes_nothing(tmp_path, cell, case):
     result = generate_case(tmp_path, cell, case)
     assert result.returncode == 1
@@ -56,6 +58,20 @@ def test_bad_input_writes_nothing(tmp_path, cell, case):
 def test_width_at_template_bound(tmp_path):
     result = generate_case(tmp_path, "inv_1", "generate/inv_1_at_template.cdl")
     assert result.returncode == 0, result.stderr
+
+
+def test_mutex_rows_at_bound(tmp_path):
+    result = generate_case(tmp_path, "mutex_1", "generate/mutex_1_widest_pfets.cdl")
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("case, message", [
+    ("generate/mutex_1_wide_pfets.cdl", "3 li1 rows"),
+    ("generate/mutex_1_unequal_strips.cdl", "one width"),
+])
+def test_mutex_refusal_names_the_bound(tmp_path, case, message):
+    result = generate_case(tmp_path, "mutex_1", case)
+    assert message in result.stderr
 
 
 def test_width_follows_cdl(tmp_path):
@@ -89,3 +105,22 @@ def test_antenna_areas_by_hand(tmp_path):
 
     # Y's drains run 0.30 um from gate X's edge to the strip's end, in both strips
     assert antenna(lef, "Y") == {"ANTENNADIFFAREA": pytest.approx(0.30 * (0.42 + 0.84), abs=1e-4)}
+
+
+def test_mutex_pins_by_hand(tmp_path):
+    result = generate("mutex_1", ROOT / "cells", tmp_path)
+    assert result.returncode == 0, result.stderr
+    lef = (tmp_path / "lef" / "mutex_1.lef").read_text()
+
+    # pins in the order of the schematic's ports, grants as outputs
+    pins = [line.split()[1] for line in lef.splitlines() if line.startswith("  PIN ")]
+    assert pins == ["R1", "R2", "G1", "G2", "VGND", "VPWR"]
+    block = lef.split("  PIN G1\n", 1)[1].split("  END G1\n", 1)[0]
+    assert "DIRECTION OUTPUT" in block
+
+    # R1 gates one nfet of 0.42 um and one pfet of 0.84 um
+    assert antenna(lef, "R1") == {"ANTENNAGATEAREA": pytest.approx((0.42 + 0.84) * 0.15, abs=1e-4)}
+
+    # G1's nfet drain lies 0.31 um between two gates, its pfet drain 0.30 um
+    # from a gate's edge to the strip's end
+    assert antenna(lef, "G1") == {"ANTENNADIFFAREA": pytest.approx(0.31 * 0.42 + 0.30 * 0.84, abs=1e-4)}
