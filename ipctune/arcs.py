@@ -50,7 +50,21 @@ class Arc:
 # State graph
 # -----------------------------------------------------------------------------
 
+def defined(function: Function, inputs: dict[str, int], state: dict[str, int]) -> bool:
+    return function.holds({**inputs, **state})
+
+
+def previous_states(function: Function, inputs: dict[str, int]):
+    """Every previous state of the state nets in which the reference holds."""
+    for start in product((0, 1), repeat=len(function.state_nets)):
+        state = dict(zip(function.state_nets, start))
+        if defined(function, inputs, state):
+            yield state
+
+
 def settle(function: Function, inputs: dict[str, int], state: dict[str, int]) -> dict[str, int]:
+    if not defined(function, inputs, state):
+        raise ArcError(f"no defined next state from {inputs} {state}")
     nets = function.state_nets
     for _ in range(4 * len(nets) + 4):
         new = function.next_state({**inputs, **state})
@@ -71,8 +85,8 @@ def start_nodes(function: Function) -> list[Node]:
     nodes = []
     for levels in product((0, 1), repeat=len(function.inputs)):
         inputs = dict(zip(function.inputs, levels))
-        settled = {tuple(settle(function, inputs, dict(zip(function.state_nets, start))).items())
-                   for start in product((0, 1), repeat=len(function.state_nets))}
+        settled = {tuple(settle(function, inputs, state).items())
+                   for state in previous_states(function, inputs)}
         if len(settled) == 1:
             nodes.append(_node(function, inputs, dict(settled.pop())))
     if not nodes:
@@ -80,9 +94,12 @@ def start_nodes(function: Function) -> list[Node]:
     return nodes
 
 
-def flip(function: Function, node: Node, pin: str) -> Node:
+def flip(function: Function, node: Node, pin: str) -> Node | None:
+    """The node after one input change, or None where the reference is undefined."""
     inputs = dict(node.inputs)
     inputs[pin] = 1 - inputs[pin]
+    if not defined(function, inputs, dict(node.state)):
+        return None
     return _node(function, inputs, settle(function, inputs, dict(node.state)))
 
 
@@ -94,7 +111,7 @@ def reachable(function: Function) -> dict[Node, tuple[Node, ...]]:
         node = queue.popleft()
         for pin in function.inputs:
             after = flip(function, node, pin)
-            if after not in paths:
+            if after is not None and after not in paths:
                 paths[after] = paths[node] + (after,)
                 queue.append(after)
     return paths
@@ -110,7 +127,10 @@ def find_arcs(function: Function) -> list[Arc]:
     for node, path in reachable(function).items():
         before = node.values
         for pin in function.inputs:
-            after = flip(function, node, pin).values
+            after = flip(function, node, pin)
+            if after is None:
+                continue
+            after = after.values
             side = tuple((name, level) for name, level in node.inputs if name != pin)
             in_edge = "rise" if after[pin] else "fall"
             for output in function.outputs:
@@ -145,8 +165,10 @@ def function_text(function: Function, output: str) -> str:
     terms = []
     for levels in product((0, 1), repeat=len(function.inputs)):
         inputs = dict(zip(function.inputs, levels))
-        results = {settle(function, inputs, dict(zip(function.state_nets, start)))[output]
-                   for start in product((0, 1), repeat=len(function.state_nets))}
+        results = {settle(function, inputs, state)[output]
+                   for state in previous_states(function, inputs)}
+        if not results:
+            raise ArcError(f"no defined state under {inputs}")
         if len(results) != 1:
             raise ArcError(f"{output} holds state, so it needs a statetable")
         if results.pop():
@@ -172,10 +194,11 @@ def statetable(function: Function, output: str) -> tuple[str, str]:
     rows = []
     for levels in product((0, 1), repeat=len(function.inputs)):
         inputs = dict(zip(function.inputs, levels))
-        results = [settle(function, inputs, dict(zip(function.state_nets, start)))[output]
-                   for start in product((0, 1), repeat=len(function.state_nets))]
-        held = [start[function.state_nets.index(output)]
-                for start in product((0, 1), repeat=len(function.state_nets))]
+        states = list(previous_states(function, inputs))
+        if not states:
+            raise ArcError(f"no defined state under {inputs}")
+        results = [settle(function, inputs, state)[output] for state in states]
+        held = [state[output] for state in states]
         letters = " ".join("H" if level else "L" for level in levels)
         if len(set(results)) == 1:
             rows.append(f"{letters} : - : {'H' if results[0] else 'L'}")
@@ -184,3 +207,49 @@ def statetable(function: Function, output: str) -> tuple[str, str]:
         else:
             raise ArcError(f"{output} under {inputs} is neither set nor held")
     return " ".join(function.inputs), ", ".join(rows)
+
+
+def _letters(levels) -> str:
+    return " ".join("H" if level else "L" for level in levels)
+
+
+def statetable_nodes(function: Function) -> list[str]:
+    """Rows of a Liberty statetable with one node for each output, in output order.
+
+    The current states are the outputs of the reachable nodes. A next state
+    that the reference leaves undefined is written X on every node, so that
+    the row names no output as the one that wins.
+    """
+    nodes = reachable(function)
+    rows = []
+    for levels in product((0, 1), repeat=len(function.inputs)):
+        inputs = dict(zip(function.inputs, levels))
+        outcomes: dict[tuple[int, ...], tuple[int, ...] | None] = {}
+        for node in nodes:
+            state = dict(node.state)
+            current = tuple(state[output] for output in function.outputs)
+            result = None
+            if defined(function, inputs, state):
+                after = settle(function, inputs, state)
+                result = tuple(after[output] for output in function.outputs)
+            if outcomes.setdefault(current, result) != result:
+                raise ArcError(f"outputs {_letters(current)} under {inputs} lead to more than "
+                               f"one next state, so the outputs do not hold the state")
+
+        letters = _letters(levels)
+        anything = " ".join("-" for _ in function.outputs)
+        results = set(outcomes.values())
+        if len(results) == 1 and None not in results:
+            rows.append(f"{letters} : {anything} : {_letters(results.pop())}")
+        elif all(result == current for current, result in outcomes.items()):
+            rows.append(f"{letters} : {anything} : {' '.join('N' for _ in function.outputs)}")
+        else:
+            for current, result in sorted(outcomes.items()):
+                if result is None:
+                    after = " ".join("X" for _ in function.outputs)
+                elif result == current:
+                    after = " ".join("N" for _ in function.outputs)
+                else:
+                    after = _letters(result)
+                rows.append(f"{letters} : {_letters(current)} : {after}")
+    return rows

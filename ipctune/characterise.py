@@ -68,12 +68,16 @@ def corners(path=LIMITS) -> list[Corner]:
 
 @dataclass(frozen=True)
 class Grid:
-    slews: tuple[float, ...]
-    loads: tuple[float, ...]
+    slews:  tuple[float, ...]
+    loads:  tuple[float, ...]
+    settle: tuple[tuple[str, float], ...] = ()
 
     @property
     def middle(self) -> tuple[int, int]:
         return len(self.slews) // 2, len(self.loads) // 2
+
+    def settle_ohms(self, cell: str) -> float:
+        return dict(self.settle).get(cell, SETTLE_OHMS)
 
 
 def grid(tech=None) -> Grid:
@@ -86,7 +90,13 @@ def grid(tech=None) -> Grid:
     for name, values in (("slews_ns", slews), ("loads_pf", loads)):
         if len(values) != 7 or any(b <= a for a, b in zip(values, values[1:])) or values[0] <= 0:
             raise CharacteriseError(f"{name} must be 7 rising positive values")
-    return Grid(slews, loads)
+    settle = entry.get("settle_kohm", {})
+    if not isinstance(settle, dict):
+        raise CharacteriseError("settle_kohm must map cell names to kohm")
+    for cell, value in settle.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise CharacteriseError(f"settle_kohm of {cell} must be a positive number, not {value!r}")
+    return Grid(slews, loads, tuple((cell, float(value) * 1e3) for cell, value in sorted(settle.items())))
 
 
 # -----------------------------------------------------------------------------
@@ -107,6 +117,22 @@ def ports(netlist: Path, cell: str) -> list[str]:
         if match:
             return match.group(1).split()
     raise CharacteriseError(f"{cell}: no .subckt in {netlist}")
+
+
+def nets(netlist: Path, cell: str) -> set[str]:
+    """Lower-case words of the device lines of the cell's .subckt: nets, models and values."""
+    start = re.compile(rf"^\s*\.subckt\s+{re.escape(cell)}\s", re.IGNORECASE)
+    lines, inside = [], False
+    for line in netlist.read_text().splitlines():
+        if not inside:
+            inside = bool(start.match(line))
+        elif line.strip().lower().startswith(".ends"):
+            break
+        elif line.strip().startswith("+") and lines:
+            lines[-1] += " " + line.strip()[1:]
+        elif line.strip() and not line.strip().startswith("*"):
+            lines.append(line)
+    return {word.lower() for line in lines for word in line.split()[1:] if "=" not in word}
 
 
 def _pwl(points: list[tuple[str, str]]) -> str:
@@ -165,7 +191,7 @@ def arc_deck(cell: str, netlist: Path, arc: arclib.Arc, corner: Corner, table: G
               "    alterparam slew = $&s",
               "    alterparam load = $&c",
               "    reset",
-              f"    let stop = {edge_at:.6g} + s/0.6 + {SETTLE_BASE:.6g} + {SETTLE_OHMS:.6g}*c",
+              f"    let stop = {edge_at:.6g} + s/0.6 + {SETTLE_BASE:.6g} + {table.settle_ohms(cell):.6g}*c",
               f"    let step = stop/{SAMPLES}",
               "    echo point $&i $&j",
               "    tran $&step $&stop",
@@ -179,6 +205,19 @@ def arc_deck(cell: str, netlist: Path, arc: arclib.Arc, corner: Corner, table: G
     return "\n".join(lines)
 
 
+def probe(net: str, names: list[str], inner: set[str]) -> str:
+    """The deck's name of a state net: a port as it is, an inner net through XDUT.
+
+    ngspice makes up a node for a .nodeset on an inner net that does not
+    exist and reads the asked level back from it, so a missing net fails here.
+    """
+    if net.lower() in {name.lower() for name in names}:
+        return net
+    if net.lower() not in inner:
+        raise CharacteriseError(f"state net {net} is neither a port nor a net of the cell")
+    return f"xdut.{net}"
+
+
 def leakage_deck(cell: str, netlist: Path, states: list[arclib.Node], corner: Corner) -> str:
     """One operating point a state, with the state nets set by .nodeset.
 
@@ -188,6 +227,11 @@ def leakage_deck(cell: str, netlist: Path, states: list[arclib.Node], corner: Co
     names = ports(netlist, cell)
     inputs = [name for name, _ in states[0].inputs]
     held = [name for name, _ in states[0].state]
+    inner = nets(netlist, cell)
+    try:
+        nodes = {net: probe(net, names, inner) for net in inputs + held}
+    except CharacteriseError as error:
+        raise CharacteriseError(f"{cell} leakage at {corner.name}: {error} in {netlist}") from None
     lines = [f"* {cell} leakage at {corner.name}",
              ngspice.header(corner.process, corner.temp, [netlist]),
              ".param " + " ".join(f"level_{net}=0" for net in inputs + held),
@@ -196,7 +240,7 @@ def leakage_deck(cell: str, netlist: Path, states: list[arclib.Node], corner: Co
              "VVGND VGND 0 0"]
     lines += [f"V{pin} {pin} 0 {{level_{pin}}}" for pin in inputs]
     lines += [f"XDUT {' '.join(names)} {cell}"]
-    lines += [f".nodeset v({net})={{level_{net}}}" for net in held]
+    lines += [f".nodeset v({nodes[net]})={{level_{net}}}" for net in held]
     lines += [".control", "set num_threads=1"]
     supplies = ["VVPWR"] + [f"V{pin}" for pin in inputs]
     for index, state in enumerate(states):
@@ -206,7 +250,8 @@ def leakage_deck(cell: str, netlist: Path, states: list[arclib.Node], corner: Co
         lines += ["reset",
                   "op",
                   f"let power_{index} = {power}"]
-        lines += [f"let level_{index}_{net} = v({net})" for net, _ in state.inputs + state.state]
+        lines += [f"let level_{index}_{net} = v({nodes[net]})"
+                  for net, _ in state.inputs + state.state]
         lines += [f"print power_{index}"]
         lines += [f"print level_{index}_{net}" for net, _ in state.inputs + state.state]
     lines += [".endc", ".end", ""]

@@ -28,8 +28,13 @@ def _table(kind: str, template: str, table: Grid, values: np.ndarray, indent: st
             f'{indent}}}']
 
 
-def _when(node: arclib.Node) -> str:
-    return "&".join(name if level else f"!{name}" for name, level in node.inputs + node.state)
+def _when(node: arclib.Node, outputs: tuple[str, ...]) -> str:
+    pins = node.inputs + tuple((name, level) for name, level in node.state if name in outputs)
+    return "&".join(name if level else f"!{name}" for name, level in pins)
+
+
+def state_nodes(outputs: tuple[str, ...]) -> list[str]:
+    return ["IQ"] if len(outputs) == 1 else [f"IQ{index}" for index in range(1, len(outputs) + 1)]
 
 
 # -----------------------------------------------------------------------------
@@ -127,20 +132,30 @@ def logic_cell(model: CellModel, area: float, table: Grid) -> list[str]:
     lines = [f'  cell ("{model.name}") {{',
              f"    area : {area:.6g};",
              f"    cell_leakage_power : {np.mean(list(leakage.values())):.6g};"]
-    for node, power in leakage.items():
+    # Held nets are not pins, so two states that differ only there would
+    # share one condition.
+    conditions = [_when(node, function.outputs) for node in leakage]
+    repeated = sorted({when for when in conditions if conditions.count(when) > 1})
+    if repeated:
+        raise ValueError(f"{model.name}: leakage states {', '.join(repeated)} differ only "
+                         f"in nets that are not pins")
+    for (node, power), when in zip(leakage.items(), conditions):
         lines += ["    leakage_power () {",
-                  f'      when : "{_when(node)}";',
+                  f'      when : "{when}";',
                   f"      value : {power:.6g};",
                   '      related_pg_pin : "VPWR";',
                   "    }"]
     lines += _supplies()
 
     sequential = arclib.is_sequential(function)
+    nodes = state_nodes(function.outputs)
     if sequential:
-        if len(function.outputs) != 1:
-            raise ValueError(f"{model.name}: one output per statetable cell")
-        inputs, rows = arclib.statetable(function, function.outputs[0])
-        lines += [f'    statetable ("{inputs}", "IQ") {{',
+        if len(function.outputs) == 1:
+            inputs, rows = arclib.statetable(function, function.outputs[0])
+        else:
+            inputs = " ".join(function.inputs)
+            rows = ", ".join(arclib.statetable_nodes(function))
+        lines += [f'    statetable ("{inputs}", "{" ".join(nodes)}") {{',
                   f'      table : "{rows}";',
                   "    }"]
 
@@ -160,8 +175,8 @@ def logic_cell(model: CellModel, area: float, table: Grid) -> list[str]:
                   '      related_ground_pin : "VGND";',
                   "    }"]
 
-    for output in function.outputs:
-        text = "IQ" if sequential else arclib.function_text(function, output)
+    for output, node in zip(function.outputs, nodes):
+        text = node if sequential else arclib.function_text(function, output)
         lines += [f'    pin ("{output}") {{',
                   '      direction : "output";',
                   f'      function : "{text}";',

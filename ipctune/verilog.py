@@ -7,6 +7,8 @@ from __future__ import annotations
 import os
 import re
 import textwrap
+from dataclasses import dataclass, replace
+from itertools import product
 from pathlib import Path
 
 from ipctune.liberty import Group, LibertyError, read_liberty, table, template
@@ -157,6 +159,67 @@ def _udp(cell: Group, statetable: Group) -> tuple[str, str, list[str], str]:
     return name, text, inputs, node
 
 
+def _grant(requests: tuple[int, ...], grants: tuple[int, ...]) -> tuple[int, ...]:
+    """The arbiter's next grants: release first, then grant in client order."""
+    grants = [grant & request for grant, request in zip(grants, requests)]
+    for client, request in enumerate(requests):
+        if request and not any(grants[:client] + grants[client + 1:]):
+            grants[client] = 1
+    return tuple(grants)
+
+
+def _expand(symbols: list[str]) -> list[tuple[int, ...]]:
+    choices = [(0, 1) if symbol == "-" else ((1,) if symbol == "H" else (0,))
+               for symbol in symbols]
+    return list(product(*choices))
+
+
+def _arbiter(cell: Group, statetable: Group) -> tuple[list[str], list[str], list[str]]:
+    """Inputs, nodes and the always block of a statetable of several nodes.
+
+    Client k is the k-th input and the k-th node. Every row must agree with
+    the arbiter, and an X leaves the choice to it.
+    """
+    where = f"cell {cell.names[0]} statetable"
+    inputs, nodes = statetable.names[0].split(), statetable.names[1].split()
+    pins = {pin.names[0] for pin in cell.find_all("pin")}
+    if not set(inputs) <= pins:
+        raise _fail(statetable, f"{where}: inputs {' '.join(sorted(set(inputs) - pins))} "
+                                f"are not pins of the cell")
+    if len(inputs) != len(nodes):
+        raise _fail(statetable, f"{where}: {len(inputs)} inputs and {len(nodes)} nodes, "
+                                f"but an arbiter has one node for each client")
+
+    for entry in statetable.attributes.get("table", "").split(","):
+        fields = [part.split() for part in entry.split(":")]
+        if len(fields) != 3 or any(len(field) != len(nodes) for field in fields):
+            raise _fail(statetable, f"{where}: entry {entry.strip()!r} is not "
+                                    f"'{len(inputs)} inputs : {len(nodes)} states : "
+                                    f"{len(nodes)} next states'")
+        allowed = ({"L", "H", "-"}, {"L", "H", "-"}, {"L", "H", "N", "X"})
+        for field, symbols in zip(fields, allowed):
+            for symbol in field:
+                if symbol not in symbols:
+                    raise _fail(statetable, f"{where}: entry {entry.strip()!r} holds "
+                                            f"{symbol!r}, which is not translated")
+        for requests in _expand(fields[0]):
+            for grants in _expand(fields[1]):
+                result = _grant(requests, grants)
+                for node, symbol, current, level in zip(nodes, fields[2], grants, result):
+                    wanted = {"L": 0, "H": 1, "N": current, "X": level}[symbol]
+                    if level != wanted:
+                        raise _fail(statetable, f"{where}: entry {entry.strip()!r} gives "
+                                                f"{node} {wanted}, the arbiter gives {level}")
+
+    block = [f"    always @({' or '.join(inputs)}) begin"]
+    block += [f"        if (!{request}) {node} = 1'b0;" for request, node in zip(inputs, nodes)]
+    for client, (request, node) in enumerate(zip(inputs, nodes)):
+        others = "".join(f" && !{other}" for other in nodes[:client] + nodes[client + 1:])
+        block.append(f"        if ({request}{others}) {node} = 1'b1;")
+    block.append("    end")
+    return inputs, nodes, block
+
+
 # -----------------------------------------------------------------------------
 # Timing
 # -----------------------------------------------------------------------------
@@ -219,6 +282,81 @@ def _arcs(cell: Group, pin: Group, units) -> tuple[list[tuple[str, float, float]
     return arcs, points
 
 
+EDGES = {("positive_unate", "cell_rise"): "posedge", ("positive_unate", "cell_fall"): "negedge",
+         ("negative_unate", "cell_rise"): "negedge", ("negative_unate", "cell_fall"): "posedge"}
+
+
+@dataclass(frozen=True)
+class _Path:
+    output:    str
+    related:   str
+    edge:      str | None
+    kind:      str
+    when:      str
+    condition: str
+    value:     float
+    group:     Group
+
+    @property
+    def text(self) -> str:
+        if self.edge is None:
+            return f"({self.related} => {self.output}) = {self.value:.4f};"
+        edge = f"{self.edge} {self.related} => ({self.output} : {self.related})"
+        return f"({edge}) = {self.value:.4f};"
+
+
+def _paths(cell: Group, pin: Group, units, names: set[str]) -> tuple[list[_Path], list]:
+    """One specify path for each delay table, with its edge and its when condition.
+
+    The condition is left out where the edge reaches the output under no
+    other one. Icarus read a condition on an input that moves in the same
+    time step before or after the move, by the order of events, so a tie
+    would otherwise pick its path by that order.
+    """
+    found, points = [], []
+    output = pin.names[0]
+    for timing in pin.find_all("timing"):
+        related = timing.attributes.get("related_pin", "").split()
+        where = f"cell {cell.names[0]} pin {output}"
+        if not related:
+            raise _fail(timing, f"{where}: timing group without related_pin")
+        when = timing.attributes.get("when", "")
+        condition = ""
+        if when:
+            try:
+                condition = f"if ({verilog_expression(when, names)})"
+            except ValueError as error:
+                raise _fail(timing, f"{where}: when {when!r} does not parse: {error}") from None
+        sense = timing.attributes.get("timing_sense", "non_unate")
+        for delay in timing.groups:
+            if delay.kind not in ("cell_rise", "cell_fall"):
+                continue
+            value, slew, load = _point(delay, f"{where} related pin {related[0]}", units)
+            points.append((slew, load))
+            edge = EDGES.get((sense, delay.kind))
+            for name in related:
+                found.append(_Path(output, name, edge, delay.kind, when, condition, value, delay))
+    keys = [(path.edge, path.related) for path in found]
+    return [path if keys.count((path.edge, path.related)) > 1 else
+            replace(path, condition="") for path in found], points
+
+
+def _handovers(cell: Group, paths: list[_Path]) -> None:
+    """A grant that rises on an edge must rise after the grant that the same
+    edge releases has fallen, or the model shows both grants high."""
+    for rise in paths:
+        for fall in paths:
+            if rise.kind != "cell_rise" or fall.kind != "cell_fall" or \
+                    rise.output == fall.output or rise.edge is None or \
+                    (rise.edge, rise.related, rise.when) != (fall.edge, fall.related, fall.when):
+                continue
+            if not rise.value > fall.value:
+                raise _fail(rise.group, f"cell {cell.names[0]} pin {rise.output}: {rise.edge} "
+                                        f"{rise.related} when {rise.when} raises {rise.output} "
+                                        f"after {rise.value:.4f} ns, not after {fall.output} "
+                                        f"falls at {fall.value:.4f} ns")
+
+
 # -----------------------------------------------------------------------------
 # Writer
 # -----------------------------------------------------------------------------
@@ -259,14 +397,20 @@ def write_verilog(liberty: Group, cell: str, generator_line: str = GENERATOR) ->
     others = [pin for pin in pins if pin.attributes["direction"] != "output"]
     supplies = _supplies(group)
 
-    udp, state_names, driven_pin, rename = None, set(), None, {}
+    udp, arbiter, state_names, driven_pin, rename = None, None, set(), None, {}
     statetable = group.find("statetable")
-    if statetable is not None:
+    if statetable is not None and len(statetable.names) == 2 and \
+            len(statetable.names[1].split()) > 1:
+        arbiter = _arbiter(group, statetable)
+        state_names = set(arbiter[1])
+    elif statetable is not None:
         udp = _udp(group, statetable)
         state_names = {udp[3]}
     inputs = {pin.names[0] for pin in others}
 
-    body, specify, points = [], [], []
+    body, specify, points, paths = [], [], [], []
+    if arbiter is not None:
+        body += [f"    reg {', '.join(arbiter[1])};", "", *arbiter[2], ""]
     if udp is not None:
         name, _, udp_inputs, node = udp
         direct = [pin for pin in outputs if pin.attributes.get("function", "").strip() == node]
@@ -288,10 +432,21 @@ def write_verilog(liberty: Group, cell: str, generator_line: str = GENERATOR) ->
                 raise _fail(pin, f"{where}: function {function!r} does not parse: {error}") \
                     from None
             body.append(f"    assign {pin.names[0]} = {expression};")
+        if arbiter is not None:
+            pin_paths, pin_points = _paths(group, pin, units, {p.names[0] for p in pins})
+            paths += pin_paths
+            points += pin_points
+            continue
         arcs, pin_points = _arcs(group, pin, units)
         points += pin_points
         for related, rise, fall in arcs:
             specify.append(f"        ({related} => {pin.names[0]}) = ({rise:.4f}, {fall:.4f});")
+
+    _handovers(group, paths)
+    width = max([len(path.condition) for path in paths] + [0])
+    for path in paths:
+        specify.append(f"        {path.condition:<{width}} {path.text}" if width else
+                       f"        {path.text}")
 
     library_name = " ".join(liberty.names)
     rule = "// " + "=" * 77
@@ -313,8 +468,17 @@ def write_verilog(liberty: Group, cell: str, generator_line: str = GENERATOR) ->
         power[-1] = power[-1][:-1]
     width = max([len(name) for name in signals] + [1])
     banner = f"{cell}.v  generated by {generator_line} from the tt Liberty {library_name}"
-    lines = [rule, *_comment(banner), rule, *_comment(sentence), "",
-             "`timescale 1ns / 1ps", "`default_nettype none", ""]
+    lines = [rule, *_comment(banner), rule, *_comment(sentence)]
+    if arbiter is not None:
+        requests = arbiter[0]
+        waiting = "client 2 waits" if len(requests) == 2 else "the other clients wait"
+        tie = (f"On an exact tie, when the model sees {' and '.join(requests)} rise in one "
+               f"evaluation, client 1 ({requests[0]}) is granted and {waiting}. The "
+               f"transistor cell has no defined winner there. A path without a condition is "
+               f"the only one of its edge to its output, so a grant on a tie takes the "
+               f"delay of its request rising alone.")
+        lines += ["//", *_comment(tie)]
+    lines += ["", "`timescale 1ns / 1ps", "`default_nettype none", ""]
     if udp is not None:
         lines += ["// Yosys reads no user-defined primitive, so it skips this one.",
                   "`ifndef YOSYS", udp[1], "`endif", ""]

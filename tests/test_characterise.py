@@ -26,6 +26,21 @@ FUNCTIONS = {"rc_1": BUFFER, "swinv_1": INVERTER, "stuck_1": INVERTER,
              "unknown_model": INVERTER}
 
 
+def latch(inner: str) -> Function:
+    """Set-reset latch whose inverse output is the held net `inner`."""
+    def next_state(values):
+        if values["S"]:
+            return {"Q": 1, inner: 0}
+        if values["R"]:
+            return {"Q": 0, inner: 1}
+        return {"Q": values["Q"], inner: values[inner]}
+    return Function(("S", "R"), ("Q",), next_state, held=(inner,),
+                    defined=lambda values: not (values["S"] and values["R"]))
+
+
+LATCH = latch("qb")
+
+
 @pytest.fixture(scope="module")
 def models(tmp_path_factory):
     folder = tmp_path_factory.mktemp("char")
@@ -87,6 +102,51 @@ def test_leakage_is_v2_over_r(models):
 
 
 # -----------------------------------------------------------------------------
+# Settle window
+# -----------------------------------------------------------------------------
+
+def slow_arc(tmp_path, table):
+    job = next(job for job in ch.jobs_for("slow_1", TT, table, tmp_path, CASES, BUFFER)
+               if job.arc is not None and job.arc.out_edge == "rise")
+    return ch.run_arc(job)
+
+
+def test_slow_output_fails_in_the_default_window(tmp_path):
+    with pytest.raises(ch.CharacteriseError, match=r"slow_1 Ar_Yr at tt, slew \S+ ns, load \S+ pF: level"):
+        slow_arc(tmp_path, GRID)
+
+
+def test_slow_output_settles_in_its_own_window(tmp_path):
+    table = ch.Grid(GRID.slews, GRID.loads, (("slow_1", 2e6),))
+    tables = slow_arc(tmp_path, table)
+    load = GRID.loads[3] * 1e-12
+    assert tables.delay[0, 3] == pytest.approx(math.log(2) * 300e3 * load * 1e9, rel=0.01)
+
+
+def test_settle_window_of_each_cell():
+    entry = {"slews_ns": list(GRID.slews), "loads_pf": list(GRID.loads), "settle_kohm": {"mutex_1": 150}}
+    table = ch.grid({"characterisation": entry})
+    assert table.settle_ohms("mutex_1") == 150e3
+    assert table.settle_ohms("c2_1") == ch.SETTLE_OHMS
+    job = next(job for job in ch.jobs_for("rc_1", TT, ch.Grid(GRID.slews, GRID.loads, (("rc_1", 150e3),)),
+                                          Path("unused"), CASES, BUFFER) if job.arc is not None)
+    assert "+ 150000*c" in ch.arc_deck("rc_1", job.netlist, job.arc, TT, job.table)
+
+
+@pytest.mark.parametrize("value", [0, -5, "slow", True, None])
+def test_garbled_settle_window_fails(value):
+    entry = {"slews_ns": list(GRID.slews), "loads_pf": list(GRID.loads), "settle_kohm": {"mutex_1": value}}
+    with pytest.raises(ch.CharacteriseError, match="settle_kohm of mutex_1"):
+        ch.grid({"characterisation": entry})
+
+
+def test_settle_window_must_be_a_mapping():
+    entry = {"slews_ns": list(GRID.slews), "loads_pf": list(GRID.loads), "settle_kohm": [150]}
+    with pytest.raises(ch.CharacteriseError, match="settle_kohm must map"):
+        ch.grid({"characterisation": entry})
+
+
+# -----------------------------------------------------------------------------
 # Failures
 # -----------------------------------------------------------------------------
 
@@ -110,6 +170,61 @@ def test_stuck_output_names_the_state(tmp_path):
     job = next(job for job in stuck_jobs(tmp_path) if job.arc is None)
     with pytest.raises(ch.CharacteriseError, match=r"stuck_1 leakage at tt, state .*Y settles at 0 V"):
         ch.run_leakage(job)
+
+
+# -----------------------------------------------------------------------------
+# Leakage of a cell with an inner state net
+# -----------------------------------------------------------------------------
+
+def latch_job(cell, folder, function=LATCH):
+    return next(job for job in ch.jobs_for(cell, TT, GRID, folder, CASES, function)
+                if job.arc is None)
+
+
+def test_inner_net_is_set_through_the_instance(tmp_path):
+    job = latch_job("swlatch_1", tmp_path)
+    deck = ch.leakage_deck(job.cell, job.netlist, list(job.states), TT)
+    lines = deck.splitlines()
+    assert ".nodeset v(Q)={level_Q}" in lines
+    assert ".nodeset v(xdut.qb)={level_qb}" in lines
+    assert "let level_0_qb = v(xdut.qb)" in lines
+    assert "let level_0_Q = v(Q)" in lines
+
+
+def test_latch_comes_out_in_both_held_states(tmp_path):
+    power = ch.run_leakage(latch_job("swlatch_1", tmp_path))
+    assert sorted((node.values["S"], node.values["R"], node.values["Q"], node.values["qb"])
+                  for node in power) == [(0, 0, 0, 1), (0, 0, 1, 0), (0, 1, 0, 1), (1, 0, 1, 0)]
+    for value in power.values():
+        assert value == pytest.approx(1.8 ** 2 / 1e9 * 1e9, rel=0.01)
+
+
+def test_inner_net_off_its_level_names_the_state(tmp_path):
+    with pytest.raises(ch.CharacteriseError,
+                       match=r"swlatch_leaky_1 leakage at tt, state \{'S': 0, 'R': 1, 'Q': 0, "
+                             r"'qb': 1\}: qb settles at 1.5 V"):
+        ch.run_leakage(latch_job("swlatch_leaky_1", tmp_path))
+
+
+def test_missing_inner_net_fails(tmp_path):
+    with pytest.raises(ch.CharacteriseError, match="state net qn is neither a port nor a net"):
+        ch.run_leakage(latch_job("swlatch_1", tmp_path, latch("qn")))
+
+
+def test_nets_of_a_subckt(tmp_path):
+    path = tmp_path / "two.spice"
+    path.write_text("* two cells\n"
+                    ".subckt first A Y VGND VPWR\n"
+                    "X1 Y A VGND VGND nfet w=0.42\n"
+                    "X2 Y A\n"
+                    "+ inner VPWR pfet w=0.84\n"
+                    "* X3 hidden Y VGND VGND nfet\n"
+                    ".ends first\n"
+                    ".subckt second A Y VGND VPWR\n"
+                    "X1 Y A other VGND nfet\n"
+                    ".ends second\n")
+    assert ch.nets(path, "first") == {"y", "a", "vgnd", "nfet", "inner", "vpwr", "pfet"}
+    assert "other" in ch.nets(path, "second") and "inner" not in ch.nets(path, "second")
 
 
 def test_ngspice_error_fails(tmp_path):

@@ -69,6 +69,12 @@ def generated(cases, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
+def mutex(tmp_path_factory):
+    out = tmp_path_factory.mktemp("mutex")
+    return write_all(LIBERTY / "mutex_1.lib", ["mutex_1"], out)[0]
+
+
+@pytest.fixture(scope="module")
 def kit():
     root = os.environ.get("PDK_ROOT")
     assert root, "PDK_ROOT is not set: the kit's Liberty cannot be found"
@@ -224,6 +230,14 @@ ERRORS = [
     ("small_table", "cell small_table pin Y related pin A: cell_rise table is 3x3"),
     ("missing_fall", "cell missing_fall pin Y related pin A: no timing group gives cell_fall"),
     ("foreign_statetable", "cell foreign_statetable statetable: inputs C are not pins"),
+    ("both_granted", "cell both_granted statetable: entry 'H H : L L : H H' gives IQ2 1, "
+                     "the arbiter gives 0"),
+    ("arbiter_nodes", "cell arbiter_nodes statetable: 2 inputs and 3 nodes"),
+    ("arbiter_entry", "cell arbiter_entry statetable: entry 'H H : L : X X' is not "
+                      "'2 inputs : 2 states : 2 next states'"),
+    ("arbiter_symbol", "cell arbiter_symbol statetable: entry 'L R : - - : L L' holds 'R'"),
+    ("arbiter_inputs", "cell arbiter_inputs statetable: inputs R3 are not pins"),
+    ("arbiter_when", "cell arbiter_when pin G3: when 'R2 &' does not parse"),
 ]
 
 
@@ -298,6 +312,134 @@ def test_yosys_reads(generated, cell, defines):
     yosys(generated[cell], *defines, "-lib")
     yosys(generated[cell], *defines)
     yosys(generated[cell], *defines, "-specify")
+
+
+# -----------------------------------------------------------------------------
+# Mutex
+# -----------------------------------------------------------------------------
+
+MUTEX_PATHS = [
+    "        if (~R2) (negedge R1 => (G1 : R1)) = 0.1702;",
+    "        if (R2)  (negedge R1 => (G1 : R1)) = 0.1803;",
+    "                 (posedge R1 => (G1 : R1)) = 0.4601;",
+    "                 (negedge R2 => (G1 : R2)) = 0.5504;",
+    "                 (negedge R1 => (G2 : R1)) = 0.5609;",
+    "        if (~R1) (negedge R2 => (G2 : R2)) = 0.1707;",
+    "        if (R1)  (negedge R2 => (G2 : R2)) = 0.1808;",
+    "                 (posedge R2 => (G2 : R2)) = 0.4706;"]
+
+
+def test_mutex_header(mutex):
+    lines = mutex.read_text().splitlines()
+    header = " ".join(line[3:] for line in lines[:lines.index("`timescale 1ns / 1ps")]
+                      if line.startswith("// "))
+    assert ("On an exact tie, when the model sees R1 and R2 rise in one evaluation, "
+            "client 1 (R1) is granted and client 2 waits. The transistor cell has no "
+            "defined winner there.") in header
+    assert all(len(line) <= 80 for line in lines)
+
+
+def test_mutex_model(mutex):
+    text = mutex.read_text()
+    assert "primitive" not in text and "YOSYS" not in text
+    assert ("    reg IQ1, IQ2;\n\n"
+            "    always @(R1 or R2) begin\n"
+            "        if (!R1) IQ1 = 1'b0;\n"
+            "        if (!R2) IQ2 = 1'b0;\n"
+            "        if (R1 && !IQ2) IQ1 = 1'b1;\n"
+            "        if (R2 && !IQ1) IQ2 = 1'b1;\n"
+            "    end\n\n"
+            "    assign G1 = IQ1;\n"
+            "    assign G2 = IQ2;\n") in text
+    specify = text[text.index("    specify\n"):text.index("    endspecify")].splitlines()[1:]
+    assert specify == MUTEX_PATHS
+
+
+# Each step: R1 R2 G1 G2, then the delay of G1 and of G2, as the table point
+# of its arc, None where the grant holds, or "x" where it leaves x, which is
+# not an arc, so its delay is not checked.
+MUTEX_STEPS = [
+    ("0", "0", "0", "0", "x", "x"),
+    ("1", "0", "1", "0", 0.4601, None),       # R1 alone
+    ("0", "0", "0", "0", 0.1702, None),
+    ("0", "1", "0", "1", None, 0.4706),       # R2 alone
+    ("0", "0", "0", "0", None, 0.1707),
+    ("1", "0", "1", "0", 0.4601, None),
+    ("1", "1", "1", "0", None, None),         # R2 waits
+    ("0", "1", "0", "1", 0.1803, 0.5609),     # R1 releases first
+    ("1", "1", "0", "1", None, None),         # R1 waits
+    ("1", "0", "1", "0", 0.5504, 0.1808),     # R2 releases first
+    ("1", "1", "1", "0", None, None),
+    ("1", "0", "1", "0", None, None),         # the waiting R2 withdraws
+    ("0", "0", "0", "0", 0.1702, None),
+    ("0", "1", "0", "1", None, 0.4706),
+    ("1", "1", "0", "1", None, None),
+    ("0", "1", "0", "1", None, None),         # the waiting R1 withdraws
+    ("0", "0", "0", "0", None, 0.1707),
+    ("1", "1", "1", "0", 0.4601, None),       # tie in one assignment
+    ("0", "1", "0", "1", 0.1803, 0.5609),     # R2 is granted in turn
+    ("0", "0", "0", "0", None, 0.1707),
+    ("1", "1", "1", "0", 0.4601, None),       # tie, R2 assigned first
+    ("1", "0", "1", "0", None, None),
+    ("0", "0", "0", "0", 0.1702, None),
+]
+
+
+@pytest.mark.parametrize("defines", POWER, ids=["supplies", "power_pins"])
+def test_mutex_simulates(mutex, tmp_path, defines):
+    lines = simulate(tmp_path, "tb_mutex_1", mutex, defines=defines)
+    assert ["overlap"] not in lines
+    assert [line[:4] for line in lines] == [list(step[:4]) for step in MUTEX_STEPS]
+    for line, step in zip(lines, MUTEX_STEPS):
+        for found, delay in zip(line[4:], step[4:]):
+            if delay is None:
+                assert found == "hold", (line, step)
+            elif delay != "x":
+                assert float(found) == pytest.approx(ps(delay), abs=1e-6), (line, step)
+
+
+def test_mutex_grants_once_at_a_time(mutex, tmp_path):
+    lines = simulate(tmp_path, "tb_mutex_1", mutex)
+    assert all(line[2:4] != ["1", "1"] for line in lines)
+
+
+def mutex_with_handover(tmp_path, delay):
+    """The case Liberty with R1 fall to G2 rise at `delay` ns at its table point."""
+    path = tmp_path / "mutex_1.lib"
+    path.write_text((LIBERTY / "mutex_1.lib").read_text().replace("0.5609", delay))
+    return read_liberty(path)
+
+
+@pytest.mark.parametrize("delay", ["0.1009", "0.1803"], ids=["before", "equal"])
+def test_handover_before_the_release_fails(tmp_path, delay):
+    library = mutex_with_handover(tmp_path, delay)
+    with pytest.raises(VerilogError) as caught:
+        write_verilog(library, "mutex_1", GENERATOR)
+    assert re.match(r".*mutex_1\.lib:\d+: cell mutex_1 pin G2: negedge R1 when R2 raises G2 "
+                    rf"after {delay} ns, not after G1 falls at 0\.1803 ns", str(caught.value))
+
+
+def test_handover_just_after_the_release_passes(tmp_path):
+    text = write_verilog(mutex_with_handover(tmp_path, "0.1804"), "mutex_1", GENERATOR)
+    assert "(negedge R1 => (G2 : R1)) = 0.1804;" in text
+
+
+def test_overlap_is_seen(mutex, tmp_path):
+    path = tmp_path / "mutex_1.v"
+    path.write_text("// deliberate test bug: G2 rises on the release of R1 before G1 falls\n" +
+                    mutex.read_text().replace("= 0.5609;", "= 0.1009;"))
+    lines = simulate(tmp_path, "tb_mutex_1", path)
+    assert lines.count(["overlap"]) == 2
+
+
+@pytest.mark.parametrize("options", [[], ["-lib"], ["-specify"]], ids=["plain", "lib", "specify"])
+@pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]], ids=["supplies", "power_pins"])
+def test_yosys_reads_the_mutex(mutex, options, defines):
+    script = " ".join(["read_verilog", *defines, *options, str(mutex)])
+    result = subprocess.run([tool("yosys"), "-q", "-p",
+                             f"{script}; select -assert-mod-count 1 =mutex_1"],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
 
 
 def test_tap_compiles(generated, tmp_path):

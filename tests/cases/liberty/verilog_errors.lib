@@ -114,4 +114,126 @@ library ("ipc12t_errors") {
             function : "IQ";
         }
     }
+    cell ("both_granted") {
+        pin ("R1") {
+            direction : "input";
+        }
+        pin ("R2") {
+            direction : "input";
+        }
+        statetable ("R1 R2", "IQ1 IQ2") {
+            table : "L L : - - : L L, L H : - - : L H, H L : - - : H L, H H : L L : H H";
+        }
+        pin ("G1") {
+            direction : "output";
+            function : "IQ1";
+        }
+        pin ("G2") {
+            direction : "output";
+            function : "IQ2";
+        }
+    }
+    cell ("arbiter_nodes") {
+        pin ("R1") {
+            direction : "input";
+        }
+        pin ("R2") {
+            direction : "input";
+        }
+        statetable ("R1 R2", "IQ1 IQ2 IQ3") {
+            table : "L L : - - - : L L L";
+        }
+        pin ("G1") {
+            direction : "output";
+            function : "IQ1";
+        }
+        pin ("G2") {
+            direction : "output";
+            function : "IQ2";
+        }
+    }
+    cell ("arbiter_entry") {
+        pin ("R1") {
+            direction : "input";
+        }
+        pin ("R2") {
+            direction : "input";
+        }
+        statetable ("R1 R2", "IQ1 IQ2") {
+            table : "L L : - - : L L, L H : - - : L H, H L : - - : H L, H H : L : X X";
+        }
+        pin ("G1") {
+            direction : "output";
+            function : "IQ1";
+        }
+        pin ("G2") {
+            direction : "output";
+            function : "IQ2";
+        }
+    }
+    cell ("arbiter_symbol") {
+        pin ("R1") {
+            direction : "input";
+        }
+        pin ("R2") {
+            direction : "input";
+        }
+        statetable ("R1 R2", "IQ1 IQ2") {
+            table : "L R : - - : L L";
+        }
+        pin ("G1") {
+            direction : "output";
+            function : "IQ1";
+        }
+        pin ("G2") {
+            direction : "output";
+            function : "IQ2";
+        }
+    }
+    cell ("arbiter_inputs") {
+        pin ("R1") {
+            direction : "input";
+        }
+        pin ("R2") {
+            direction : "input";
+        }
+        statetable ("R1 R3", "IQ1 IQ2") {
+            table : "L L : - - : L L, L H : - - : L H, H L : - - : H L";
+        }
+        pin ("G1") {
+            direction : "output";
+            function : "IQ1";
+        }
+        pin ("G2") {
+            direction : "output";
+            function : "IQ2";
+        }
+    }
+    cell ("arbiter_when") {
+        pin ("R1") {
+            direction : "input";
+        }
+        pin ("R2") {
+            direction : "input";
+        }
+        statetable ("R1 R2", "IQ1 IQ2") {
+            table : "L L : - - : L L, L H : - - : L H, H L : - - : H L";
+        }
+        pin ("G1") {
+            direction : "output";
+            function : "IQ1";
+        }
+        pin ("G2") {
+            direction : "output";
+            function : "IQ2";
+        }
+        pin ("G3") {
+            direction : "output";
+            function : "IQ1";
+            timing () {
+                related_pin : "R1";
+                when : "R2 &";
+            }
+        }
+    }
 }
