@@ -5,7 +5,7 @@
 PYTHON  ?= python3.11
 VENV    := .venv
 PY      := $(VENV)/bin/python
-CELLS   := tap fill inv_1 c2_1
+CELLS   := tap fill inv_1 c2_1 mutex_1
 KIT     := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__nand2_1
 CONFIG  := signoff/ipc.toml
 
@@ -59,7 +59,7 @@ views: lib
 	cp build/verilog/*.v verilog/
 
 bench-char: extract
-	$(PY) -m ipctune bench-char inv_1 c2_1
+	$(PY) -m ipctune bench-char inv_1 c2_1 mutex_1
 
 clean:
 	rm -rf build

@@ -207,9 +207,11 @@ its fix and what covers it.
      - During a handover both mutex grants can be high at once when the
        releasing grant drives the larger load.
      - The filter of each grant takes the other grant as a second input.
-     - Not built yet: mutex_1 and the mutex bench, a later issue. The bench
-       is to count handover runs with the largest load on the releasing
-       grant.
+     - ``tests/test_cdl.py`` holds each grant low at switch level while the
+       other grant is high, and a copy of mutex_1 without the second input
+       (``tests/cases/cdl/mutex_1_no_handover.cdl``) fails that test. Not
+       built yet: the mutex bench, which is to count handover runs with the
+       largest load on the releasing grant.
    * - 2
      - Input capacitance costs nothing in the sizing cost or the handshake
        figures, so a cell with oversized inputs wins.
@@ -222,8 +224,10 @@ its fix and what covers it.
        together.
      - The Verilog grants exactly one client by a fixed choice and keeps the
        other waiting.
-     - Not built yet: the Verilog of mutex_1 and the gate-level test of the
-       block pipe4_arb2, which raises both requests at once.
+     - The Verilog of mutex_1 grants client 1 on an exact tie and keeps
+       client 2 waiting (``tests/test_verilog.py``). Not built yet: the
+       gate-level test of the block pipe4_arb2, which raises both requests
+       at once.
    * - 4
      - The frame set no side clearance for li1 or met1, so nothing kept the
        li1 and met1 of abutted cells apart.

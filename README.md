@@ -11,7 +11,7 @@ The two commands below are all a fresh clone needs. Both first set up the packag
 | `make` | generates every cell, extracts it, characterises it at tt and ss and runs `signoff run signoff/ipc.toml` |
 | `make test` | runs the unit tests with pytest, then `make` |
 
-Two targets are run by hand, never by `make`, `make test` or CI. `make views` copies the built LEF, site LEF, track file, Liberty and Verilog to their committed paths before a commit, and sign-off compares the committed views with the ones just built. `make bench-char` times the characterisation of inv_1 and c2_1 at each corner.
+Two targets are run by hand, never by `make`, `make test` or CI. `make views` copies the built LEF, site LEF, track file, Liberty and Verilog to their committed paths before a commit, and sign-off compares the committed views with the ones just built. `make bench-char` times the characterisation of inv_1, c2_1 and mutex_1 at each corner.
 
 ## 2. Tools
 
@@ -62,8 +62,11 @@ The cells below are built. Their device sizes come from `cells/CELL.cdl`, the on
 | fill | rails and well | 1 | 1.8768 | 0.403 |
 | inv_1 | Y = !A | 3 | 5.6304 | 1.491 |
 | c2_1 | Y' = A·B + Y·(A + B) | 9 | 16.891 | 5.667 |
+| mutex_1 | G1 and G2 never high together | 13 | 24.398 | 8.783 |
 
 c2_1 is the static C-element with twelve devices. The hold devices are gated by Y and sit in series with the inputs, so no device fights another. Its gates run B2, spacer, A2, YH, A, B and X in sites 1 to 7. The strips at the starting sizes (nfet 0.42 um, pfet 0.84 um) leave room for only three li1 rows between them at the 0.40 um li1 pitch of the yield table. Therefore the two A gates are joined by a poly loop over the pfet strip, the two B gates by a loop under the nfet strip, and an empty site keeps the gate contacts of B2 and A2 0.25 um apart in poly. The cell is one site wider than a packing without the spacer, and 1.69 times the area of sky130_fd_sc_hd__maj3_1 (10.0096 um²). The three rows fit only while the nfets stay at 0.42 um and the pfets at 0.84 um or less, so the generator refuses wider devices in c2_1.
+
+mutex_1 is the mutual exclusion element for two clients, with requests R1 and R2 and grants G1 and G2. A cross-coupled pair of NAND2 gates (nodes g1b and g2b) forms the latch, and a metastability filter follows on each grant. G1 is pulled up from g2b through a pfet gated by g1b, so it rises only once the two latch nodes stand more than a threshold apart. A second pfet in series and an nfet in parallel, both gated by G2, hold G1 low until G2 has fallen, which keeps the grants apart when the grant is handed over into a large load. G2 is the mirror image. The latch of client 1 and the filter of grant 2 take sites 1 to 4, and the other halves take sites 8 to 11. The pull-up network has four nodes of odd degree (g1b, g2b, G1 and G2), so its pfets cannot form one unbroken strip, and both strips break in sites 5 to 7, where two poly lines pass between them. The wiring uses li1 and poly only, in three li1 rows between the strips. Every nfet is 0.42 um and every pfet 0.84 um. The generator refuses unequal widths, and widths that leave no room for the three rows (an nfet and a pfet together above 1.275 um). The nfet and pfet contacts of each grant are joined through 0.8 um of poly, so mutex_1 is extracted with wire resistance. The cell is 3.25 times the area of two sky130_fd_sc_hd__nand2_1 (7.5072 um²), which have neither the filter nor the handover devices.
 
 ## 5. Characterisation
 
@@ -78,9 +81,9 @@ The measurements follow the table below.
 | Input | a straight ramp, 0 to 100% in the slew over 0.6 |
 | Internal energy | energy from VPWR from the input edge until the output has settled, less the quiet current before the edge, less C V² of the load on a rising output |
 | Pin capacitance | charge from the input's source over the swing, at the middle table point, the greatest over the pin's arcs for each edge |
-| Leakage | power from every source at the DC operating point of each input vector and held state, the state set by `.nodeset` |
+| Leakage | power from every source at the DC operating point of each input vector and held state, the state set by `.nodeset` (on an inner net through the instance) and read back |
 
-The grid is the 7 by 7 grid of sky130_fd_sc_hd__maj3_1 in the kit's Liberty (slews 0.01 to 1.5 ns, loads 0.0005 to 0.1557 pF), so the two cells can be read side by side at any point. Arcs are found from the cell's next-state function. Each input edge that moves the output gives an arc under a `when` condition on the other inputs, and the inputs are first walked from a vector that sets the state. A state-holding cell gets a one-node `statetable`.
+The grid is the 7 by 7 grid of sky130_fd_sc_hd__maj3_1 in the kit's Liberty (slews 0.01 to 1.5 ns, loads 0.0005 to 0.1557 pF), so the two cells can be read side by side at any point. Arcs are found from the cell's next-state function. Each input edge that moves an output gives an arc under a `when` condition on the other inputs, and the inputs are first walked from a vector that sets the state. A state-holding cell gets a `statetable` with one node for each output.
 
 One ngspice process runs every point of an arc through a `.control` loop with `alterparam` and `reset`, so the models are loaded once. A process pool runs one process a core, each job in its own folder under `build/char`. An ngspice error, a missing crossing, an output that has not settled to within 2% of its rail, or a table that does not rise along the load axis stops the run with the cell, the arc and the table point named.
 
@@ -93,14 +96,27 @@ The delays of c2_1 at the middle table point (slew 0.1225 ns, load 8.82 fF) are 
 | B rising to output rising | 212.6 | 212.3 |
 | B falling to output falling | 244.6 | 392.6 |
 
-`make bench-char` gave the figures below on this commit, on a machine of 8 cores with 8 workers. Each cell and corner runs in a fresh process, and the peak is the largest resident set in its process tree.
+`make bench-char` gave the figures below on this commit, on a machine of 8 cores with 8 workers. mutex_1 takes longer because its netlist carries 217 wire resistors. Each cell and corner runs in a fresh process, and the peak is the largest resident set in its process tree.
 
 | Cell | Corner | Seconds | ngspice processes | Peak (MiB) |
 |---|---|---|---|---|
-| inv_1 | tt | 11.7 | 3 | 77 |
-| inv_1 | ss | 14.5 | 3 | 77 |
-| c2_1 | tt | 21.7 | 5 | 77 |
-| c2_1 | ss | 22.1 | 5 | 77 |
+| inv_1 | tt | 15.8 | 3 | 77 |
+| inv_1 | ss | 15.9 | 3 | 77 |
+| c2_1 | tt | 24.3 | 5 | 77 |
+| c2_1 | ss | 24.3 | 5 | 77 |
+| mutex_1 | tt | 59.6 | 9 | 96 |
+| mutex_1 | ss | 62.5 | 9 | 96 |
+
+mutex_1 is characterised for requests that change one at a time. A simultaneous request from no grant has no defined winner in the transistor cell, so its statetable row gives X on both grants, and sign-off's logic check follows the cell's own vector list in `signoff/ipc.toml`. The Verilog model grants client 1 on an exact tie and keeps client 2 waiting. A grant rises through two series pfets from the other latch node, so each run waits 150 kohm times the load, instead of 60 kohm, before the output is judged settled (`settle_kohm` in the technology file). The figures of mutex_1 at the middle table point, read from the committed Liberty files, are given below. G1 and G2 agree within 1.5%.
+
+| Arc of G1 | Condition | tt delay (ps) | tt transition (ps) | ss delay (ps) | ss transition (ps) |
+|---|---|---|---|---|---|
+| R1 rising, G1 rising | R2 low | 412.7 | 338.6 | 597.3 | 447.2 |
+| R1 falling, G1 falling | R2 low | 222.1 | 108.9 | 311.0 | 174.2 |
+| R1 falling, G1 falling | R2 high, G1 held | 221.3 | 107.8 | 309.9 | 172.1 |
+| R2 falling, G1 rising | R1 high, handover | 521.1 | 338.3 | 741.8 | 446.7 |
+
+The input capacitance of R1 and R2 is 2.37 fF at tt.
 
 tap and fill have no logic. The testbench `benches/rails.sp` stands in for them in sign-off. It holds the DC current between each cell's rails under 1 pA and prints the rail capacitance, which `signoff sim signoff/ipc.toml rails` gave as 0.356 fF for tap and 0.080 fF for fill at both corners.
 
