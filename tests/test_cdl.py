@@ -146,6 +146,8 @@ def test_bad_gate_levels():
 # -----------------------------------------------------------------------------
 
 MUTEX = FUNCTIONS["mutex_1"]
+GRANTED_1 = {"G1": 1, "G2": 0, "g1b": 0, "g2b": 1}
+GRANTED_2 = {"G1": 0, "G2": 1, "g1b": 1, "g2b": 0}
 
 # Both grants are high in the first pass from these states. No input holds
 # both latch nodes low, but power-up can start there, and from it every
@@ -212,18 +214,14 @@ def test_mutex_single_request_grants():
 
 def test_mutex_second_request_waits():
     cell = read_cdl(CELLS / "mutex_1.cdl")
-    first  = {"G1": 1, "G2": 0, "g1b": 0, "g2b": 1}
-    second = {"G1": 0, "G2": 1, "g1b": 1, "g2b": 0}
-    assert grant_and_wait(cell, {"R1": 1, "R2": 1}, first) == (1, 0)
-    assert grant_and_wait(cell, {"R1": 1, "R2": 1}, second) == (0, 1)
+    assert grant_and_wait(cell, {"R1": 1, "R2": 1}, GRANTED_1) == (1, 0)
+    assert grant_and_wait(cell, {"R1": 1, "R2": 1}, GRANTED_2) == (0, 1)
 
 
 def test_mutex_release_hands_over():
     cell = read_cdl(CELLS / "mutex_1.cdl")
-    first  = {"G1": 1, "G2": 0, "g1b": 0, "g2b": 1}
-    second = {"G1": 0, "G2": 1, "g1b": 1, "g2b": 0}
-    assert grant_and_wait(cell, {"R1": 0, "R2": 1}, first) == (0, 1)
-    assert grant_and_wait(cell, {"R1": 1, "R2": 0}, second) == (1, 0)
+    assert grant_and_wait(cell, {"R1": 0, "R2": 1}, GRANTED_1) == (0, 1)
+    assert grant_and_wait(cell, {"R1": 1, "R2": 0}, GRANTED_2) == (1, 0)
 
 
 def test_mutex_undefined_states():
@@ -256,8 +254,7 @@ def test_mutex_handover():
     assert handover_failures(cell) == []
 
     # R1 released while R2 waits, G1 still high at the gates
-    previous = {"G1": 1, "G2": 0, "g1b": 0, "g2b": 1}
-    settled = settle(cell, {"R1": 0, "R2": 1}, previous, gates={"G1": 1})
+    settled = settle(cell, {"R1": 0, "R2": 1}, GRANTED_1, gates={"G1": 1})
     assert (settled.values["g1b"], settled.values["g2b"]) == (1, 0)
     assert settled.values["G1"] == settled.values["G2"] == 0
     assert "G2" in settled.driven
