@@ -96,16 +96,16 @@ The delays of c2_1 at the middle table point (slew 0.1225 ns, load 8.82 fF) are 
 | B rising to output rising | 212.6 | 212.3 |
 | B falling to output falling | 244.6 | 392.6 |
 
-`make bench-char` gave the figures below on this commit, on a machine of 8 cores with 8 workers. mutex_1 takes longer because its netlist carries 217 wire resistors. Each cell and corner runs in a fresh process, and the peak is the largest resident set in its process tree.
+`make bench-char` gave the figures below on this commit, on a machine of 8 cores with 8 workers. mutex_1 takes longer because its netlist carries 217 wire resistors. The figures of one cell vary by about a third between runs on a shared machine (inv_1 at tt took 11.7 s in an earlier run). Each cell and corner runs in a fresh process, and the peak is the largest resident set in its process tree.
 
 | Cell | Corner | Seconds | ngspice processes | Peak (MiB) |
 |---|---|---|---|---|
-| inv_1 | tt | 15.8 | 3 | 77 |
-| inv_1 | ss | 15.9 | 3 | 77 |
-| c2_1 | tt | 24.3 | 5 | 77 |
-| c2_1 | ss | 24.3 | 5 | 77 |
-| mutex_1 | tt | 59.6 | 9 | 96 |
-| mutex_1 | ss | 62.5 | 9 | 96 |
+| inv_1 | tt | 16.6 | 3 | 77 |
+| inv_1 | ss | 17.1 | 3 | 77 |
+| c2_1 | tt | 29.7 | 5 | 77 |
+| c2_1 | ss | 28.2 | 5 | 77 |
+| mutex_1 | tt | 59.4 | 9 | 96 |
+| mutex_1 | ss | 67.2 | 9 | 96 |
 
 mutex_1 is characterised for requests that change one at a time. A simultaneous request from no grant has no defined winner in the transistor cell, so its statetable row gives X on both grants, and sign-off's logic check follows the cell's own vector list in `signoff/ipc.toml`. The Verilog model grants client 1 on an exact tie and keeps client 2 waiting. A grant rises through two series pfets from the other latch node, so each run waits 150 kohm times the load, instead of 60 kohm, before the output is judged settled (`settle_kohm` in the technology file). The figures of mutex_1 at the middle table point, read from the committed Liberty files, are given below. G1 and G2 agree within 1.5%.
 
