@@ -96,7 +96,7 @@ The delays of c2_1 at the middle table point (slew 0.1225 ns, load 8.82 fF) are 
 | B rising to output rising | 212.6 | 212.3 |
 | B falling to output falling | 244.6 | 392.6 |
 
-`make bench-char` gave the figures below on this commit, on a machine of 8 cores with 8 workers. mutex_1 takes longer because its netlist carries 217 wire resistors. The figures of one cell vary by about a third between runs on a shared machine (inv_1 at tt took 11.7 s in an earlier run). Each cell and corner runs in a fresh process, and the peak is the largest resident set in its process tree.
+`make bench-char` gave the figures below on this commit, on a machine of 8 cores with 8 workers. mutex_1 takes longer because its netlist carries 217 wire resistors. The figures of one cell vary by about a third between runs on a shared machine (inv_1 at tt took 11.7 s on commit 7e01912). Each cell and corner runs in a fresh process, and the peak is the largest resident set in its process tree.
 
 | Cell | Corner | Seconds | ngspice processes | Peak (MiB) |
 |---|---|---|---|---|
