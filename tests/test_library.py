@@ -358,7 +358,8 @@ def test_opensta_and_yosys_read_the_mutex(tmp_path):
 
 def test_opensta_warns_of_a_garbled_statetable(tmp_path):
     path = write_mutex(tmp_path, mutex_model())
-    path.write_text(path.read_text().replace("H H : L L : X X", "H H : L L : Q Q"))
+    path.write_text("/* deliberate test bug: a statetable symbol that Liberty does not have */\n"
+                    + path.read_text().replace("H H : L L : X X", "H H : L L : Q Q"))
     opensta, _ = read_with_tools(path)
     assert "table internal value 'Q' not recognized" in opensta
 

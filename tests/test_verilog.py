@@ -406,7 +406,8 @@ def test_mutex_grants_once_at_a_time(mutex, tmp_path):
 def mutex_with_handover(tmp_path, delay):
     """The case Liberty with R1 fall to G2 rise at `delay` ns at its table point."""
     path = tmp_path / "mutex_1.lib"
-    path.write_text((LIBERTY / "mutex_1.lib").read_text().replace("0.5609", delay))
+    path.write_text(f"/* deliberate test bug, or its limit case: R1 fall to G2 rise set to {delay} ns */\n"
+                    + (LIBERTY / "mutex_1.lib").read_text().replace("0.5609", delay))
     return read_liberty(path)
 
 
