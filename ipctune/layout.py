@@ -2,6 +2,7 @@
 # layout.py  template primitives, cell database and GDS writer
 # ============================================================================
 
+import re
 from pathlib import Path
 
 import gdstk
@@ -234,6 +235,7 @@ class Cell:
         self.contacts = {"n": {}, "p": {}}
         self.diffusion = {}
         self.gate_rows = []
+        self.strips = []
         self.place(FRAME_TEMPLATE, {"sites": sites, "ties": ties})
 
     def _key(self, prefix):
@@ -268,6 +270,9 @@ class Cell:
                 raise GenerateError(f"{self.name}: {kind}fets in sites {first + index} and {first + index + 1} "
                                     f"share a diffusion node but are {left} and {right} um wide")
         strip = self.place(STRIP_TEMPLATE, {"kind": kind, "first": first, "nodes": nodes, "widths": widths})
+        tallest = nm(max(width for width in widths if width))
+        span = (NDIFF_BOTTOM, NDIFF_BOTTOM + tallest) if kind == "n" else (PDIFF_TOP - tallest, PDIFF_TOP)
+        self.strips.append((kind, span))
         for key, contact in strip.pins.items():
             (x0, low), (x1, high) = contact.xy
             node = contact.netname
@@ -334,6 +339,170 @@ class Cell:
     def rail_pins(self):
         rail = nm(FRAME["rail_width"]) // 2
         return [("VGND", (0, -rail, self.width, rail)), ("VPWR", (0, HEIGHT - rail, self.width, HEIGHT + rail))]
+
+
+# ----------------------------------------------------------------------------
+# Wiring on levels
+# ----------------------------------------------------------------------------
+
+HALF = SITE // 2
+ROW_PITCH = 400
+ENDCAP = 130
+CONTACT_TO_NDIFF = 190 + 85
+CONTACT_TO_PDIFF = 235 + 85
+TIE_HALF = nm(FRAME["tie_height"]) // 2
+CHANNEL_LOW = nm(FRAME["loop_low"])
+CHANNEL_HIGH = nm(FRAME["loop_high"])
+CHANNEL_WIDTH = nm(FRAME["loop_width"])
+POINT = re.compile(r"(\d+)(B|N|M\d|P|T)$")
+
+
+def _point(name, text):
+    match = POINT.match(text)
+    if not match:
+        raise GenerateError(f"{name}: bad route point {text!r}")
+    return int(match.group(1)), match.group(2)
+
+
+def _levels(cell, rows):
+    """Rows spread evenly between the lowest and the highest gate-contact row.
+
+    A row keeps 0.20 um of li1 space from the diffusion contacts too, which
+    matters once a strip holds two cuts.
+    """
+    n_top = max(y1 for kind, (_, y1) in cell.strips if kind == "n")
+    p_bottom = min(y0 for kind, (y0, _) in cell.strips if kind == "p")
+    n_high = max(high for _, _, high in cell.contacts["n"].values())
+    p_low = min(low for _, low, _ in cell.contacts["p"].values())
+    low = max(n_top + CONTACT_TO_NDIFF, n_high + 300)
+    high = min(p_bottom - CONTACT_TO_PDIFF, p_low - 300)
+    if high - low < (rows - 1) * ROW_PITCH:
+        raise GenerateError(f"{cell.name}: the strips leave {(high - low) / 1000:.3f} um for {rows} li1 rows, "
+                            f"which need {(rows - 1) * ROW_PITCH / 1000:.3f} um")
+    return {f"M{k + 1}": low + (high - low) * k // (rows - 1) // 5 * 5 for k in range(rows)}
+
+
+def straps(cell, vgnd, vpwr):
+    """li1 from the diffusion contacts of these boundaries to the rails."""
+    for k in vgnd:
+        x = boundary(k)
+        cell.li(x - 100, 0, x + 100, cell.contacts["n"][x][2])
+    for k in vpwr:
+        x = boundary(k)
+        cell.li(x - 100, cell.contacts["p"][x][1], x + 100, HEIGHT)
+
+
+def wire(cell, routes, pins, rows):
+    """Draw a route table and the pins, then npc.
+
+    Points sit on half-site positions (x = 0.23 um times the position, so
+    even positions are site boundaries and odd ones site centres) and on the
+    levels B (under the nfets), N (nfet strip), M1 to Mn (between the
+    strips), P (pfet strip) and T (over the pfets). Each entry is one straight
+    li1 or poly segment, or a poly contact (ct). A pin is a column position
+    and the levels of its two ends.
+    """
+    levels = _levels(cell, rows)
+    n_contact = [(low, high) for _, low, high in cell.contacts["n"].values()]
+    p_contact = [(low, high) for _, low, high in cell.contacts["p"].values()]
+    n_top = max(y1 for kind, (_, y1) in cell.strips if kind == "n")
+    p_bottom = min(y0 for kind, (y0, _) in cell.strips if kind == "p")
+
+    # li1 and poly bands of each level. A poly contact under the nfets keeps
+    # 0.235 um from the ptap, and one over the pfets from the pfet strip
+    # (licon.9). Their li1 stays 0.20 um from the li1 rails.
+    contact_y = {"B": TIE_HALF + CONTACT_TO_PDIFF, "T": PDIFF_TOP + CONTACT_TO_PDIFF}
+    li_band = {"B": (contact_y["B"] - 100, contact_y["B"] + 100),
+               "N": (min(low for low, _ in n_contact), max(high for _, high in n_contact)),
+               "P": (min(low for low, _ in p_contact), max(high for _, high in p_contact)),
+               "T": (PDIFF_TOP + 155, PDIFF_TOP + 355)}
+    poly_band = {"B": (CHANNEL_LOW, CHANNEL_LOW + CHANNEL_WIDTH),
+                 "N": (NDIFF_BOTTOM - ENDCAP, n_top + ENDCAP),
+                 "P": (p_bottom - ENDCAP, PDIFF_TOP + ENDCAP),
+                 "T": (CHANNEL_HIGH, CHANNEL_HIGH + CHANNEL_WIDTH)}
+    for name, y in levels.items():
+        li_band[name] = (y - 100, y + 100)
+        poly_band[name] = (y - 75, y + 75)
+        contact_y[name] = y
+    order = ["B", "N", *levels, "P", "T"]
+
+    for net, segments in routes.items():
+        ends = {}
+        pads = []
+        for segment in segments:
+            kind, *points = segment.split()
+            if kind == "ct":
+                i, level = _point(cell.name, points[0])
+                if level not in order:
+                    raise GenerateError(f"{cell.name}: no level {level} in {segment!r} of {net}")
+                x, y = i * HALF, contact_y[level]
+                if level in levels:
+                    cell.gate_contact(x, y)
+                    cell.li(x - 165, y - 100, x + 165, y + 100)
+                    pad = (x - 135, y - 165, x + 135, y + 165)
+                else:
+                    pad = (x - 165, y - 135, x + 165, y + 135)
+                    cell.rect("licon", x - 85, y - 85, x + 85, y + 85)
+                    cell.rect("poly", *pad)
+                    cell.li(x - 165, min(y - 85, li_band[level][0]), x + 165, y + 85)
+                    cell.gate_rows.append((x, y))
+                pads.append((i, level, pad))
+                continue
+            (i, a), (j, b) = _point(cell.name, points[0]), _point(cell.name, points[1])
+            if a not in order or b not in order:
+                raise GenerateError(f"{cell.name}: no level for {segment!r} of {net}")
+            band = li_band if kind == "li" else poly_band
+            half = 100 if kind == "li" else 75
+            if i == j:
+                low, high = sorted((band[a], band[b]))
+                x = i * HALF
+                shape = (x - half, low[0], x + half, high[1])
+            elif a == b:
+                x0, x1 = sorted((i * HALF, j * HALF))
+                shape = (x0 - half, band[a][0], x1 + half, band[a][1])
+            else:
+                raise GenerateError(f"{cell.name}: segment {segment!r} of {net} is not straight")
+            if kind == "li":
+                cell.li(*shape)
+            elif kind == "po":
+                cell.rect("poly", *shape)
+                for k, level in ((i, a), (j, b)):
+                    ends[k, level] = (k * HALF - 75, poly_band[level][0], k * HALF + 75, poly_band[level][1])
+            else:
+                raise GenerateError(f"{cell.name}: unknown segment kind in {segment!r}")
+
+        # A pad beside the end of its own poly line leaves a notch under the
+        # poly space, so the notch is filled.
+        for i, level, pad in pads:
+            for (k, other), end in ends.items():
+                if abs(k - i) <= 1 and abs(order.index(other) - order.index(level)) <= 1:
+                    cell.rect("poly", min(pad[0], end[0]), min(pad[1], end[1]),
+                              max(pad[2], end[2]), max(pad[3], end[3]))
+    _npc(cell)
+
+    for net, (i, a, b) in pins.items():
+        x = i * HALF
+        cell.pin(net, x - 100, li_band[a][0], x + 100, li_band[b][1])
+
+
+def _npc(cell):
+    """npc over every poly contact, merged where two would stand too close."""
+    boxes = [[x - 185, y - 185, x + 185, y + 185] for x, y in cell.gate_rows]
+    merged = True
+    while merged:
+        merged = False
+        for first in range(len(boxes)):
+            for second in range(first + 1, len(boxes)):
+                a, b = boxes[first], boxes[second]
+                if a[0] - 270 < b[2] and b[0] - 270 < a[2] and a[1] - 270 < b[3] and b[1] - 270 < a[3]:
+                    boxes[first] = [min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3])]
+                    del boxes[second]
+                    merged = True
+                    break
+            if merged:
+                break
+    for box in boxes:
+        cell.rect("npc", *box)
 
 
 def write_gds(cell, path):

@@ -5,9 +5,9 @@
 from ..layout import Cell
 
 
-def tap(widths):
-    return Cell("tap", 1, ties=True)
+def tap(widths, name="tap"):
+    return Cell(name, 1, ties=True)
 
 
-def fill(widths):
-    return Cell("fill", 1, ties=False)
+def fill(widths, name="fill"):
+    return Cell(name, 1, ties=False)
