@@ -15,7 +15,7 @@ MACRO c2_1
     ANTENNAGATEAREA 0.3780 ;
     PORT
       LAYER li1 ;
-        RECT 1.280 1.680 1.480 2.020 ;
+        RECT 2.200 0.310 2.400 1.080 ;
     END
   END A
   PIN B
@@ -24,7 +24,7 @@ MACRO c2_1
     ANTENNAGATEAREA 0.3780 ;
     PORT
       LAYER li1 ;
-        RECT 0.820 1.680 1.020 2.020 ;
+        RECT 2.660 2.620 2.860 3.730 ;
     END
   END B
   PIN Y
@@ -33,7 +33,7 @@ MACRO c2_1
     ANTENNADIFFAREA 0.3780 ;
     PORT
       LAYER li1 ;
-        RECT 3.580 0.750 3.780 1.080 ;
+        RECT 3.580 0.750 3.780 3.290 ;
     END
   END Y
   PIN VGND
@@ -59,40 +59,41 @@ MACRO c2_1
       RECT 0.000 -0.100 4.140 0.100 ;
       RECT 0.000 3.980 4.140 4.180 ;
       RECT 0.360 0.750 0.560 1.080 ;
-      RECT 0.360 0.750 0.560 1.480 ;
-      RECT 0.360 1.280 1.940 1.480 ;
-      RECT 0.360 2.220 0.560 3.290 ;
-      RECT 0.360 2.220 1.940 2.420 ;
+      RECT 0.360 0.750 0.560 1.500 ;
+      RECT 0.360 1.300 1.480 1.500 ;
+      RECT 0.360 2.115 0.560 3.290 ;
+      RECT 0.360 2.115 1.480 2.315 ;
       RECT 0.360 2.620 0.560 3.290 ;
-      RECT 0.525 1.710 1.020 1.910 ;
       RECT 0.820 0.000 1.020 1.080 ;
       RECT 0.820 0.750 1.020 1.080 ;
       RECT 0.820 2.620 1.020 3.290 ;
       RECT 0.820 2.620 1.020 4.080 ;
-      RECT 1.280 0.000 1.480 1.080 ;
       RECT 1.280 0.750 1.480 1.080 ;
-      RECT 1.280 1.710 1.705 1.910 ;
+      RECT 1.280 0.750 1.480 1.500 ;
+      RECT 1.280 2.115 1.480 3.290 ;
       RECT 1.280 2.620 1.480 3.290 ;
-      RECT 1.280 2.620 1.480 4.080 ;
+      RECT 1.445 1.705 1.775 1.905 ;
+      RECT 1.510 1.705 3.780 1.905 ;
       RECT 1.740 0.750 1.940 1.080 ;
-      RECT 1.740 0.750 1.940 1.480 ;
-      RECT 1.740 2.220 1.940 3.290 ;
+      RECT 1.740 0.750 1.940 1.500 ;
+      RECT 1.740 1.300 3.090 1.500 ;
+      RECT 1.740 2.115 1.940 3.290 ;
+      RECT 1.740 2.115 3.090 2.315 ;
       RECT 1.740 2.620 1.940 3.290 ;
-      RECT 1.905 1.710 4.040 1.910 ;
-      RECT 2.200 0.750 2.400 1.080 ;
-      RECT 2.200 0.750 2.400 1.500 ;
-      RECT 2.200 1.300 3.615 1.500 ;
-      RECT 2.200 2.115 2.400 3.290 ;
-      RECT 2.200 2.115 3.615 2.315 ;
-      RECT 2.200 2.620 2.400 3.290 ;
+      RECT 1.905 0.310 2.235 0.495 ;
+      RECT 1.970 0.310 2.400 0.510 ;
+      RECT 2.365 3.530 2.695 3.780 ;
+      RECT 2.430 3.530 2.860 3.730 ;
+      RECT 2.660 0.000 2.860 1.080 ;
+      RECT 2.660 0.750 2.860 1.080 ;
+      RECT 2.825 1.300 3.155 1.500 ;
+      RECT 2.825 2.115 3.155 2.315 ;
       RECT 3.120 0.000 3.320 1.080 ;
       RECT 3.120 0.750 3.320 1.080 ;
       RECT 3.120 2.620 3.320 3.290 ;
       RECT 3.120 2.620 3.320 4.080 ;
-      RECT 3.580 0.880 4.040 1.080 ;
+      RECT 3.580 0.750 3.780 1.080 ;
       RECT 3.580 2.620 3.780 3.290 ;
-      RECT 3.580 2.620 4.040 2.820 ;
-      RECT 3.840 0.880 4.040 2.820 ;
   END
 END c2_1
 

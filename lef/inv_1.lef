@@ -24,7 +24,7 @@ MACRO inv_1
     ANTENNADIFFAREA 0.3780 ;
     PORT
       LAYER li1 ;
-        RECT 0.820 0.750 1.020 1.510 ;
+        RECT 0.820 0.310 1.020 1.510 ;
     END
   END Y
   PIN VGND

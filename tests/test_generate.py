@@ -55,18 +55,18 @@ def test_bad_input_writes_nothing(tmp_path, cell, case):
     assert not list(out.rglob("*.gds")) and not list(out.rglob("*.lef"))
 
 
-def test_width_at_template_bound(tmp_path):
-    result = generate_case(tmp_path, "inv_1", "generate/inv_1_at_template.cdl")
+def test_width_at_range_bound(tmp_path):
+    result = generate_case(tmp_path, "inv_1", "generate/inv_1_widest_nfet.cdl")
     assert result.returncode == 0, result.stderr
 
 
-def test_mutex_rows_at_bound(tmp_path):
+def test_mutex_at_range_bound(tmp_path):
     result = generate_case(tmp_path, "mutex_1", "generate/mutex_1_widest_pfets.cdl")
     assert result.returncode == 0, result.stderr
 
 
 @pytest.mark.parametrize("case, message", [
-    ("generate/mutex_1_wide_pfets.cdl", "3 li1 rows"),
+    ("generate/mutex_1_wide_pfets.cdl", "MP_R1 is 0.855 um, over the p range 0.42 to 0.85 um"),
     ("generate/mutex_1_unequal_strips.cdl", "one width"),
 ])
 def test_mutex_refusal_names_the_bound(tmp_path, case, message):
@@ -75,19 +75,42 @@ def test_mutex_refusal_names_the_bound(tmp_path, case, message):
 
 
 def test_width_follows_cdl(tmp_path):
-    result = generate_case(tmp_path, "c2_1", "generate/c2_1_narrow_b2.cdl")
+    result = generate_case(tmp_path, "c2_1", "generate/c2_1_narrow_inverter.cdl")
     assert result.returncode == 0, result.stderr
 
     library = gdstk.read_gds(str(tmp_path / "build" / "gds" / "c2_1.gds"))
-    gate_x = 0.23 + 0.46 * 1
-    heights = set()
-    for polygon in library.top_level()[0].polygons:
-        if (polygon.layer, polygon.datatype) != (65, 20):
-            continue
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        if x0 < gate_x < x1 and y0 > 2.0:
-            heights.add(round(y1 - y0, 3))
-    assert heights == {0.7}
+    heights = {}
+    for site in (1, 7):
+        gate_x = 0.23 + 0.46 * site
+        heights[site] = set()
+        for polygon in library.top_level()[0].polygons:
+            if (polygon.layer, polygon.datatype) != (65, 20):
+                continue
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            if x0 < gate_x < x1 and y0 > 2.0:
+                heights[site].add(round(y1 - y0, 3))
+    assert heights == {1: {0.84}, 7: {0.6}}
+
+
+# The generators keep their own limits behind the technology file's ranges.
+@pytest.mark.parametrize("cell, width, message", [
+    ("inv_1", {"MN": 0.83, "MP": 0.84}, None),
+    ("inv_1", {"MN": 0.835, "MP": 0.84}, "over the template's 0.83 um"),
+    ("mutex_1", {"n": 0.42, "p": 0.855}, None),
+    ("mutex_1", {"n": 0.42, "p": 0.86}, "which need 0.800 um"),
+    ("c2_1", {"n": 0.42, "p": 0.855}, None),
+    ("c2_1", {"n": 0.42, "p": 0.86}, "which need 0.800 um"),
+])
+def test_generator_limits(cell, width, message):
+    from ipctune.cells import GENERATORS
+    from ipctune.layout import GenerateError
+    generator, devices = GENERATORS[cell]
+    widths = {device: width.get(device, width.get(device[1].lower())) for device in devices}
+    if message is None:
+        generator(widths)
+    else:
+        with pytest.raises(GenerateError, match=message):
+            generator(widths)
 
 
 def antenna(lef_text, pin):

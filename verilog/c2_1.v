@@ -51,8 +51,8 @@ module c2_1 (
     ipc12t_udp_c2_1 state0 (Y, A, B);
 
     specify
-        (A => Y) = (0.2203, 0.2378);
-        (B => Y) = (0.2126, 0.2446);
+        (A => Y) = (0.2225, 0.2407);
+        (B => Y) = (0.2145, 0.2468);
     endspecify
 
 endmodule

@@ -2,116 +2,45 @@
 # c2.py  static C-element generator
 # ============================================================================
 
-from ..layout import FRAME, GATE_ROW, HEIGHT, NDIFF_BOTTOM, PDIFF_TOP, Cell, GenerateError, boundary, site_centre
-from ..tech import nm
+from ..layout import Cell, straps, wire
 
-ENDCAP = 130
-CONTACT_TO_NDIFF = 190 + 85
-CONTACT_TO_PDIFF = 235 + 85
-LI_SPACE = 200
-LOOP_LOW = nm(FRAME["loop_low"])
-LOOP_HIGH = nm(FRAME["loop_high"])
-LOOP_WIDTH = nm(FRAME["loop_width"])
-
-# Gate order B2, spacer, A2, YH, A, B, X in sites 1 to 7. The spacer site keeps
-# the gate contacts of B2 and A2 apart, and the pairs of A and B gates are
-# joined by poly loops in the channels under and over the strips, because the
-# strips leave room for only three rows of li1 between them.
-N_NODES = ["nh", "VGND", "VGND", "nh", "xb", None, "VGND", "Y"]
-P_NODES = ["ph", "VPWR", "VPWR", "ph", "xb", None, "VPWR", "Y"]
-N_GATES = ["MN_B2", None, "MN_A2", "MN_YH", "MN_A", "MN_B", "MN_X"]
-P_GATES = ["MP_B2", None, "MP_A2", "MP_YH", "MP_A", "MP_B", "MP_X"]
+# Gates B2, A2, YH, A, B in sites 1 to 5, an empty site, and the output
+# inverter X in site 7, so the inverter's widths are free of the stack's.
+# Both hold nodes lie left of xb. The VGND node runs under the empty site
+# with a contact on each side, and the VPWR node only reaches the rail next
+# to X, because pin B takes the column at the empty site's left edge.
+N_NODES = ["nh", "VGND", "nh", "xb", None, "VGND", "VGND", "Y"]
+P_NODES = ["ph", "VPWR", "ph", "xb", None, None, "VPWR", "Y"]
+N_GATES = ["MN_B2", "MN_A2", "MN_YH", "MN_A", "MN_B", None, "MN_X"]
+P_GATES = ["MP_B2", "MP_A2", "MP_YH", "MP_A", "MP_B", None, "MP_X"]
 DEVICES = tuple(name for name in N_GATES + P_GATES if name)
+SITES = 9
+ROWS = 3
+VGND_TAPS = (2, 6, 7)
+VPWR_TAPS = (2, 7)
+
+# A2 joins A under the nfets and B2 joins B over the pfets, because the hold
+# node straps close the middle of sites 1 and 2. xb crosses the Y row to the
+# inverter through a poly line in the empty site, which turns into the
+# inverter's gate over the third row.
+ROUTES = {
+    "A":  ("po 5B 5P", "po 5B 9B", "po 9B 9P", "ct 9B", "li 9B 10B", "li 10B 10N"),
+    "B":  ("po 3N 3T", "po 3T 11T", "po 11N 11T", "ct 11T", "li 11T 12T", "li 12P 12T"),
+    "Y":  ("po 7N 7P", "ct 7M2", "li 7M2 16M2", "li 16N 16P"),
+    "nh": ("li 2N 2M1", "li 2M1 6M1", "li 6N 6M1"),
+    "ph": ("li 2M3 2P", "li 2M3 6M3", "li 6M3 6P"),
+    "xb": ("li 8N 8M1", "li 8M1 13M1", "li 8M3 8P", "li 8M3 13M3", "ct 13M1", "ct 13M3",
+           "po 13M1 13M3", "po 13M3 15M3", "po 15N 15P"),
+}
+
+PINS = {"A": (10, "B", "N"), "B": (12, "P", "T"), "Y": (16, "N", "P")}
 
 
-def c2_1(widths):
-    cell = Cell("c2_1", 9)
-    cell.strip("n", 1, N_NODES, [widths[name] if name else None for name in N_GATES])
-    cell.strip("p", 1, P_NODES, [widths[name] if name else None for name in P_GATES])
+def c2_1(widths, name="c2_1"):
+    cell = Cell(name, SITES)
+    cell.strip("n", 1, N_NODES, [widths[device] if device else None for device in N_GATES])
+    cell.strip("p", 1, P_NODES, [widths[device] if device else None for device in P_GATES])
     cell.implants()
-
-    n_top = NDIFF_BOTTOM + nm(max(widths[name] for name in N_GATES if name))
-    p_bottom = PDIFF_TOP - nm(max(widths[name] for name in P_GATES if name))
-    column = {k: boundary(k) for k in range(1, 9)}
-    centre = {s: site_centre(s) for s in range(1, 8)}
-
-    def n_contact(k):
-        return cell.contacts["n"][column[k]]
-
-    def p_contact(k):
-        return cell.contacts["p"][column[k]]
-
-    # rows between the strips
-    row_low = n_top + CONTACT_TO_NDIFF
-    row_high = p_bottom - CONTACT_TO_PDIFF
-    row_mid = GATE_ROW
-    hook_low = max(n_contact(k)[2] for k in (2, 3, 7)) + LI_SPACE + 100
-    hook_high = min(p_contact(k)[1] for k in (2, 3, 7)) - LI_SPACE - 100
-    pitch = 2 * 100 + LI_SPACE
-    if row_mid - row_low < pitch or row_high - row_mid < pitch:
-        raise GenerateError(f"c2_1: the strips leave {(row_high - row_low) / 1000:.3f} um for three li1 rows, "
-                            f"which need {2 * pitch / 1000:.3f} um")
-
-    # gates, loops and contacts
-    bottom = NDIFF_BOTTOM - ENDCAP
-    top = PDIFF_TOP + ENDCAP
-    cell.gate(1, LOOP_LOW, top)
-    cell.gate(6, LOOP_LOW, top)
-    cell.rect("poly", centre[1] - 75, LOOP_LOW, centre[6] + 75, LOOP_LOW + LOOP_WIDTH)
-    cell.gate(3, bottom, LOOP_HIGH + LOOP_WIDTH)
-    cell.gate(5, bottom, LOOP_HIGH + LOOP_WIDTH)
-    cell.rect("poly", centre[3] - 75, LOOP_HIGH, centre[5] + 75, LOOP_HIGH + LOOP_WIDTH)
-    cell.gate(4, bottom, top)
-    cell.gate(7, bottom, top)
-
-    a2_contact = centre[3] - 70
-    cell.gate_contact(centre[7], row_low)
-    cell.gate_contact(centre[7], row_high)
-    cell.gate_contact(centre[4], row_mid)
-    cell.gate_contact(a2_contact, row_mid)
-    cell.gate_contact(centre[1], row_mid)
-    cell.npc()
-
-    # supply straps
-    for k in (2, 3, 7):
-        x = column[k]
-        cell.li(x - 100, 0, x + 100, n_contact(k)[2])
-        cell.li(x - 100, p_contact(k)[1], x + 100, HEIGHT)
-
-    # hold nodes nh and ph
-    for k in (1, 4):
-        x = column[k]
-        cell.li(x - 100, n_contact(k)[1], x + 100, hook_low + 100)
-        cell.li(x - 100, hook_high - 100, x + 100, p_contact(k)[2])
-    cell.li(column[1] - 100, hook_low - 100, column[4] + 100, hook_low + 100)
-    cell.li(column[1] - 100, hook_high - 100, column[4] + 100, hook_high + 100)
-
-    # xb to the output inverter's gate, once from each strip
-    x = column[5]
-    x_end = centre[7] + 85 + 80
-    cell.li(x - 100, n_contact(5)[1], x + 100, row_low + 100)
-    cell.li(x - 100, row_low - 100, x_end, row_low + 100)
-    cell.li(x - 100, row_high - 100, x + 100, p_contact(5)[2])
-    cell.li(x - 100, row_high - 100, x_end, row_high + 100)
-
-    # output Y up the last site, and across to the hold gate
-    x = column[8]
-    edge = cell.width - nm(FRAME["li1_side"])
-    n_high = n_contact(8)[2]
-    p_low = p_contact(8)[1]
-    cell.li(x - 100, n_high - 200, edge, n_high)
-    cell.li(edge - 200, n_high - 200, edge, p_low + 200)
-    cell.li(x - 100, p_low, edge, p_low + 200)
-    cell.li(centre[4] - 85 - 80, row_mid - 100, edge, row_mid + 100)
-    cell.pin("Y", x - 100, n_contact(8)[1], x + 100, n_high)
-
-    # inputs
-    pin_low = hook_low + 100 + LI_SPACE
-    pin_high = hook_high - 100 - LI_SPACE
-    x = column[3]
-    cell.li(x - 100, row_mid - 100, a2_contact + 85 + 80, row_mid + 100)
-    cell.pin("A", x - 100, pin_low, x + 100, pin_high)
-    x = column[2]
-    cell.li(centre[1] - 85 - 80, row_mid - 100, x + 100, row_mid + 100)
-    cell.pin("B", x - 100, pin_low, x + 100, pin_high)
+    straps(cell, VGND_TAPS, VPWR_TAPS)
+    wire(cell, ROUTES, PINS, ROWS)
     return cell

@@ -2,14 +2,14 @@
 # inv.py  inverter generator
 # ============================================================================
 
-from ..layout import GATE_ROW, HEIGHT, NDIFF_BOTTOM, PDIFF_TOP, Cell, boundary, site_centre
+from ..layout import CONTACT_TO_PDIFF, GATE_ROW, HEIGHT, NDIFF_BOTTOM, PDIFF_TOP, TIE_HALF, Cell, boundary, site_centre
 
 ENDCAP = 130
 DEVICES = ("MN", "MP")
 
 
-def inv_1(widths):
-    cell = Cell("inv_1", 3)
+def inv_1(widths, name="inv_1"):
+    cell = Cell(name, 3)
     cell.strip("n", 1, ["VGND", "Y"], [widths["MN"]])
     cell.strip("p", 1, ["VPWR", "Y"], [widths["MP"]])
     cell.implants()
@@ -36,7 +36,9 @@ def inv_1(widths):
     edge = cell.width - 100
     low_jog = GATE_ROW - 100 - 200
     high_jog = GATE_ROW + 100 + 200
-    cell.pin("Y", drain - 100, cell.contacts["n"][drain][1], drain + 100, low_jog)
+    # The pin reaches down under the nfet, so a wide nfet still leaves it two
+    # met1 tracks.
+    cell.pin("Y", drain - 100, TIE_HALF + CONTACT_TO_PDIFF - 100, drain + 100, low_jog)
     cell.li(drain - 100, low_jog - 200, edge, low_jog)
     cell.li(edge - 200, low_jog - 200, edge, high_jog + 200)
     cell.li(drain - 100, high_jog, edge, high_jog + 200)

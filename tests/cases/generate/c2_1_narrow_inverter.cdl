@@ -1,6 +1,6 @@
-* c2_1 with the pfet XMP_B2 narrowed to 0.70 um and every other device at the
-* starting size. XMP_B2 stands alone between the cell's edge and the spacer
-* site, so its diffusion may step, and the generator must draw that width.
+* c2_1 with the output inverter's pfet XMP_X narrowed to 0.60 um and every
+* other device at the starting size. The empty site before the inverter lets
+* its diffusion step, so the generator must draw both widths.
 .SUBCKT c2_1 A B Y VGND VPWR
 XMN_A   xb  A  ns  VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN_B   ns  B  VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -11,7 +11,7 @@ XMP_A   xb  A  ps  VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XMP_B   ps  B  VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XMP_YH  xb  Y  ph  VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XMP_A2  ph  A  VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XMP_B2  ph  B  VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.70 l=0.15
+XMP_B2  ph  B  VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XMN_X   Y   xb VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP_X   Y   xb VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMP_X   Y   xb VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.60 l=0.15
 .ENDS c2_1

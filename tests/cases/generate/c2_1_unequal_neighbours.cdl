@@ -1,5 +1,5 @@
-* DELIBERATE BAD INPUT: XMP_X is 1.00 um wide beside XMP_B at 0.84 um. The two
-* share a 0.31 um diffusion node, which cannot hold the step, so the
+* DELIBERATE BAD INPUT: XMP_B is 0.85 um wide beside XMP_A at 0.84 um. The two
+* share the 0.31 um diffusion node ps, which cannot hold the step, so the
 * generator must refuse the sizing.
 .SUBCKT c2_1 A B Y VGND VPWR
 XMN_A   xb  A  ns  VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -8,10 +8,10 @@ XMN_YH  xb  Y  nh  VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN_A2  nh  A  VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN_B2  nh  B  VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP_A   xb  A  ps  VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XMP_B   ps  B  VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMP_B   ps  B  VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.85 l=0.15
 XMP_YH  xb  Y  ph  VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XMP_A2  ph  A  VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XMP_B2  ph  B  VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XMN_X   Y   xb VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP_X   Y   xb VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
+XMP_X   Y   xb VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 .ENDS c2_1
