@@ -9,7 +9,7 @@ CELLS   := tap fill inv_1 c2_1 mutex_1
 KIT     := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__nand2_1
 CONFIG  := signoff/ipc.toml
 
-.PHONY: all test venv cells extract lib signoff views bench-char clean
+.PHONY: all test venv cells extract lib signoff sizes views bench-char clean
 
 all: signoff
 
@@ -42,6 +42,12 @@ lib: extract
 
 signoff: lib
 	signoff run $(CONFIG)
+
+# Every corner of the width ranges, drawn under its own name
+sizes: venv
+	$(PY) -m ipctune sizes
+	$(PY) -m ipctune.frame build/sizes/gds/*.gds
+	signoff run signoff/sizes.toml --only drc,lvs,lef
 
 test: venv
 	$(PY) -m pytest -q

@@ -16,6 +16,9 @@ def main(argv=None):
     cells.add_argument("names", nargs="*")
     cells.add_argument("--cdl", default=str(ROOT / "cells"), help="folder of the CDL schematics")
     cells.add_argument("--out", default=str(ROOT / "build"))
+    sizes = commands.add_parser("sizes", help="generate CDL, GDS and LEF of every range corner")
+    sizes.add_argument("--cdl", default=str(ROOT / "cells"), help="folder of the CDL schematics")
+    sizes.add_argument("--out", default=str(ROOT / "build" / "sizes"))
     tech = commands.add_parser("tech", help="write the site LEF and the track file")
     tech.add_argument("--out", default=str(ROOT))
     lib = commands.add_parser("lib", help="characterise the extracted cells at every corner")
@@ -42,6 +45,9 @@ def main(argv=None):
         from .benchmark import bench_char
         return bench_char(args.names, Path(args.out), args.jobs)
 
+    if args.command == "sizes":
+        return write_corners(args)
+
     if args.command == "tech":
         from .views import write_tech_views
         for path in write_tech_views(Path(args.out)):
@@ -58,6 +64,20 @@ def main(argv=None):
             print(f"error: {error}", file=sys.stderr)
             return 1
         print(f"{name}: {gds.name} {lef.name}")
+    return 0
+
+
+def write_corners(args):
+    from .cdl import CdlError
+    from .sizes import SizeError
+    from .views import GenerateError, build_corners
+    try:
+        built = build_corners(Path(args.out), args.cdl)
+    except (CdlError, GenerateError, SizeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for gds, lef in built:
+        print(f"{gds.stem}: {gds.name} {lef.name}")
     return 0
 
 

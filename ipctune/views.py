@@ -15,19 +15,28 @@ def _um(value):
     return f"{value / 1000:.3f}"
 
 
-def build_cell(name, cdl_path, out):
+def build_cell(name, cdl_path, out, base=None):
+    """GDS and LEF of a cell from its CDL. A range corner names its base cell,
+    whose generator draws it under the corner's own name."""
     from .cdl import read_cdl, widths as cdl_widths
     from .cells import GENERATORS
-    if name not in GENERATORS:
-        raise GenerateError(f"{name}: no generator")
-    generator, devices = GENERATORS[name]
+    from .sizes import SizeError, cells as sized_cells, check
+    base = base or name
+    if base not in GENERATORS:
+        raise GenerateError(f"{base}: no generator")
+    generator, devices = GENERATORS[base]
     schematic = read_cdl(cdl_path)
     widths = cdl_widths(schematic)
     missing = sorted(set(devices) - set(widths))
     unknown = sorted(set(widths) - set(devices))
     if missing or unknown:
         raise GenerateError(f"{cdl_path}: devices missing {missing or 'none'}, unknown {unknown or 'none'}")
-    cell = generator(widths)
+    try:
+        if base in sized_cells():
+            check(base, schematic)
+    except SizeError as error:
+        raise GenerateError(f"{cdl_path}: {error}") from None
+    cell = generator(widths, name=name)
     gds = write_gds(cell, Path(out) / "gds" / f"{name}.gds")
     lef = Path(out) / "lef" / f"{name}.lef"
     lef.parent.mkdir(parents=True, exist_ok=True)
@@ -36,6 +45,23 @@ def build_cell(name, cdl_path, out):
         gate_area[device.gate] = gate_area.get(device.gate, 0.0) + device.w * device.l
     lef.write_text(cell_lef(cell, gate_area, schematic.ports))
     return gds, lef
+
+
+def build_corners(out, cdl=None):
+    """Every range corner of every sized cell: CDL, GDS and LEF under out."""
+    from .cdl import read_cdl
+    from .sizes import cells as sized_cells, corner_cdl, corners
+    from .tech import ROOT
+    cdl = Path(cdl) if cdl else ROOT / "cells"
+    built = []
+    for base in sized_cells():
+        source = cdl / f"{base}.cdl"
+        for name, widths in corners(base, read_cdl(source)):
+            path = Path(out) / "cdl" / f"{name}.cdl"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(corner_cdl(source.read_text(), base, name, widths))
+            built.append(build_cell(name, path, out, base=base))
+    return built
 
 
 # ----------------------------------------------------------------------------
