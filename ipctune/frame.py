@@ -63,6 +63,15 @@ def _length(tech: dict, *keys: str) -> float:
     return float(value)
 
 
+def _count(tech: dict, *keys: str) -> int:
+    value = _lookup(tech, *keys)
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise FrameError(f"tech value {'.'.join(keys)} is not a whole number: {value!r}")
+    if value < 1:
+        raise FrameError(f"tech value {'.'.join(keys)} is under 1: {value}")
+    return value
+
+
 @dataclass(frozen=True)
 class Rules:
     layers:         dict
@@ -78,6 +87,7 @@ class Rules:
     grid:           float
     met1_pitch:     float
     met1_offset:    float
+    pin_tracks:     int
     sides:          dict
 
     @classmethod
@@ -109,6 +119,7 @@ class Rules:
             grid=_length(tech, "grid"),
             met1_pitch=_length(tech, "tracks", "met1", "pitch"),
             met1_offset=_length(tech, "tracks", "met1", "offset"),
+            pin_tracks=_count(tech, "frame", "pin_tracks"),
             sides=sides,
         )
 
@@ -439,13 +450,34 @@ class _Cell:
         tracks = [offset + pitch * index for index in range(count)]
         return [y for y in tracks if half < y < self.rules.height - half]
 
-    def reachable(self, pin: Box) -> bool:
-        """An mcon centred on a free met1 track fits inside the pin."""
+    def reached_tracks(self, pin: Box) -> list[float]:
+        """Free met1 tracks on which a centred mcon fits inside the pin."""
         half = self.rules.cut / 2
         if pin.x1 - pin.x0 < self.rules.cut - TOLERANCE:
-            return False
-        return any(pin.y0 <= y - half + TOLERANCE and y + half - TOLERANCE <= pin.y1
-                   for y in self.free_tracks())
+            return []
+        return [y for y in self.free_tracks()
+                if pin.y0 <= y - half + TOLERANCE and y + half - TOLERANCE <= pin.y1]
+
+    def signal_pins(self) -> dict[str, list[Box]]:
+        """li1 pins of each signal net, keyed "net A" by the one label inside.
+
+        A pin without exactly one label stands alone under its own corners,
+        so it never lends tracks to a labelled net. Power labels on li1 are
+        left to pin_layer.
+        """
+        texts = [l for l in self.labels if l.layer == "li1_label"]
+        nets: dict[str, list[Box]] = {}
+        for pin in self.shapes["li1_pin"]:
+            inside = [l.text for l in texts if pin.contains(l.x, l.y)]
+            if len(inside) != 1:
+                nets.setdefault(f"pin [{pin.x0:.3f}, {pin.y0:.3f}, {pin.x1:.3f}, {pin.y1:.3f}]", []).append(pin)
+            elif inside[0] not in POWER_NETS:
+                nets.setdefault(f"net {inside[0]}", []).append(pin)
+        return nets
+
+    def net_tracks(self) -> dict[str, list[float]]:
+        return {name: sorted({y for pin in pins for y in self.reached_tracks(pin)})
+                for name, pins in self.signal_pins().items()}
 
     def check_pins(self) -> None:
         site = self.rules.site
@@ -460,9 +492,6 @@ class _Cell:
                             f"pin centre {pin.cx:.3f} um is not on an inner site boundary")
             else:
                 columns.setdefault(k, []).append(pin)
-            if not self.reachable(pin):
-                self.report("pin_access", pin.cx, pin.cy,
-                            "pin holds no mcon on a met1 track clear of the rails")
             inside = [l.text for l in texts if pin.contains(l.x, l.y)]
             if len(inside) != 1:
                 self.report("pin_label", pin.cx, pin.cy, f"pin holds {len(inside)} li1 labels, expected one")
@@ -475,6 +504,18 @@ class _Cell:
                 self.report("pin_label", label.x, label.y, f"label {label.text} lies outside every pin")
             if label.text in POWER_NETS:
                 self.report("pin_layer", label.x, label.y, f"{label.text} pin on li1")
+
+        # met1 access per net
+        needed = self.rules.pin_tracks
+        nets = self.signal_pins()
+        for name, tracks in self.net_tracks().items():
+            if len(tracks) >= needed:
+                continue
+            first = nets[name][0]
+            count = len(tracks)
+            places = f" (y = {', '.join(f'{y:.3f}' for y in tracks)} um)" if tracks else ""
+            self.report("pin_access", first.cx, first.cy,
+                        f"{name} reaches {count} free met1 track{'s' * (count != 1)}{places}, needs {needed}")
 
         rows = self.rail_rows(self.rules.rail_width)
         for pin in self.shapes["met1_pin"]:

@@ -237,7 +237,7 @@ def test_tap_outside_strip_keeps_diff_clearance(tech):
 
 def test_pin_on_outer_boundary(tech):
     rects, labels = hand_cell("inv_1")
-    rects += [("li1_pin", 1.295, 1.3, 1.465, 1.7)]
+    rects += [("li1_pin", 1.295, 1.3, 1.465, 2.0)]
     labels += [("li1_label", "Z", 1.38, 1.45)]
     assert rules_of(check_shapes(rects, labels, tech)) == {"pin_column"}
 
@@ -267,6 +267,109 @@ def test_nearest_in_both_orders():
 
 
 # -----------------------------------------------------------------------------
+# Pin access
+# -----------------------------------------------------------------------------
+
+def pin_cell(pins):
+    rects, labels = frame_shapes(9, tied=True)
+    more, texts = device_shapes([(1, 3), (5, 7)], [1, 5], [])
+    for name, k, low, high in pins:
+        x = k * SITE
+        more += [("li1", x - 0.085, low, x + 0.085, high), ("li1_pin", x - 0.085, low, x + 0.085, high)]
+        if name:
+            texts.append(("li1_label", name, x, (low + high) / 2))
+    return rects + more, labels + texts
+
+
+def access_details(findings):
+    assert rules_of(findings) <= {"pin_access"}, findings
+    return [finding.detail for finding in findings]
+
+
+@pytest.mark.parametrize("high, details", [
+    (2.120, ["net A reaches 1 free met1 track (y = 1.870 um), needs 2"]),
+    (2.290, ["net A reaches 1 free met1 track (y = 1.870 um), needs 2"]),
+    (2.295, []),
+])
+def test_pin_tracks_one_pin(high, details, tech):
+    assert access_details(check_shapes(*pin_cell([("A", 2, 1.785, high)]), tech)) == details
+
+
+def test_pin_tracks_none(tech):
+    found = check_shapes(*pin_cell([("A", 2, 1.79, 1.95)]), tech)
+    assert access_details(found) == ["net A reaches 0 free met1 tracks, needs 2"]
+
+
+def test_pin_tracks_narrow_pin(tech):
+    rects, labels = pin_cell([])
+    rects += [("li1_pin", 0.84, 1.445, 1.00, 2.295)]
+    labels += [("li1_label", "A", 0.92, 1.87)]
+    assert access_details(check_shapes(rects, labels, tech)) == ["net A reaches 0 free met1 tracks, needs 2"]
+    rects[-1] = ("li1_pin", 0.835, 1.445, 1.005, 2.295)
+    assert check_shapes(rects, labels, tech) == []
+
+
+@pytest.mark.parametrize("columns", [(2, 4), (4, 2)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_pin_tracks_two_pins_same_track(columns, reverse, tech):
+    pins = [("A", columns[0], 1.785, 2.120), ("A", columns[1], 1.700, 2.000)]
+    rects, labels = pin_cell(pins[::-1] if reverse else pins)
+    assert access_details(check_shapes(rects, labels, tech)) == [
+        "net A reaches 1 free met1 track (y = 1.870 um), needs 2"]
+
+
+@pytest.mark.parametrize("columns", [(2, 4), (4, 2)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_pin_tracks_two_pins_two_tracks(columns, reverse, tech):
+    pins = [("A", columns[0], 1.785, 2.120), ("A", columns[1], 1.445, 1.830)]
+    rects, labels = pin_cell(pins[::-1] if reverse else pins)
+    assert check_shapes(rects, labels, tech) == []
+
+
+def test_pin_tracks_per_net(tech):
+    found = check_shapes(*pin_cell([("A", 2, 1.785, 2.120), ("B", 4, 1.445, 1.830)]), tech)
+    assert access_details(found) == ["net A reaches 1 free met1 track (y = 1.870 um), needs 2",
+                                      "net B reaches 1 free met1 track (y = 1.530 um), needs 2"]
+
+
+def test_unlabelled_pin_stands_alone(tech):
+    found = check_shapes(*pin_cell([("A", 2, 1.785, 2.120), (None, 4, 1.445, 2.295)]), tech)
+    assert sorted((f.rule, f.detail) for f in found) == [
+        ("pin_access", "net A reaches 1 free met1 track (y = 1.870 um), needs 2"),
+        ("pin_label", "pin holds 0 li1 labels, expected one"),
+    ]
+    found = check_shapes(*pin_cell([("A", 2, 1.445, 2.295), (None, 4, 1.785, 2.120)]), tech)
+    assert sorted((f.rule, f.detail) for f in found) == [
+        ("pin_access", "pin [1.755, 1.785, 1.925, 2.120] reaches 1 free met1 track (y = 1.870 um), needs 2"),
+        ("pin_label", "pin holds 0 li1 labels, expected one"),
+    ]
+
+
+def test_pin_tracks_from_tech(tech):
+    rects, labels = pin_cell([("A", 2, 1.785, 2.295)])
+    assert check_shapes(rects, labels, tech) == []
+    stricter = copy.deepcopy(tech)
+    stricter["frame"]["pin_tracks"] = 3
+    assert access_details(check_shapes(rects, labels, stricter)) == [
+        "net A reaches 2 free met1 tracks (y = 1.870, 2.210 um), needs 3"]
+    looser = copy.deepcopy(tech)
+    looser["frame"]["pin_tracks"] = 1
+    assert check_shapes(*pin_cell([("A", 2, 1.785, 2.120)]), looser) == []
+
+
+@pytest.mark.parametrize("value, message", [
+    ("2", "not a whole number"), ("two", "not a whole number"), (2.0, "not a whole number"),
+    (1.5, "not a whole number"), (True, "not a whole number"), (None, "not a whole number"),
+    (0, "under 1"), (-2, "under 1"),
+])
+def test_garbled_pin_tracks(value, message, tech):
+    broken = copy.deepcopy(tech)
+    broken["frame"]["pin_tracks"] = value
+    with pytest.raises(FrameError, match=message):
+        check_shapes(*hand_cell("inv_1"), broken)
+
+
+# -----------------------------------------------------------------------------
 # Bad input
 # -----------------------------------------------------------------------------
 
@@ -287,7 +390,7 @@ def test_empty_and_flat_shapes(tech):
 
 
 @pytest.mark.parametrize("keys", [("frame", "y_nw"), ("frame", "diff_side"), ("frame", "site_width"),
-                                  ("layers", "li1_pin"), ("layers",), ("frame",)])
+                                  ("frame", "pin_tracks"), ("layers", "li1_pin"), ("layers",), ("frame",)])
 def test_missing_tech_key(keys, tech):
     broken = copy.deepcopy(tech)
     node = broken
@@ -494,3 +597,30 @@ def test_limit_generated(path, tech, generated):
     rects, labels = read_gds(generated() / f"{case['base']}.gds", tech=tech)
     rects, labels = apply_edits(rects, labels, case["limit_edits"])
     assert check_shapes(rects, labels, tech, fill=case["base"] == "fill") == []
+
+
+# -----------------------------------------------------------------------------
+# Range corners
+# -----------------------------------------------------------------------------
+
+def corner_names():
+    from ipctune.cdl import read_cdl
+    from ipctune.sizes import cells, names
+    return [name for cell in cells() for name in names(cell, read_cdl(REPO / "cells" / f"{cell}.cdl"))]
+
+
+@pytest.fixture(scope="module")
+def corner_folder(tmp_path_factory):
+    out = tmp_path_factory.mktemp("sizes")
+    environment = dict(os.environ, PYTHONPATH=os.pathsep.join(
+        filter(None, [str(REPO), os.environ.get("PYTHONPATH")])))
+    result = subprocess.run([sys.executable, "-m", "ipctune", "sizes", "--out", str(out)],
+                            cwd=out, env=environment, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stderr[-2000:]
+    return out / "gds"
+
+
+@pytest.mark.parametrize("name", corner_names())
+def test_range_corner_clean(name, tech, corner_folder):
+    findings = check_gds(corner_folder / f"{name}.gds", tech)
+    assert findings == [], "\n".join(map(str, findings))
