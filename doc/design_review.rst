@@ -3,13 +3,13 @@ ipc12t design review findings
 =============================
 
 The plan of the ipc12t library went through one review round before any design
-work started. Three readers each hunted one kind of failure (ordinary
-operation, then limits, errors and mode changes, then budgets) and read the
-requirements and the whole plan side by side. Each fault was shown with a
-failing case worked with numbers from the kit's rules and the readers' own
-ngspice and Magic runs at schematic level. No requirement was eased. The full
-findings are in the design review of the ipctune plan, and the fixes are
-carried in the ipctune architecture.
+work started. It was read in three passes, each hunting one kind of failure
+(ordinary operation, then limits, errors and mode changes, then budgets), with
+the requirements and the whole plan side by side. Each fault was shown with a
+failing case worked with numbers from the kit's rules and from ngspice and
+Magic runs at schematic level. No requirement was eased. The full findings
+are in the design review of the ipctune plan, and the fixes are carried in
+the ipctune architecture.
 
 Where a row says not built yet, the part named there carries the check, and
 its item is on the pending list ``signoff/pending`` until it exists.
@@ -191,9 +191,9 @@ gives the section of the ipctune architecture that holds each fix.
 2. Second review
 ================
 
-A later review found four more cases. One person read the plan and the
-specification, and nothing was simulated. The table below gives each case,
-its fix and what covers it.
+A later review found four more cases. The plan and the specification were
+read, and nothing was simulated. The table below gives each case, its fix and
+what covers it.
 
 .. list-table::
    :header-rows: 1
@@ -243,8 +243,7 @@ A third review read the requirements, the plan and a change to the c2_1
 arrangement (eight sites, pins on two met1 tracks, a width range for the
 tuner and range corners in a second configuration). It used the kit's rule
 numbers, one Magic spacing run and one signoff run on a scratch copy. The
-table below gives its four findings. None of their fixes is built yet, and
-each has a row in ``signoff/pending``.
+table below gives its four findings and what covers each now.
 
 .. list-table::
    :header-rows: 1
@@ -258,26 +257,33 @@ each has a row in ``signoff/pending``.
      - The gate order B2, B, A, YH, A2, X puts the hold-node contacts on
        both sides of xb, so pin B reaches only the met1 track at 1.87 um.
      - The order keeps both hold nodes on one side of xb (B2, A2, YH, A, B,
-       X).
-     - Not built yet: the eight-site c2_1 (``cell:c2_1_eight_sites``). The
-       frame test's pin_access count runs on every cell drawn now.
+       X), with an empty site before X.
+     - The frame test's pin_access rule (``tests/test_frame.py``), which
+       counts two met1 tracks for every pin of every generated cell and of
+       every range corner. The eight-site arrangement is not drawn
+       (``cell:c2_1_eight_sites``).
    * - R13
      - At nfet 0.65 um and pfet 1.00 um no eight-site order fits its gate
        contacts between the strips.
-     - The stack range is capped by nfet plus pfet at 1.58 um, and the
-       output inverter grows only in the nine-site arrangement.
-     - Not built yet: the width ranges in the technology file
-       (``tech:width_ranges``) and the range corners in
-       ``signoff/sizes.toml`` (``step:sizes``).
+     - The ranges of every width group are stated in the technology file,
+       and the generator refuses a width outside them. c2_1 needs three li1
+       rows between the strips, so its cap is 1.275 um of nfet plus pfet
+       rather than 1.58 um (``tune:c2_1_bounds``).
+     - ``tests/test_sizes.py`` and ``tests/test_generate.py``. ``make
+       sizes`` signs off every range corner for drc, lvs and lef in
+       ``signoff/sizes.toml``, in CI after the main sign-off.
    * - R14
      - In an unbroken strip every neighbouring gate pair shares a node, so a
        search that moves one device width is refused at every step.
-     - The tuner's variables are width groups of the arrangement, and the
-       arrangement itself.
-     - Not built yet: the tuner and its group-move test (``tuner``,
-       ``tune:c2_1_bounds``).
+     - The tuner's variables are the width groups of the technology file,
+       and the arrangement itself.
+     - The groups and their one-width rule are checked by
+       ``tests/test_sizes.py``. Not built yet: the tuner and its group-move
+       test (``tune:width_groups``).
    * - R15
      - The range corners were to be checked by kit DRC and LVS only, which
        pass the faults of R12 and R13.
      - The frame test runs on every range corner, and so will ``make dfm``.
-     - Not built yet: ``step:sizes`` and ``step:dfm``.
+     - ``make sizes`` runs the frame check on every corner before sign-off,
+       and ``tests/test_frame.py`` does too. Not built yet: ``make dfm``
+       (``step:dfm``).

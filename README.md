@@ -4,12 +4,13 @@ ipctune generates ipc12t, a library of asynchronous control cells for SKY130 (sk
 
 ## 1. Commands
 
-The two commands below are all a fresh clone needs. Both first set up the package in `.venv` with Python 3.11.
+The commands below are all a fresh clone needs, and CI runs `make test` and then `make sizes`. Both first set up the package in `.venv` with Python 3.11.
 
 | Command | What it does |
 |---|---|
 | `make` | generates every cell, extracts it, characterises it at tt and ss and runs `signoff run signoff/ipc.toml` |
 | `make test` | runs the unit tests with pytest, then `make` |
+| `make sizes` | draws every corner of the width ranges under its own name, runs the frame check on each and `signoff run signoff/sizes.toml --only drc,lvs,lef` |
 
 Two targets are run by hand, never by `make`, `make test` or CI. `make views` copies the built LEF, site LEF, track file, Liberty and Verilog to their committed paths before a commit, and sign-off compares the committed views with the ones just built. `make bench-char` times the characterisation of inv_1, c2_1 and mutex_1 at each corner.
 
@@ -44,6 +45,7 @@ The frame of every cell is listed below.
 | nwell bottom | 1.91 um in every cell |
 | Poly | on site centres, x = 0.23 + 0.46k |
 | Contacts and pins | on site boundaries, x = 0.46k, pins on li1 |
+| Pin access | one pin a column, each reaching at least two met1 tracks clear of the rails |
 | Poly loop channels | 0.145 to 0.325 um and 3.755 to 3.935 um |
 
 The strips stand 0.615 um off the tie strips. The gap holds a poly channel on each side, where a cell can join two gates of one input around the gates between them.
@@ -60,11 +62,32 @@ The cells below are built. Their device sizes come from `cells/CELL.cdl`, the on
 |---|---|---|---|---|
 | tap | ties and rails | 1 | 1.8768 | 0.356 |
 | fill | rails and well | 1 | 1.8768 | 0.403 |
-| inv_1 | Y = !A | 3 | 5.6304 | 1.491 |
-| c2_1 | Y' = A·B + Y·(A + B) | 9 | 16.891 | 5.667 |
+| inv_1 | Y = !A | 3 | 5.6304 | 1.556 |
+| c2_1 | Y' = A·B + Y·(A + B) | 9 | 16.891 | 5.789 |
 | mutex_1 | G1 and G2 never high together | 13 | 24.398 | 8.783 |
 
-c2_1 is the static C-element with twelve devices. The hold devices are gated by Y and sit in series with the inputs, so no device fights another. Its gates run B2, spacer, A2, YH, A, B and X in sites 1 to 7. The strips at the starting sizes (nfet 0.42 um, pfet 0.84 um) leave room for only three li1 rows between them at the 0.40 um li1 pitch of the yield table. Therefore the two A gates are joined by a poly loop over the pfet strip, the two B gates by a loop under the nfet strip, and an empty site keeps the gate contacts of B2 and A2 0.25 um apart in poly. The cell is one site wider than a packing without the spacer, and 1.69 times the area of sky130_fd_sc_hd__maj3_1 (10.0096 um²). The three rows fit only while the nfets stay at 0.42 um and the pfets at 0.84 um or less, so the generator refuses wider devices in c2_1.
+c2_1 is the static C-element with twelve devices. The hold devices are gated by Y and sit in series with the inputs, so no device fights another. Its gates run B2, A2, YH, A, B, an empty site and X in sites 1 to 7, over the nfet nodes nh, VGND, nh, xb, ns, VGND and Y, so both hold nodes lie on one side of xb. The empty site frees the output inverter's widths from those of the stack, and the VGND node runs under it with a contact on each side. The hold-node straps close the middle of sites 1 and 2, so the A gates are joined by a poly loop under the nfet strip and the B gates by a loop over the pfet strip, and each input takes its contact in its own loop's channel. xb reaches the inverter's gate through a poly line in the empty site, under the row that carries Y to the hold gate. The wiring uses li1 and poly only, in three li1 rows between the strips at the 0.40 um pitch of the yield table. The cell is 1.69 times the area of sky130_fd_sc_hd__maj3_1 (10.0096 um²).
+
+Every pin of every cell reaches at least two met1 tracks clear of the rails, with one pin a column. The pins of c2_1 are placed as follows.
+
+| Pin | Column x (um) | met1 tracks reached, y (um) |
+|---|---|---|
+| A | 2.30 | 0.51, 0.85 |
+| B | 2.76 | 2.89, 3.23, 3.57 |
+| Y | 3.68 | 0.85, 1.19, 1.53, 1.87, 2.21, 2.55, 2.89 |
+
+The widths of each cell may be set within the ranges of `tech/ipc12t.yaml`, and the generator refuses others with the device and the bound named. Gates that share a diffusion node form a width group and keep one width. c2_1 has the groups below, and the widest nfet plus the widest pfet may not exceed 1.275 um, which leaves room for the three li1 rows.
+
+| Group | Devices | Range (um) |
+|---|---|---|
+| n | MN_A, MN_B, MN_YH, MN_A2, MN_B2 | 0.42 to 0.55 |
+| p | MP_A, MP_B, MP_YH, MP_A2, MP_B2 | 0.42 to 0.85 |
+| xn | MN_X | 0.42 to 0.55 |
+| xp | MP_X | 0.42 to 0.85 |
+
+inv_1 takes nfets of 0.42 to 0.55 um and pfets of 0.42 to 1.00 um, and mutex_1 one nfet width of 0.42 to 0.55 um and one pfet width of 0.42 to 0.85 um under the same 1.275 um cap. `make sizes` draws every corner of these ranges (16 of c2_1 and 4 each of inv_1 and mutex_1, with the pfets lowered where the cap binds) and signs them off for drc, lvs and lef. On this commit all 24 passed, in 13 s on 8 cores.
+
+An eight-site c2_1, the same gates in one unbroken strip, is not drawn. Boundary 6 then holds the supply contacts of both B and X, and boundary 5 is the only inner boundary without a diffusion contact, so only one input finds a column that reaches two met1 tracks. A scratch CP-SAT model of the cell's li1 and poly wiring on half-site positions and rows (not part of the repository), which approximates the spacings of the yield table, found no wiring for eight sites with two or three rows between the strips, and none for nine sites with two rows. The wider range of the plan (pfets to 1.00 um within 1.58 um of nfet plus pfet) would need xb and Y to cross in two rows, so c2_1 stops at the 1.275 um cap. Both items stay on the pending list.
 
 mutex_1 is the mutual exclusion element for two clients, with requests R1 and R2 and grants G1 and G2. A cross-coupled pair of NAND2 gates (nodes g1b and g2b) forms the latch, and a metastability filter follows on each grant. G1 is pulled up from g2b through a pfet gated by g1b, so it rises only once the two latch nodes stand more than a threshold apart. A second pfet in series and an nfet in parallel, both gated by G2, hold G1 low until G2 has fallen, which keeps the grants apart when the grant is handed over into a large load. G2 is the mirror image. The latch of client 1 and the filter of grant 2 take sites 1 to 4, and the other halves take sites 8 to 11. The pull-up network has four nodes of odd degree (g1b, g2b, G1 and G2), so its pfets cannot form one unbroken strip, and both strips break in sites 5 to 7, where two poly lines pass between them. The wiring uses li1 and poly only, in three li1 rows between the strips. Every nfet is 0.42 um and every pfet 0.84 um. The generator refuses unequal widths, and widths that leave no room for the three rows (an nfet and a pfet together above 1.275 um). The nfet and pfet contacts of each grant are joined through 0.8 um of poly, so mutex_1 is extracted with wire resistance. The cell is 3.25 times the area of two sky130_fd_sc_hd__nand2_1 (7.5072 um²), which have neither the filter nor the handover devices.
 
@@ -91,21 +114,21 @@ The delays of c2_1 at the middle table point (slew 0.1225 ns, load 8.82 fF) are 
 
 | Arc | c2_1 (ps) | maj3_1 (ps) |
 |---|---|---|
-| A rising to output rising | 220.3 | 213.2 |
-| A falling to output falling | 237.8 | 412.1 |
-| B rising to output rising | 212.6 | 212.3 |
-| B falling to output falling | 244.6 | 392.6 |
+| A rising to output rising | 222.5 | 213.2 |
+| A falling to output falling | 240.7 | 412.1 |
+| B rising to output rising | 214.5 | 212.3 |
+| B falling to output falling | 246.8 | 392.6 |
 
 `make bench-char` gave the figures below on this commit, on a machine of 8 cores with 8 workers. mutex_1 takes longer because its netlist carries 217 wire resistors. The figures of one cell vary by about a third between runs on a shared machine (inv_1 at tt took 11.7 s on commit 7e01912). Each cell and corner runs in a fresh process, and the peak is the largest resident set in its process tree.
 
 | Cell | Corner | Seconds | ngspice processes | Peak (MiB) |
 |---|---|---|---|---|
-| inv_1 | tt | 16.6 | 3 | 77 |
-| inv_1 | ss | 17.1 | 3 | 77 |
-| c2_1 | tt | 29.7 | 5 | 77 |
-| c2_1 | ss | 28.2 | 5 | 77 |
-| mutex_1 | tt | 59.4 | 9 | 96 |
-| mutex_1 | ss | 67.2 | 9 | 96 |
+| inv_1 | tt | 12.0 | 3 | 77 |
+| inv_1 | ss | 12.5 | 3 | 77 |
+| c2_1 | tt | 24.5 | 5 | 77 |
+| c2_1 | ss | 23.8 | 5 | 77 |
+| mutex_1 | tt | 55.6 | 9 | 96 |
+| mutex_1 | ss | 50.7 | 9 | 96 |
 
 mutex_1 is characterised for requests that change one at a time. A simultaneous request from no grant has no defined winner in the transistor cell, so its statetable row gives X on both grants, and sign-off's logic check follows the cell's own vector list in `signoff/ipc.toml`. The Verilog model grants client 1 on an exact tie and keeps client 2 waiting. A grant rises through two series pfets from the other latch node, so each run waits 150 kohm times the load, instead of 60 kohm, before the output is judged settled (`settle_kohm` in the technology file). The figures of mutex_1 at the middle table point, read from the committed Liberty files, are given below. G1 and G2 agree within 1.5%.
 
@@ -129,6 +152,6 @@ tap and fill have no logic. The testbench `benches/rails.sp` stands in for them 
 | `cells/` | hand-written CDL schematics |
 | `lef/`, `lib/`, `verilog/` | committed views, generated |
 | `benches/` | testbenches that sign-off runs |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `signoff/` | sign-off configurations (`ipc.toml` for the library, `sizes.toml` for the range corners), locked limits and the pending list |
 | `tests/` | unit tests, with own inputs in `tests/cases/` |
 | `doc/design_review.rst` | the design review of the plan and what covers each fault |
