@@ -100,14 +100,18 @@ def _setting(tech: Mapping, section: str | None, key: str) -> float:
 # Sizing section
 # -----------------------------------------------------------------------------
 
+def _keys(entry, allowed: tuple[str, ...], where: str) -> None:
+    if not isinstance(entry, Mapping):
+        raise SizeError(f"{where} is not a mapping")
+    unknown = [str(key) for key in entry if key not in allowed]
+    if unknown:
+        raise SizeError(f"{where} has the unknown key {', '.join(unknown)}")
+
+
 def _group(cell: str, key, entry, step: float, owner: dict[str, str]) -> Group:
     if not isinstance(key, str) or not GROUP_NAME.match(key):
         raise SizeError(f"{cell}: group key {key!r} is not a lower-case name")
-    if not isinstance(entry, Mapping):
-        raise SizeError(f"{cell}: group {key} is not a mapping")
-    unknown = [str(field) for field in entry if field not in GROUP_KEYS]
-    if unknown:
-        raise SizeError(f"{cell}: group {key} has the unknown key {', '.join(unknown)}")
+    _keys(entry, GROUP_KEYS, f"{cell}: group {key}")
 
     # devices
     devices = entry.get("devices")
@@ -140,11 +144,7 @@ def _group(cell: str, key, entry, step: float, owner: dict[str, str]) -> Group:
 
 
 def _cell(cell: str, entry, step: float) -> Sizing:
-    if not isinstance(entry, Mapping):
-        raise SizeError(f"{cell}: sizing entry is not a mapping")
-    unknown = [str(key) for key in entry if key not in CELL_KEYS]
-    if unknown:
-        raise SizeError(f"{cell}: unknown sizing key {', '.join(unknown)}")
+    _keys(entry, CELL_KEYS, f"{cell}: sizing entry")
 
     arrangement = entry.get("arrangement")
     if not isinstance(arrangement, str) or not arrangement.strip():
