@@ -1,5 +1,5 @@
 # ============================================================================
-# test_make.py  make and make test never write committed views
+# test_make.py  the CI targets never write committed views
 # ============================================================================
 
 import re
@@ -24,7 +24,7 @@ def view_writes(folder, target):
     return [line for line in lines if VIEWS.search(line)]
 
 
-@pytest.mark.parametrize("target", [[], ["test"]], ids=["make", "make test"])
+@pytest.mark.parametrize("target", [[], ["test"], ["sizes"]], ids=["make", "make test", "make sizes"])
 def test_flow_leaves_views_alone(target):
     assert view_writes(ROOT, target) == []
 
