@@ -87,7 +87,7 @@ The widths of each cell may be set within the ranges of `tech/ipc12t.yaml`, and 
 
 inv_1 takes nfets of 0.42 to 0.55 um and pfets of 0.42 to 1.00 um, and mutex_1 one nfet width of 0.42 to 0.55 um and one pfet width of 0.42 to 0.85 um under the same 1.275 um cap. `make sizes` draws every corner of these ranges (16 of c2_1 and 4 each of inv_1 and mutex_1, with the pfets lowered where the cap binds) and signs them off for drc, lvs and lef. On this commit all 24 passed, in 13 s on 8 cores.
 
-An eight-site c2_1, the same gates in one unbroken strip, is not drawn. Boundary 6 then holds the supply contacts of both B and X, and boundary 5 is the only inner boundary without a diffusion contact, so only one input finds a column that reaches two met1 tracks. A scratch CP-SAT model of the cell's li1 and poly wiring on half-site positions and rows (not part of the repository), which approximates the spacings of the yield table, found no wiring for eight sites with two or three rows between the strips, and none for nine sites with two rows. The wider range of the plan (pfets to 1.00 um within 1.58 um of nfet plus pfet) would need xb and Y to cross in two rows, so c2_1 stops at the 1.275 um cap. Both items stay on the pending list.
+An eight-site c2_1, the same gates in one unbroken strip, is not drawn. Boundary 6 then holds the supply contacts of both B and X, and boundary 5 is the only inner boundary without a diffusion contact, which leaves the two inputs short of pin columns. A scratch CP-SAT model of the cell's li1 and poly wiring on half-site positions and rows (not part of the repository), which approximates the spacings of the yield table, found no wiring for eight sites with two or three rows between the strips, and none for nine sites with two rows. The wider range of the plan (pfets to 1.00 um within 1.58 um of nfet plus pfet) would need xb and Y to cross in two rows, so c2_1 stops at the 1.275 um cap. Both items stay on the pending list.
 
 mutex_1 is the mutual exclusion element for two clients, with requests R1 and R2 and grants G1 and G2. A cross-coupled pair of NAND2 gates (nodes g1b and g2b) forms the latch, and a metastability filter follows on each grant. G1 is pulled up from g2b through a pfet gated by g1b, so it rises only once the two latch nodes stand more than a threshold apart. A second pfet in series and an nfet in parallel, both gated by G2, hold G1 low until G2 has fallen, which keeps the grants apart when the grant is handed over into a large load. G2 is the mirror image. The latch of client 1 and the filter of grant 2 take sites 1 to 4, and the other halves take sites 8 to 11. The pull-up network has four nodes of odd degree (g1b, g2b, G1 and G2), so its pfets cannot form one unbroken strip, and both strips break in sites 5 to 7, where two poly lines pass between them. The wiring uses li1 and poly only, in three li1 rows between the strips. Every nfet is 0.42 um and every pfet 0.84 um. The generator refuses unequal widths, and widths that leave no room for the three rows (an nfet and a pfet together above 1.275 um). The nfet and pfet contacts of each grant are joined through 0.8 um of poly, so mutex_1 is extracted with wire resistance. The cell is 3.25 times the area of two sky130_fd_sc_hd__nand2_1 (7.5072 um²), which have neither the filter nor the handover devices.
 
