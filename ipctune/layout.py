@@ -354,6 +354,8 @@ TIE_HALF = nm(FRAME["tie_height"]) // 2
 CHANNEL_LOW = nm(FRAME["loop_low"])
 CHANNEL_HIGH = nm(FRAME["loop_high"])
 CHANNEL_WIDTH = nm(FRAME["loop_width"])
+# li1 band of the channel under the nfets, 0.20 um clear of the li1 rail
+UNDER_NFET = (TIE_HALF + CONTACT_TO_PDIFF - 100, TIE_HALF + CONTACT_TO_PDIFF + 100)
 POINT = re.compile(r"(\d+)(B|N|M\d|P|T)$")
 
 
@@ -412,7 +414,7 @@ def wire(cell, routes, pins, rows):
     # 0.235 um from the ptap, and one over the pfets from the pfet strip
     # (licon.9). Their li1 stays 0.20 um from the li1 rails.
     contact_y = {"B": TIE_HALF + CONTACT_TO_PDIFF, "T": PDIFF_TOP + CONTACT_TO_PDIFF}
-    li_band = {"B": (contact_y["B"] - 100, contact_y["B"] + 100),
+    li_band = {"B": UNDER_NFET,
                "N": (min(low for low, _ in n_contact), max(high for _, high in n_contact)),
                "P": (min(low for low, _ in p_contact), max(high for _, high in p_contact)),
                "T": (PDIFF_TOP + 155, PDIFF_TOP + 355)}

@@ -2,9 +2,8 @@
 # inv.py  inverter generator
 # ============================================================================
 
-from ..layout import CONTACT_TO_PDIFF, GATE_ROW, HEIGHT, NDIFF_BOTTOM, PDIFF_TOP, TIE_HALF, Cell, boundary, site_centre
+from ..layout import ENDCAP, GATE_ROW, HEIGHT, NDIFF_BOTTOM, PDIFF_TOP, UNDER_NFET, Cell, boundary, site_centre
 
-ENDCAP = 130
 DEVICES = ("MN", "MP")
 
 
@@ -38,7 +37,7 @@ def inv_1(widths, name="inv_1"):
     high_jog = GATE_ROW + 100 + 200
     # The pin reaches down under the nfet, so a wide nfet still leaves it two
     # met1 tracks.
-    cell.pin("Y", drain - 100, TIE_HALF + CONTACT_TO_PDIFF - 100, drain + 100, low_jog)
+    cell.pin("Y", drain - 100, UNDER_NFET[0], drain + 100, low_jog)
     cell.li(drain - 100, low_jog - 200, edge, low_jog)
     cell.li(edge - 200, low_jog - 200, edge, high_jog + 200)
     cell.li(drain - 100, high_jog, edge, high_jog + 200)
