@@ -544,6 +544,14 @@ def test_command_line(tmp_path, tech, capsys):
 # Generated cells
 # -----------------------------------------------------------------------------
 
+def ipctune(*arguments, cwd):
+    """The package's command line, run from outside the repository."""
+    environment = dict(os.environ, PYTHONPATH=os.pathsep.join(
+        filter(None, [str(REPO), os.environ.get("PYTHONPATH")])))
+    return subprocess.run([sys.executable, "-m", "ipctune", *arguments], cwd=cwd, env=environment,
+                          capture_output=True, text=True, timeout=600)
+
+
 @pytest.fixture(scope="session")
 def generated(tmp_path_factory):
     """Folder of generated cells, found or made on first use inside a test."""
@@ -561,10 +569,7 @@ def generated(tmp_path_factory):
             return build
 
         work = tmp_path_factory.mktemp("build")
-        environment = dict(os.environ, PYTHONPATH=os.pathsep.join(
-            filter(None, [str(REPO), os.environ.get("PYTHONPATH")])))
-        result = subprocess.run([sys.executable, "-m", "ipctune", "cells", *GENERATED, "--out", str(work)],
-                                cwd=work, env=environment, capture_output=True, text=True, timeout=600)
+        result = ipctune("cells", *GENERATED, "--out", str(work), cwd=work)
         missing = [name for name in GENERATED if not (work / "gds" / f"{name}.gds").is_file()]
         if result.returncode != 0 or missing:
             state["error"] = (f"cell generator failed (exit {result.returncode}, missing {missing})\n"
@@ -612,10 +617,7 @@ def corner_names():
 @pytest.fixture(scope="module")
 def corner_folder(tmp_path_factory):
     out = tmp_path_factory.mktemp("sizes")
-    environment = dict(os.environ, PYTHONPATH=os.pathsep.join(
-        filter(None, [str(REPO), os.environ.get("PYTHONPATH")])))
-    result = subprocess.run([sys.executable, "-m", "ipctune", "sizes", "--out", str(out)],
-                            cwd=out, env=environment, capture_output=True, text=True, timeout=600)
+    result = ipctune("sizes", "--out", str(out), cwd=out)
     assert result.returncode == 0, result.stderr[-2000:]
     return out / "gds"
 
