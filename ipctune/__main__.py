@@ -85,24 +85,17 @@ def write_corners(args):
 # Views from the extracted netlists
 # -----------------------------------------------------------------------------
 
-def cell_area(lef):
-    for line in Path(lef).read_text().splitlines():
-        words = line.split()
-        if words[:1] == ["SIZE"]:
-            return float(words[1]) * float(words[3])
-    raise ValueError(f"{lef}: no SIZE")
-
-
 def characterise_library(args):
     from .cells import GENERATORS
     from .characterise import CharacteriseError, characterise, corners, grid
     from .library import write
     from .switch import FUNCTIONS
+    from .views import lef_area
 
     names = args.names or list(GENERATORS)
     out = Path(args.out)
     try:
-        areas = {name: cell_area(Path(args.lef) / f"{name}.lef") for name in names}
+        areas = {name: lef_area(Path(args.lef) / f"{name}.lef", name) for name in names}
     except (OSError, ValueError) as error:
         print(f"error: {error} (run make cells)", file=sys.stderr)
         return 1

@@ -1,0 +1,177 @@
+# =============================================================================
+# deck.py  bench decks with their corner and cells
+# =============================================================================
+
+from __future__ import annotations
+
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from ipctune import measure, ngspice
+from ipctune.characterise import Corner
+from ipctune.tech import ROOT, load_tech
+from ipctune.views import lef_area
+
+DECKS = ROOT / "benches"
+EXTRACTED = ROOT / "build" / "extracted"
+KIT_LEF = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+
+
+class BenchError(Exception):
+    """A bench run that gave no figure, with the cell and figure named."""
+
+
+@dataclass(frozen=True)
+class Setup:
+    """Model cards, supply and cell netlists of one run.
+
+    header holds the cards that load the models and set the temperature and
+    the parameter vdd. netlists maps each cell to the file that defines it.
+    """
+
+    name:     str
+    vdd:      float
+    header:   str
+    netlists: tuple[tuple[str, Path], ...]
+
+
+def own_setup(corner: Corner, netlists: dict[str, Path], vdd: float | None = None) -> Setup:
+    """A run of the project's own, as the tuner makes for a candidate."""
+    vdd = corner.vdd if vdd is None else vdd
+    header = ngspice.header(corner.process, corner.temp, []) + f"\n.param vdd={vdd}"
+    return Setup(f"{corner.name}, {vdd:g} V", vdd, header,
+                 tuple((cell, Path(path)) for cell, path in netlists.items()))
+
+
+def extracted(cells: list[str], folder: Path = EXTRACTED) -> dict[str, Path]:
+    return {cell: Path(folder) / f"{cell}.spice" for cell in cells}
+
+
+def signoff_setup(cells: list[str], environ=os.environ) -> Setup:
+    """The run that signoff asks for: its header and one netlist of every cell."""
+    missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER",
+                                      "SIGNOFF_DIR")
+               if not environ.get(key)]
+    if missing:
+        raise BenchError(f"not run by signoff: {' '.join(missing)} not set")
+    try:
+        vdd = float(environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a number: {environ['SIGNOFF_VDD']}") from None
+    name = f"{environ['SIGNOFF_CORNER']}, {vdd:g} V"
+    if environ.get("SIGNOFF_SEED"):
+        name += f", sample {environ['SIGNOFF_SEED']}"
+    header = Path(environ["SIGNOFF_HEADER"])
+    if not header.is_file():
+        raise BenchError(f"signoff header {header} not found")
+    netlist = Path(environ["SIGNOFF_NETLIST"])
+    return Setup(name, vdd, f'.include "{header.resolve()}"', tuple((cell, netlist) for cell in cells))
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+def check_netlists(setup: Setup, figure: str) -> None:
+    """Every cell must have a file and a .subckt of its own name in it."""
+    for cell, path in setup.netlists:
+        if not path.is_file():
+            raise BenchError(f"{cell} {figure}: netlist {path} not found (run make extract)")
+        pattern = re.compile(rf"^\s*\.subckt\s+{re.escape(cell)}\s", re.IGNORECASE | re.MULTILINE)
+        if not pattern.search(path.read_text(errors="replace")):
+            raise BenchError(f"{cell} {figure}: no .subckt {cell} in {path}")
+
+
+def sources(deck: Path) -> set[str]:
+    """Names of the voltage sources of a deck, in lower case."""
+    return {line.split()[0].lower() for line in deck.read_text().splitlines()
+            if line[:1] in "vV" and len(line.split()) > 2}
+
+
+def require_sources(deck: Path, names: tuple[str, ...], what: str) -> None:
+    """Refuse a deck that lacks a supply whose current a figure reads."""
+    named = sources(deck) if deck.is_file() else set()
+    absent = [name.upper() for name in names if name.lower() not in named]
+    if absent:
+        raise BenchError(f"{what}: no supply source {' '.join(absent)} in {deck}")
+
+
+def stimulus(tech=None) -> dict[str, float]:
+    """Driver ramp and output load of every bench.
+
+    The ramp runs rail to rail in the fourth slew of the characterisation
+    grid over 0.6, since the grid's slews are 20% to 80%. The load is the
+    tuning load of the technology file.
+    """
+    tech = tech or load_tech()
+    slew = float(tech["characterisation"]["slews_ns"][3]) * 1e-9
+    return {"ramp": slew / 0.6, "load": float(tech["tuning"]["load_ff"]) * 1e-15}
+
+
+def compose(deck: Path, setup: Setup, params: dict[str, float]) -> str:
+    """The deck with the run's models, cells and parameters put in after its title."""
+    if not deck.is_file():
+        raise BenchError(f"deck {deck} not found")
+    lines = deck.read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError(f"{deck}: the first line must be the deck's title")
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    files = dict.fromkeys(path.resolve() for _, path in setup.netlists)
+    return "\n".join([lines[0], setup.header,
+                      *(f'.include "{path}"' for path in files),
+                      ".param " + " ".join(f"{name}={value:.6g}" for name, value in params.items()),
+                      *body, ".end", ""])
+
+
+def simulate(deck: Path, setup: Setup, params: dict[str, float], folder: Path, what: str) -> str:
+    """Run the composed deck in `folder` and return its log."""
+    text = compose(deck, setup, params)
+    try:
+        return ngspice.run(text, folder, deck.stem)
+    except ngspice.SimulationError as error:
+        raise BenchError(f"{what} at {setup.name}: {error}") from None
+
+
+def read_waves(path: Path, columns: list[str], what: str):
+    """Time and named waveforms of a file that the deck wrote with wrdata."""
+    try:
+        return ngspice.read_wrdata(path, columns)
+    except ngspice.SimulationError as error:
+        raise BenchError(f"{what}: {error}") from None
+
+
+# -----------------------------------------------------------------------------
+# Measurement
+# -----------------------------------------------------------------------------
+
+def edge_delay(time, stimulus, response, vdd, in_edge, out_edge, start, stop, what):
+    """50% of the stimulus after `start` to 50% of the response, both before `stop`.
+
+    A response that crosses only after the next edge at `stop` is a missing
+    crossing, so a cell of the opposite sense fails here.
+    """
+    level = vdd / 2
+    try:
+        begin = measure.crossing(time, stimulus, level, in_edge, start)
+        end = measure.crossing(time, response, level, out_edge, begin)
+    except measure.MeasureError as error:
+        raise BenchError(f"{what}: {error}") from None
+    if begin >= stop or end >= stop:
+        raise BenchError(f"{what}: no {out_edge} of the output before the next edge at {stop:.4g} s")
+    return end - begin
+
+
+def cell_area(lef: Path, cell: str) -> float:
+    """Area in um2 of MACRO `cell` in a LEF file, which may name $PDK_ROOT."""
+    lef = Path(os.path.expandvars(str(lef)))
+    try:
+        return lef_area(lef, cell)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{cell} area: {error}") from None
+
+
+def print_figures(figures: dict[str, float]) -> None:
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
