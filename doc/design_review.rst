@@ -64,9 +64,11 @@ gives the section of the ipctune architecture that holds each fix.
        stay and still run, and the tuner rejects a candidate that fails a
        binding row of its cell.
      - 2.1
-     - The function of c2_1 is checked now by ``tests/test_cdl.py``. Not
-       built yet: the keeper bench (ss, 1.44 V, 30 mismatch samples), the
-       handshake bench and the tuner's infeasible-neighbour test.
+     - The function of c2_1 is checked by ``tests/test_cdl.py``. The keeper
+       bench overwrites c2_1 at 1.44 V at tt and ss and in 30 mismatch
+       samples, and the handshake bench sets its delay and energy beside
+       those of maj3_1, both in ``signoff run signoff/ipc.toml``. Not built
+       yet: the tuner's infeasible-neighbour test (``tuner``).
    * - R3
      - One nfet_01v8 at W = 0.36, 0.37, 0.41 or 0.419 um, at tt or ss, aborts
        with "could not find a valid modelname", because every bin of the
@@ -160,7 +162,8 @@ gives the section of the ipctune architecture that holds each fix.
      - 4.1, 4.2
      - The fixed load is in ``tech/ipc12t.yaml`` (8.75 fF, four times the
        2.188 fF that ``tech/tuning_load.sp`` measured on the extracted
-       inv_1). Not built yet: the tuner, the tune bench and the tuner report.
+       inv_1), and the handshake and keeper benches load each output with
+       it. Not built yet: the tuner, the tune bench and the tuner report.
    * - R10
      - The 10.0096 um² of maj3_1 over the 4.08 um height allows 2.45 um, five
        sites. The static C-element needs six gate columns, which is eight
@@ -175,8 +178,9 @@ gives the section of the ipctune architecture that holds each fix.
        therefore joined by poly loops in channels above and below the
        strips, and one spacer site keeps the gate contacts of A and B apart.
      - 7.1
-     - Not built yet: the handshake bench, which reports the area, delay and
-       energy product.
+     - The handshake bench prints the area, delay and energy product of
+       c2_1 over that of maj3_1 (``c2_ade_ratio``), which the stretch row
+       c2_ade_ratio_stretch reads.
    * - R11
      - Four planted faults, each built with ``make``, re-characterise the
        library in their own copy. That adds about 40 minutes on 2 cores to a
@@ -218,7 +222,14 @@ what covers it.
      - The handshake and tune benches drive every input, those of the kit
        references too, through one fixed-size inverter. Delay is measured
        from that inverter's input, and its supply energy is added.
-     - Not built yet: the handshake bench and the tune bench.
+     - The handshake bench drives every input of c2_1 and of maj3_1 through
+       its own extracted sky130_fd_sc_hd__inv_1, measures delay from the
+       driver's input and adds the drivers' supply energy
+       (``benches/handshake.sp``). ``tests/test_handshake.py`` checks the
+       energy against C V squared, with the cell inputs' capacitance in it,
+       and the delay against ln 2 R C through the driver and the cell. The
+       keeper bench uses the same drivers. Not built yet: the tune bench
+       (``bench:tune``).
    * - 3
      - The mutex Verilog gives no defined output when both requests rise
        together.
@@ -287,3 +298,82 @@ table below gives its four findings and what covers each now.
      - ``make sizes`` runs the frame check on every corner before sign-off,
        and ``tests/test_frame.py`` does too. Not built yet: ``make dfm``
        (``step:dfm``).
+
+
+4. Review of the benches, the yield checker and the tuner
+=========================================================
+
+A fourth review read the requirements, the plan and the work orders of the
+handshake and keeper benches, the mutex bench and ``make dfm``. It ran a
+handshake testbench of its own, 84 sizings of c2_1 made by width edits of the
+extracted netlist at tt and ss, the extracted pair of nand2_1 at both corners,
+and KLayout width and space checks on the built cells. The table below gives
+its five findings and what covers each now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The rows c2_delay_ratio and c2_energy_ratio bind at tt and ss, and the
+       energy ratio of the ss corner ran 0.5% to 0.8% above that of tt at
+       every sizing tried. A tuner that checks tt alone accepts stack nfet
+       0.42 um, stack pfet 0.57 um and inverter 0.55/0.70 um, whose energy
+       ratio is 0.998 at tt and 1.004 at ss.
+     - high
+     - Each evaluation runs the handshake bench at every corner where its
+       rows bind. The tuner returns the cheapest feasible point no costlier
+       than the start, and the start when there is none.
+     - The handshake bench (``ipctune/benches/handshake.py``), which signoff
+       runs at tt and ss for both rows. Not built yet: the tuner and its test
+       with an infeasible start (``tuner``).
+   * - R17
+     - The cheapest sizing of c2_1 that passes at both corners costs about
+       0.984 of the start, so every feasible point no costlier than the
+       start lies within 1.6% of the sweep's minimum, and a fixed 2%
+       tolerance cannot fail.
+     - medium
+     - The chosen cost may exceed the sweep's lowest feasible cost by at most
+       a tenth of the gain from the start to that cost, and by at most 2%.
+     - Not built yet: the width sweep and its test in which the start and a
+       point halfway to the optimum fail (``tuner``).
+   * - R18
+     - Two identical nand2_1 balance at exactly zero separation. Runs at plus
+       and minus 5e-19 s abort with "Timestep too small" at the request
+       sources, so a bracket of 1e-18 s around zero puts a confirming run
+       where ngspice cannot go.
+     - high
+     - The bracket stops at 1e-17 s, and the sweep ends at 1e-15 s, 100 times
+       the bracket.
+     - Not built yet: the mutex bench at tt and ss, and the estimator test
+       that refuses a sweep closer than 100 brackets (``bench:mutex``).
+   * - R19
+     - The decade of the nand pair from 1e-11 to 1e-12 s is 9.4% short of
+       the decades below at tt with 2 fF, 13.5% at ss, and 15.4% to 21% with
+       the bench's own inv_1 load, so a sweep from 1e-11 s trips the 10%
+       slope refusal.
+     - high
+     - The sweep runs from 1e-12 s down to 100 times the confirmed bracket
+       (1e-15 s).
+     - Not built yet: the mutex bench at both corners, and estimator tests
+       with a flat top decade and a floor (``bench:mutex``).
+   * - R20
+     - Gate lines run through field at the 0.15 um poly minimum (2 such
+       lines in inv_1, 10 in c2_1 and 13 in mutex_1), with li1 0.185 um wide
+       and poly spaces of 0.222 and 0.227 um beside them. A pending row for
+       each cell and layer would also hide a later finding on that layer.
+     - medium
+     - The gate length's exemption covers the channel and its 0.13 um
+       endcap only. Lines through field are drawn at the target and jogged
+       0.015 um away from a neighbouring gate pad. A finding that stays is
+       listed by cell and rule with its count and worst value, and a new,
+       more numerous or worse finding ends DFM FAIL.
+     - Not built yet: ``make dfm`` on every cell and range corner, and its
+       tests with a second finding under a listed cell and rule
+       (``step:dfm``).
+
