@@ -46,8 +46,8 @@ def output(high=1.0, low=0.0, rise_span=0.3e-9, fall_span=0.3e-9, start=0.0, ext
     return np.interp(TIME, *zip(*points))
 
 
-def waves(y, b_shift=0.0):
-    return {"v(a_in)": driver_input(), "v(b_in)": driver_input(b_shift), "v(y)": y}
+def waves(y, a_shift=0.0, b_shift=0.0):
+    return {"v(a_in)": driver_input(a_shift), "v(b_in)": driver_input(b_shift), "v(y)": y}
 
 
 def measured(y, **options):
@@ -139,8 +139,9 @@ def test_missing_half_swing_leaves_the_delays_out():
     assert keeper.figures(result) == {"c2_1_flips": 0}
 
 
-def test_delay_starts_at_the_later_input():
-    result = measured(output(), b_shift=50e-12)
+@pytest.mark.parametrize("shift", [{"b_shift": 50e-12}, {"a_shift": 50e-12}], ids=["B later", "A later"])
+def test_delay_starts_at_the_later_input(shift):
+    result = measured(output(), **shift)
     assert result.rise.delay == pytest.approx(LAG + 0.15e-9 - 50e-12, rel=1e-6)
 
 

@@ -33,14 +33,13 @@ RAIL_PCT = 2.0
 
 @dataclass(frozen=True)
 class Side:
-    key:      str
     cell:     str
     output:   str
     supplies: tuple[str, str]
 
 
-SIDES = (Side("c2", CELL, "c2_y", ("vc2", "vc2drv")),
-         Side("maj", KIT, "maj_x", ("vmaj", "vmajdrv")))
+SIDES = (Side(CELL, "c2_y", ("vc2", "vc2drv")),
+         Side(KIT, "maj_x", ("vmaj", "vmajdrv")))
 
 # Each order names the input whose edge completes the rise and the fall.
 ORDERS = (("a_first", "b"), ("b_first", "a"))
