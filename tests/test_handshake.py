@@ -118,11 +118,13 @@ def test_ngspice_error_fails(tmp_path):
         handshake.run(standin(c2_1=broken), tmp_path, AREAS)
 
 
-def test_signoff_environment_is_required(monkeypatch):
+def test_signoff_environment_is_required(monkeypatch, capsys):
     for key in list(os.environ):
         if key.startswith("SIGNOFF_"):
             monkeypatch.delenv(key)
     assert handshake.main([]) == 1
+    assert capsys.readouterr().err.startswith(
+        "error: c2_1 and sky130_fd_sc_hd__maj3_1 handshake: not run by signoff: SIGNOFF_HEADER")
 
 
 def test_kit_area_is_read_from_its_lef():

@@ -254,7 +254,7 @@ def test_missing_signoff_variable():
     environment = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_VDD": "1.8",
                    "SIGNOFF_CORNER": "tt"}
     with pytest.raises(BenchError, match="c2_1 flips: not run by signoff: SIGNOFF_DIR not set"):
-        keeper.signoff(environment)
+        deck.signoff_setup([keeper.CELL, keeper.DRIVER], keeper.FIGURE, environment)
 
 
 def test_main_reports_a_missing_signoff_variable(monkeypatch, capsys):

@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import os
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -49,25 +50,40 @@ def extracted(cells: list[str], folder: Path = EXTRACTED) -> dict[str, Path]:
     return {cell: Path(folder) / f"{cell}.spice" for cell in cells}
 
 
-def signoff_setup(cells: list[str], environ=os.environ) -> Setup:
-    """The run that signoff asks for: its header and one netlist of every cell."""
+def signoff_setup(cells: list[str], what: str, environ=os.environ) -> tuple[Setup, Path]:
+    """The run that signoff asks for, and its folder.
+
+    signoff gives one header and one netlist of every cell. Errors name
+    `what`, the figure that the bench would have printed.
+    """
     missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER",
-                                      "SIGNOFF_DIR")
+                               "SIGNOFF_DIR")
                if not environ.get(key)]
     if missing:
-        raise BenchError(f"not run by signoff: {' '.join(missing)} not set")
+        raise BenchError(f"{what}: not run by signoff: {' '.join(missing)} not set")
     try:
         vdd = float(environ["SIGNOFF_VDD"])
     except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is not a number: {environ['SIGNOFF_VDD']}") from None
+        raise BenchError(f"{what}: SIGNOFF_VDD is not a number: {environ['SIGNOFF_VDD']}") from None
     name = f"{environ['SIGNOFF_CORNER']}, {vdd:g} V"
     if environ.get("SIGNOFF_SEED"):
         name += f", sample {environ['SIGNOFF_SEED']}"
     header = Path(environ["SIGNOFF_HEADER"])
     if not header.is_file():
-        raise BenchError(f"signoff header {header} not found")
+        raise BenchError(f"{what}: signoff header {header} not found")
     netlist = Path(environ["SIGNOFF_NETLIST"])
-    return Setup(name, vdd, f'.include "{header.resolve()}"', tuple((cell, netlist) for cell in cells))
+    setup = Setup(name, vdd, f'.include "{header.resolve()}"', tuple((cell, netlist) for cell in cells))
+    return setup, Path(environ["SIGNOFF_DIR"])
+
+
+def report(figures) -> int:
+    """Print what `figures()` returns for signoff, or its error; the exit code."""
+    try:
+        print_figures(figures())
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 # -----------------------------------------------------------------------------

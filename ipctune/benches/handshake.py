@@ -5,15 +5,14 @@
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from ipctune import measure
 from ipctune.benches.deck import (DECKS, KIT_LEF, BenchError, Setup, cell_area, check_netlists,
-                                  edge_delay, print_figures, read_waves, require_sources,
-                                  signoff_setup, simulate, stimulus)
+                                  edge_delay, read_waves, report, require_sources, signoff_setup,
+                                  simulate, stimulus)
 
 DECK = DECKS / "handshake.sp"
 CELL = "c2_1"
@@ -167,17 +166,13 @@ def main(argv=None) -> int:
     parser.add_argument("--lef", default="lef/c2_1.lef", help="LEF of c2_1, for its area")
     parser.add_argument("--kit-lef", default=KIT_LEF, help="LEF of the kit's cells")
     args = parser.parse_args(argv)
-    try:
-        try:
-            setup = signoff_setup([CELL, KIT, DRIVER])
-        except BenchError as error:
-            raise BenchError(f"{WHAT}: {error}") from None
+
+    def figures():
+        setup, folder = signoff_setup([CELL, KIT, DRIVER], WHAT)
         areas = cell_area(Path(args.lef), CELL), cell_area(Path(args.kit_lef), KIT)
-        print_figures(run(setup, Path(os.environ["SIGNOFF_DIR"]), areas))
-    except BenchError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+        return run(setup, folder, areas)
+
+    return report(figures)
 
 
 if __name__ == "__main__":

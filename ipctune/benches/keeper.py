@@ -6,7 +6,6 @@ from __future__ import annotations
 
 import argparse
 import dataclasses
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,8 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from ipctune import measure
-from ipctune.benches.deck import (DECKS, BenchError, Setup, check_netlists, print_figures,
-                                  read_waves, require_sources, signoff_setup, simulate, stimulus)
+from ipctune.benches.deck import (DECKS, BenchError, Setup, check_netlists, read_waves, report,
+                                  require_sources, signoff_setup, simulate, stimulus)
 
 DECK = DECKS / "keeper.sp"
 CELL = "c2_1"
@@ -186,25 +185,16 @@ def run(setup: Setup, folder: Path, deck: Path = DECK,
     return measure_run(Path(folder) / OUTPUT, params, setup.vdd)
 
 
-def signoff(environ=os.environ) -> Setup:
-    """The signoff run, with its errors naming the cell and figure."""
-    try:
-        return signoff_setup([CELL, DRIVER], environ)
-    except BenchError as error:
-        raise BenchError(f"{FIGURE}: {error}") from None
-
-
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="ipctune.benches.keeper",
                                      description="keeper bench of c2_1, as signoff runs it")
     parser.parse_args(argv)
-    try:
-        setup = signoff()
-        print_figures(run(setup, Path(os.environ["SIGNOFF_DIR"])))
-    except BenchError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    def figures():
+        setup, folder = signoff_setup([CELL, DRIVER], FIGURE)
+        return run(setup, folder)
+
+    return report(figures)
 
 
 if __name__ == "__main__":
