@@ -22,7 +22,7 @@ The project needs the tools below on `PATH`. CI checks for each and fails when o
 |---|---|
 | `signoff` | the library's sign-off: DRC, LVS, LEF, abutment, originality, extraction, and the Liberty and Verilog against fresh ngspice runs |
 | Magic, Netgen, KLayout, OpenSTA, Yosys | run by `signoff` |
-| ngspice | the characteriser, and `signoff` |
+| ngspice | the characteriser, the benches and `signoff` |
 | Icarus Verilog, Yosys | the unit tests of the Verilog views |
 | Python 3.11, make | the generators and the flow |
 
@@ -95,6 +95,8 @@ mutex_1 is the mutual exclusion element for two clients, with requests R1 and R2
 
 `make lib` characterises every cell with logic on the netlist that `signoff extract` writes, at the two corners of the locked limits. The kit's `libs.tech/combined` models are used. The Liberty files are `lib/ipc12t_tt_025C_1v80.lib` and `lib/ipc12t_ss_100C_1v60.lib`, and `verilog/CELL.v` is written from the tt file. tap and fill appear in the Liberty with their area and supplies only.
 
+inv_1, c2_1 and mutex_1 are extracted with wire resistance (`parasitics = "rc"` in `signoff/ipc.toml`), because in each of them poly carries the signal past a gate. Against wire capacitance alone, the resistance moved the middle-table delays of inv_1 by 4% to 7% and those of c2_1 by 5% to 8%. tap and fill have no device and are extracted with capacitance only.
+
 The measurements follow the table below.
 
 | Figure | Measurement |
@@ -114,21 +116,21 @@ The delays of c2_1 at the middle table point (slew 0.1225 ns, load 8.82 fF) are 
 
 | Arc | c2_1 (ps) | maj3_1 (ps) |
 |---|---|---|
-| A rising to output rising | 222.5 | 213.2 |
-| A falling to output falling | 240.7 | 412.1 |
-| B rising to output rising | 214.5 | 212.3 |
-| B falling to output falling | 246.8 | 392.6 |
+| A rising to output rising | 238.3 | 213.2 |
+| A falling to output falling | 254.0 | 412.1 |
+| B rising to output rising | 231.1 | 212.3 |
+| B falling to output falling | 261.3 | 392.6 |
 
-`make bench-char` gave the figures below on this commit, on a machine of 8 cores with 8 workers. mutex_1 takes longer because its netlist carries 217 wire resistors. The figures of one cell vary by about a third between runs on a shared machine (inv_1 at tt took 11.7 s on commit 7e01912). Each cell and corner runs in a fresh process, and the peak is the largest resident set in its process tree.
+`make bench-char` gave the figures below on commit 423bdb8, on a machine of 8 cores with 8 workers. The extracted netlists carry 13 wire resistors in inv_1, 148 in c2_1 and 217 in mutex_1. With wire capacitance alone, c2_1 took 23.8 to 24.5 s on commit 1814dcc. The figures of one cell vary by about a third between runs on a shared machine (inv_1 at tt took 11.7 s on commit 7e01912). Each cell and corner runs in a fresh process, and the peak is the largest resident set in its process tree.
 
 | Cell | Corner | Seconds | ngspice processes | Peak (MiB) |
 |---|---|---|---|---|
-| inv_1 | tt | 12.0 | 3 | 77 |
-| inv_1 | ss | 12.5 | 3 | 77 |
-| c2_1 | tt | 24.5 | 5 | 77 |
-| c2_1 | ss | 23.8 | 5 | 77 |
-| mutex_1 | tt | 55.6 | 9 | 96 |
-| mutex_1 | ss | 50.7 | 9 | 96 |
+| inv_1 | tt | 14.4 | 3 | 77 |
+| inv_1 | ss | 16.4 | 3 | 77 |
+| c2_1 | tt | 35.0 | 5 | 83 |
+| c2_1 | ss | 38.8 | 5 | 83 |
+| mutex_1 | tt | 52.2 | 9 | 96 |
+| mutex_1 | ss | 48.7 | 9 | 96 |
 
 mutex_1 is characterised for requests that change one at a time. A simultaneous request from no grant has no defined winner in the transistor cell, so its statetable row gives X on both grants, and sign-off's logic check follows the cell's own vector list in `signoff/ipc.toml`. The Verilog model grants client 1 on an exact tie and keeps client 2 waiting. A grant rises through two series pfets from the other latch node, so each run waits 150 kohm times the load, instead of 60 kohm, before the output is judged settled (`settle_kohm` in the technology file). The figures of mutex_1 at the middle table point, read from the committed Liberty files, are given below. G1 and G2 agree within 1.5%.
 
@@ -143,7 +145,62 @@ The input capacitance of R1 and R2 is 2.37 fF at tt.
 
 tap and fill have no logic. The testbench `benches/rails.sp` stands in for them in sign-off. It holds the DC current between each cell's rails under 1 pA and prints the rail capacitance, which `signoff sim signoff/ipc.toml rails` gave as 0.356 fF for tap and 0.080 fF for fill at both corners.
 
-## 6. Layout
+## 6. Benches
+
+The benches measure the rows of the specification that the characterisation does not. Each is a deck in `benches/` that a module of `ipctune/benches/` completes with the models, the cells and its stimulus, runs in ngspice and measures. `signoff run signoff/ipc.toml` calls the modules as its own commands with the netlists that `signoff extract` writes, and a candidate sizing can be run through the same functions with its own netlists.
+
+Every input of a cell under test is driven by its own extracted sky130_fd_sc_hd__inv_1, so the input capacitance of a cell shows in its delay and in the drivers' energy. Each driver input is a straight ramp from rail to rail whose 20% to 80% time is the fourth slew of the characterisation grid (0.1225 ns). Each output carries the tuning load of the technology file (8.75 fF). Delays run from 50% of the driver input to 50% of the cell output.
+
+### 6.1 Handshake
+
+c2_1 and sky130_fd_sc_hd__maj3_1, with X fed back to C, run side by side from the same driver inputs. Each side has one supply for the cell and one for its two drivers. Each cell goes through two four-phase handshakes, first A rises, B rises, A falls and B falls, then the same with B first, with the input edges 2.5 ns apart. The delay of a handshake is the mean of the last input's rise to the output's rise and the last input's fall to the output's fall. Its energy is the charge drawn from both supplies of the side over a 10 ns window around the handshake, times the supply. A run fails where the output misses one of the rails by more than 2% before an edge or at the end of its window, or does not cross 50% before the next edge.
+
+The table below gives the figures of `signoff run signoff/ipc.toml` on commit eb926d6, at the starting sizes of c2_1 (nfets 0.42 um, pfets 0.84 um).
+
+| Corner | Order | c2_1 delay (ps) | maj3_1 delay (ps) | c2_1 energy (fJ) | maj3_1 energy (fJ) |
+|---|---|---|---|---|---|
+| tt | A first | 308.9 | 382.7 | 103.70 | 97.40 |
+| tt | B first | 305.6 | 386.7 | 103.81 | 98.01 |
+| ss | A first | 452.2 | 615.3 | 83.29 | 77.37 |
+| ss | B first | 447.8 | 621.2 | 83.33 | 78.07 |
+
+The ratios of c2_1 to maj3_1, over the mean of both orders, are given below. Area is taken from the LEF of each cell (16.891 and 10.0096 um²).
+
+| Corner | Delay ratio | Energy ratio | Area times delay times energy |
+|---|---|---|---|
+| tt | 0.799 | 1.062 | 1.431 |
+| ss | 0.728 | 1.072 | 1.317 |
+
+c2_1 meets `c2_delay_ratio` at both corners. At its starting sizes it draws 6% to 7% more energy per handshake than maj3_1 and misses `c2_energy_ratio`, which stays on the pending list until the tuner. The output fall of maj3_1 is its slow edge (445 to 757 ps). The supplies of each side split the energy as below, read from the same run's waveforms for the A-first handshake. The cell itself draws less than maj3_1, and the drivers of its larger inputs (A 4.1 fF and B 4.4 fF in the tt Liberty, against 2.7 fF and 2.5 fF on A and B of maj3_1) make up the difference.
+
+| Corner | c2_1 cell (fJ) | c2_1 drivers (fJ) | maj3_1 cell (fJ) | maj3_1 drivers (fJ) |
+|---|---|---|---|---|
+| tt | 64.8 | 38.9 | 68.3 | 29.1 |
+| ss | 52.1 | 31.2 | 54.1 | 23.2 |
+
+signoff extracts a kit cell with wire capacitance only, so maj3_1 and the drivers carry no wire resistance while c2_1 does. `ipctune.benches.handshake.run` on the C-only extraction of c2_1 at commit 1814dcc gave a c2_1 delay of 292.7 ps and a delay ratio of 0.761 at tt, against 307.2 ps and 0.799 here, with the energy ratio 1.066 against 1.062.
+
+### 6.2 Keeper
+
+c2_1 starts in the held state Y = 0 with A = B = 0. Both inputs rise together through their drivers, and 5 ns later both fall. An overwrite counts when Y comes within 10% of the new rail inside 2 ns of the driver inputs' 50% point and stays within that band until the next edge, or until the end of the run after the last one. `c2_1_flips` is 1 only when both overwrites count. The table below gives the figures of the same run. The 30 mismatch samples are drawn by signoff with fixed seeds at tt and 1.8 V.
+
+| Corner | Supply | c2_1_flips | Rising overwrite (ps) | Falling overwrite (ps) |
+|---|---|---|---|---|
+| tt | 1.44 V | 1 | 506.2 | 447.7 |
+| ss | 1.44 V | 1 | 608.8 | 532.2 |
+| tt, 30 samples | 1.80 V | 1 in every sample | 325.1 to 355.8, mean 337.4 | 270.8 to 318.7, mean 296.1 |
+
+The slowest overwrite crosses 50% 0.61 ns after the inputs, at ss and 1.44 V. c2_1 has no ratioed keeper, since its hold devices sit in series with the inputs, so the overwrite takes the plain delay of the cell and its driver.
+
+### 6.3 Measurement tests
+
+`tests/test_handshake.py` and `tests/test_keeper.py` run the decks on stand-in cells of ideal switches and known capacitors, in `tests/cases/bench/`. The handshake energy agrees with C V² of every capacitor that the side charges, and each delay with ln 2 R C of the driver into the cell input plus the cell into its output, both within 2%. A stand-in of the opposite sense, a stuck output, a missing netlist, a renamed supply, a garbled waveform file and an ngspice error each fail with the cell and the figure named. Synthetic waveforms put the output just inside and just outside the 2% rail band of the handshake and the 10% band and 2 ns window of the keeper, and the mean over orders is checked with unequal orders both ways round.
+
+### 6.4 Cost of one evaluation
+
+A candidate sizing needs the handshake bench at tt and ss and the keeper bench at 1.44 V at tt and ss, four ngspice processes of one thread each. On commit 9976b96 they took 6 to 14 s each, and 14 s of wall time side by side on 8 cores, in each of two runs on the extracted netlists of that commit. The 30 mismatch samples add 30 keeper runs in sign-off.
+
+## 7. Layout
 
 | Path | Contents |
 |---|---|
@@ -151,7 +208,8 @@ tap and fill have no logic. The testbench `benches/rails.sp` stands in for them 
 | `ipctune/cells/` | one generator a family |
 | `cells/` | hand-written CDL schematics |
 | `lef/`, `lib/`, `verilog/` | committed views, generated |
-| `benches/` | testbenches that sign-off runs |
+| `benches/` | testbench decks that sign-off runs: `rails.sp` for tap and fill, and the handshake and keeper decks |
+| `ipctune/benches/` | the modules that complete, run and measure the handshake and keeper decks |
 | `signoff/` | sign-off configurations (`ipc.toml` for the library, `sizes.toml` for the range corners), locked limits and the pending list |
 | `tests/` | unit tests, with own inputs in `tests/cases/` |
 | `doc/design_review.rst` | the design review of the plan and what covers each fault |
