@@ -85,12 +85,12 @@ def test_stuck_output_is_a_missing_crossing(tmp_path):
 # -----------------------------------------------------------------------------
 
 def test_missing_netlist_names_the_cell(tmp_path):
-    with pytest.raises(BenchError, match=r"^sky130_fd_sc_hd__maj3_1 handshake: netlist .* not found"):
+    with pytest.raises(BenchError, match=r"^c2_1 and sky130_fd_sc_hd__maj3_1 handshake: sky130_fd_sc_hd__maj3_1 netlist .* not found"):
         handshake.run(standin(sky130_fd_sc_hd__maj3_1=tmp_path / "absent.spice"), tmp_path, AREAS)
 
 
 def test_netlist_without_the_cell_names_it(tmp_path):
-    with pytest.raises(BenchError, match=r"^c2_1 handshake: no .subckt c2_1"):
+    with pytest.raises(BenchError, match=r"^c2_1 and sky130_fd_sc_hd__maj3_1 handshake: no .subckt c2_1 "):
         handshake.run(standin(c2_1=CASES / "inv_1.spice"), tmp_path, AREAS)
 
 

@@ -230,12 +230,12 @@ def test_signoff_run_prints_the_figures(tmp_path, monkeypatch, capsys):
 # -----------------------------------------------------------------------------
 
 def test_missing_cell_netlist(tmp_path):
-    with pytest.raises(BenchError, match="c2_1 flips: netlist .*absent.spice not found"):
+    with pytest.raises(BenchError, match="c2_1 flips: c2_1 netlist .*absent.spice not found"):
         keeper.run(stand_in(cell="absent.spice"), tmp_path)
 
 
 def test_missing_driver_netlist(tmp_path):
-    with pytest.raises(BenchError, match="sky130_fd_sc_hd__inv_1 driver, c2_1 flips: netlist"):
+    with pytest.raises(BenchError, match="c2_1 flips: sky130_fd_sc_hd__inv_1 netlist .*absent.spice not found"):
         keeper.run(stand_in(driver="absent.spice"), tmp_path)
 
 

@@ -10,7 +10,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ipctune import measure, ngspice
+from ipctune import ngspice
 from ipctune.characterise import Corner
 from ipctune.tech import ROOT, load_tech
 from ipctune.views import lef_area
@@ -90,14 +90,14 @@ def report(figures) -> int:
 # Decks
 # -----------------------------------------------------------------------------
 
-def check_netlists(setup: Setup, figure: str) -> None:
+def check_netlists(setup: Setup, what: str) -> None:
     """Every cell must have a file and a .subckt of its own name in it."""
     for cell, path in setup.netlists:
         if not path.is_file():
-            raise BenchError(f"{cell} {figure}: netlist {path} not found (run make extract)")
+            raise BenchError(f"{what}: {cell} netlist {path} not found (run make extract)")
         pattern = re.compile(rf"^\s*\.subckt\s+{re.escape(cell)}\s", re.IGNORECASE | re.MULTILINE)
         if not pattern.search(path.read_text(errors="replace")):
-            raise BenchError(f"{cell} {figure}: no .subckt {cell} in {path}")
+            raise BenchError(f"{what}: no .subckt {cell} in {path}")
 
 
 def sources(deck: Path) -> set[str]:
@@ -156,27 +156,6 @@ def read_waves(path: Path, columns: list[str], what: str):
         return ngspice.read_wrdata(path, columns)
     except ngspice.SimulationError as error:
         raise BenchError(f"{what}: {error}") from None
-
-
-# -----------------------------------------------------------------------------
-# Measurement
-# -----------------------------------------------------------------------------
-
-def edge_delay(time, stimulus, response, vdd, in_edge, out_edge, start, stop, what):
-    """50% of the stimulus after `start` to 50% of the response, both before `stop`.
-
-    A response that crosses only after the next edge at `stop` is a missing
-    crossing, so a cell of the opposite sense fails here.
-    """
-    level = vdd / 2
-    try:
-        begin = measure.crossing(time, stimulus, level, in_edge, start)
-        end = measure.crossing(time, response, level, out_edge, begin)
-    except measure.MeasureError as error:
-        raise BenchError(f"{what}: {error}") from None
-    if begin >= stop or end >= stop:
-        raise BenchError(f"{what}: no {out_edge} of the output before the next edge at {stop:.4g} s")
-    return end - begin
 
 
 def cell_area(lef: Path, cell: str) -> float:

@@ -11,8 +11,8 @@ from pathlib import Path
 
 from ipctune import measure
 from ipctune.benches.deck import (DECKS, KIT_LEF, BenchError, Setup, cell_area, check_netlists,
-                                  edge_delay, read_waves, report, require_sources, signoff_setup,
-                                  simulate, stimulus)
+                                  read_waves, report, require_sources, signoff_setup, simulate,
+                                  stimulus)
 
 DECK = DECKS / "handshake.sp"
 CELL = "c2_1"
@@ -75,6 +75,23 @@ def window(order: int, params: dict[str, float]) -> tuple[float, float]:
 # -----------------------------------------------------------------------------
 # Measurement
 # -----------------------------------------------------------------------------
+
+def edge_delay(time, stimulus, response, vdd, in_edge, out_edge, start, stop, what):
+    """50% of the stimulus after `start` to 50% of the response, both before `stop`.
+
+    A response that crosses only after the next edge at `stop` is a missing
+    crossing, so a cell of the opposite sense fails here.
+    """
+    level = vdd / 2
+    try:
+        begin = measure.crossing(time, stimulus, level, in_edge, start)
+        end = measure.crossing(time, response, level, out_edge, begin)
+    except measure.MeasureError as error:
+        raise BenchError(f"{what}: {error}") from None
+    if begin >= stop or end >= stop:
+        raise BenchError(f"{what}: no {out_edge} of the output before the next edge at {stop:.4g} s")
+    return end - begin
+
 
 def measure_side(time, waves: dict, side: Side, params: dict[str, float], vdd: float) -> list[Handshake]:
     """Delay and energy of each handshake order on one side of the bench."""
@@ -153,7 +170,7 @@ def measure_run(path: Path, params: dict[str, float], vdd: float,
 def run(setup: Setup, folder: Path, areas: tuple[float, float], deck: Path = DECK,
         params: dict[str, float] | None = None) -> dict[str, float]:
     params = params or parameters()
-    check_netlists(setup, "handshake")
+    check_netlists(setup, WHAT)
     for side in SIDES:
         require_sources(deck, side.supplies, f"{side.cell} energy")
     simulate(deck, setup, params, folder, WHAT)

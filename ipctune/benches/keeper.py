@@ -5,7 +5,6 @@
 from __future__ import annotations
 
 import argparse
-import dataclasses
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -164,13 +163,6 @@ def columns() -> list[str]:
     return [*(f"v({name})" for name in INPUTS), "v(y)"]
 
 
-def check_cells(setup: Setup) -> None:
-    """Every netlist must hold its cell; a driver's error names the driver."""
-    for cell, path in setup.netlists:
-        figure = "flips" if cell == CELL else f"driver, {FIGURE}"
-        check_netlists(dataclasses.replace(setup, netlists=((cell, path),)), figure)
-
-
 def measure_run(path: Path, params: dict[str, float], vdd: float) -> dict[str, float]:
     time, waves = read_waves(path, columns(), FIGURE)
     return figures(measure_keeper(time, waves, params, vdd))
@@ -179,7 +171,7 @@ def measure_run(path: Path, params: dict[str, float], vdd: float) -> dict[str, f
 def run(setup: Setup, folder: Path, deck: Path = DECK,
         params: dict[str, float] | None = None) -> dict[str, float]:
     params = params or parameters()
-    check_cells(setup)
+    check_netlists(setup, FIGURE)
     require_sources(deck, SUPPLIES, FIGURE)
     simulate(deck, setup, params, folder, FIGURE)
     return measure_run(Path(folder) / OUTPUT, params, setup.vdd)
