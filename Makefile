@@ -8,8 +8,9 @@ PY      := $(VENV)/bin/python
 CELLS   := tap fill inv_1 c2_1 mutex_1
 KIT     := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__nand2_1
 CONFIG  := signoff/ipc.toml
+THREADS ?= 2
 
-.PHONY: all test venv cells extract lib signoff sizes views bench-char clean
+.PHONY: all test venv cells extract lib block signoff sizes views bench-char bench-block clean
 
 all: signoff
 
@@ -40,7 +41,11 @@ lib: extract
 	$(PY) -m ipctune lib $(CELLS)
 	$(PY) -m ipctune verilog $(CELLS)
 
-signoff: lib
+# pipe4_arb2 placed and routed on the library, streamed and checked
+block: cells
+	$(PY) -m ipctune.block.flow --threads $(THREADS)
+
+signoff: lib block
 	signoff run $(CONFIG)
 
 # Every corner of the width ranges, drawn under its own name
@@ -66,6 +71,9 @@ views: lib
 
 bench-char: extract
 	$(PY) -m ipctune bench-char inv_1 c2_1 mutex_1
+
+bench-block: cells
+	$(PY) -m ipctune.block.flow --threads $(THREADS)
 
 clean:
 	rm -rf build

@@ -1,0 +1,141 @@
+# =============================================================================
+# flow.py  make block: place, route, stream and check pipe4_arb2
+# =============================================================================
+
+from __future__ import annotations
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from ipctune.block import BlockError, placement, stream, timing
+
+DESIGN   = "pipe4_arb2"
+CELLS    = ("tap", "fill", "inv_1", "c2_1", "mutex_1")
+KIT_TLEF = "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+LIBERTY  = Path("lib/ipc12t_tt_025C_1v80.lib")
+ROOT     = Path(__file__).resolve().parents[2]
+SCRIPT   = ROOT / "block" / "pnr.tcl"
+SDC      = Path(f"block/{DESIGN}.sdc")
+
+
+def tech_lef() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BlockError("PDK_ROOT is not set, so the kit's technology LEF is not found")
+    path = Path(root) / KIT_TLEF
+    if not path.is_file():
+        raise BlockError(f"{path}: the kit's technology LEF is missing")
+    return path
+
+
+def lef_files() -> list[Path]:
+    return [tech_lef(), Path("lef/ipc12t_site.lef"), *(Path(f"lef/{cell}.lef") for cell in CELLS)]
+
+
+def place_and_route(out: Path, threads: int, script: Path = SCRIPT) -> list[tuple[str, float]]:
+    """OpenROAD's own steps and their seconds, from its steps file."""
+    if shutil.which("openroad") is None:
+        raise BlockError("openroad is not on PATH")
+    out = out.resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    environ = dict(os.environ, BLOCK_OUT=str(out), THREADS=str(threads), TECH_LEF=str(tech_lef()))
+    log = out / "pnr.log"
+    with log.open("w") as handle:
+        try:
+            result = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(script)],
+                                    stdout=handle, stderr=subprocess.STDOUT, env=environ,
+                                    cwd=ROOT, timeout=1800)
+        except subprocess.TimeoutExpired as error:
+            raise BlockError(f"{log}: openroad timed out") from error
+    failed = [line for line in log.read_text().splitlines() if line.startswith("error: step")]
+    if result.returncode != 0 or failed:
+        reason = failed[0] if failed else f"openroad exit {result.returncode}"
+        raise BlockError(f"{log}: {reason}")
+
+    steps = []
+    if not (out / "steps.txt").is_file():
+        raise BlockError(f"{out / 'steps.txt'}: OpenROAD wrote no steps file")
+    for line in (out / "steps.txt").read_text().splitlines():
+        words = line.split()
+        if len(words) != 2:
+            raise BlockError(f"{out / 'steps.txt'}: unparsed line {line!r}")
+        steps.append((words[0], float(words[1])))
+    if not steps or steps[-1][0] != "write":
+        raise BlockError(f"{out / 'steps.txt'}: OpenROAD stopped before its write step")
+    return steps
+
+
+def run(out: Path, threads: int) -> tuple[list[tuple[str, float]], dict, tuple[str, str, float]]:
+    if out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
+    steps: list[tuple[str, float]] = []
+
+    def timed(name, action):
+        start = time.monotonic()
+        try:
+            value = action()
+        except BlockError as error:
+            raise BlockError(f"step {name} failed: {error}") from error
+        steps.append((name, time.monotonic() - start))
+        return value
+
+    inner = timed("openroad", lambda: place_and_route(out, threads))
+    steps[:0] = [(f"  {name}", seconds) for name, seconds in inner]
+
+    gds = [Path(f"build/gds/{cell}.gds") for cell in CELLS]
+    timed("stream", lambda: stream.stream(out / f"{DESIGN}.def", lef_files(), gds, out / f"{DESIGN}.gds"))
+
+    def taps():
+        placed = placement.read_def(out / f"{DESIGN}.def")
+        sizes = placement.macro_sizes(lef_files()[1:])
+        worst = placement.check_taps(placement.tap_distances(placed, sizes))
+        return placement.figures(placed, sizes), worst
+    figures, worst = timed("taps", taps)
+
+    timed("disabled_edges", lambda: timing.check_block(out / f"{DESIGN}_routed.v", SDC, LIBERTY,
+                                                      out / "sta"))
+    return steps, figures, worst
+
+
+def print_report(steps, figures, worst) -> None:
+    print("Step                  Seconds")
+    for name, seconds in steps:
+        print(f"{name:<20} {seconds:8.2f}")
+    print()
+    print(f"die area          {figures['die_area_um2']:9.2f} um2")
+    print(f"core area         {figures['core_area_um2']:9.2f} um2")
+    print(f"cell area         {figures['cell_area_um2']:9.2f} um2 (no tap or fill)")
+    print(f"utilisation       {figures['utilisation_pct']:9.1f} % (cells and taps over the core)")
+    print(f"routed wire       {figures['wire_um']:9.2f} um")
+    for layer, length in figures["wire_um_by_layer"].items():
+        print(f"  {layer:<15} {length:9.2f} um")
+    print("cells")
+    for master, count in figures["cells"].items():
+        print(f"  {master:<15} {count:5d}")
+    name, well, distance = worst
+    print(f"farthest from a tap: {name} {well} {distance:.2f} um "
+          f"(limit {placement.TAP_DISTANCE_UM:g} um)")
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m ipctune.block.flow")
+    parser.add_argument("--out", type=Path, default=Path("build/block"))
+    parser.add_argument("--threads", type=int, default=2)
+    args = parser.parse_args(argv)
+    try:
+        steps, figures, worst = run(args.out, args.threads)
+    except BlockError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print_report(steps, figures, worst)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
