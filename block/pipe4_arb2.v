@@ -2,6 +2,7 @@
 // pipe4_arb2.v  four-stage micropipeline with a two-client arbiter
 // =============================================================================
 
+`timescale 1ns / 1ps
 `default_nettype none
 
 module pipe4_arb2 (

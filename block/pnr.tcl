@@ -51,8 +51,9 @@ step floorplan {
     source tech/ipc12t.tracks
 }
 
-# Tapcell's distance is half the spacing of taps in one row, so each row
-# gets a tap every 14 um, well within the kit's 15 um from any cell.
+# Tapcell staggers the taps from row to row, so a flipped row reaches one
+# of its wells through the taps of the row that shares it. The taps step of
+# make block measures every cell against the kit's 15 um on both wells.
 step tapcell {
     tapcell -tapcell_master tap -distance 7
 }

@@ -107,8 +107,9 @@ gives the section of the ipctune architecture that holds each fix.
        until c2r_1 exists. Every stage then becomes a c2r_1 on a block
        RESET_B.
      - 6
-     - Not built yet: the block pipe4_arb2 and its gate-level handshake test
-       from random starts.
+     - The gate-level test of pipe4_arb2 (``tests/test_block_sim.py``), whose
+       20 seeds deposit all 16 stage states and each state of the mutex. The
+       power-up token stays listed (``block:power_up_token``).
    * - R6
      - The plan gave c2p_1 as "B in the pull-up stack only". Read on a cell
        with an internal node and an output inverter, that gives a Y that

@@ -2,11 +2,10 @@
 # test_block.py  placement figures, taps and disabled arcs of pipe4_arb2
 # =============================================================================
 
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import patched_copy
 
 from ipctune.block import BlockError, flow, placement, stream, timing
 from ipctune.block.placement import Component, Placement, Row
@@ -18,16 +17,6 @@ SDC   = ROOT / "block" / "pipe4_arb2.sdc"
 LIB   = ROOT / "lib" / "ipc12t_tt_025C_1v80.lib"
 SITE  = 0.46
 ROW_H = 4.08
-
-
-def patched(source: Path, patch: Path, folder: Path) -> Path:
-    """A copy of source with a deliberate test bug applied."""
-    folder.mkdir(parents=True, exist_ok=True)
-    copy = folder / source.name
-    shutil.copy(source, copy)
-    subprocess.run(["patch", "-p1", "-s", "-d", str(folder), "-i", str(patch)], check=True)
-    assert copy.read_text() != source.read_text()
-    return copy
 
 
 @pytest.fixture(scope="module")
@@ -182,7 +171,7 @@ def test_routed_netlist_shows_exactly_the_sdc_arcs(routed, tmp_path):
 
 def test_routed_netlist_with_one_arc_left_out_fails(routed, tmp_path):
     out, _ = routed
-    sdc = patched(SDC, CASES / "sdc_one_arc_left_out.patch", tmp_path / "sdc")
+    sdc = patched_copy(SDC, CASES / "sdc_one_arc_left_out.patch", tmp_path / "sdc")
     with pytest.raises(BlockError, match="stage3 B Y: disabled \\(loop\\) but not in the SDC"):
         timing.check_block(out / "pipe4_arb2_routed.v", sdc, LIB, tmp_path / "sta")
 
@@ -209,7 +198,7 @@ def test_routed_block_figures(routed, sizes):
 
 
 def test_failed_openroad_step_is_named(tmp_path):
-    script = patched(flow.SCRIPT, CASES / "pnr_die_too_small.patch", tmp_path / "script")
+    script = patched_copy(flow.SCRIPT, CASES / "pnr_die_too_small.patch", tmp_path / "script")
     with pytest.raises(BlockError, match="step [a-z_]+ failed"):
         flow.place_and_route(tmp_path / "out", threads=1, script=script)
 
