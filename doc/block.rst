@@ -178,6 +178,9 @@ cell's centre must lie within 15 um of a tap on each of its two wells, the
 tap distance of sign-off for sky130. A flipped row shares its n-well with the
 row below and its p-well with the row above, so a tap in either row counts.
 
+The area, cell count, utilisation, wire length and run time of the routed
+block, as printed by ``make bench-block``, are in section 7 of the README.
+
 ``[routed]`` in ``signoff/ipc.toml`` points sign-off at the database and GDS.
 Its routed check confirms that the block uses every row cell as now drawn and
 runs DRC in Magic and KLayout and LVS in Netgen on the GDS.

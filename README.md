@@ -8,11 +8,12 @@ The commands below are all a fresh clone needs, and CI runs `make test` and then
 
 | Command | What it does |
 |---|---|
-| `make` | generates every cell, extracts it, characterises it at tt and ss and runs `signoff run signoff/ipc.toml` |
+| `make` | generates every cell, extracts it, characterises it at tt and ss, places and routes the block pipe4_arb2 and runs `signoff run signoff/ipc.toml` |
+| `make block` | places and routes pipe4_arb2 with OpenROAD, writes its GDS and checks its taps and disabled timing arcs |
 | `make test` | runs the unit tests with pytest, then `make` |
 | `make sizes` | draws every corner of the width ranges under its own name, runs the frame check on each and `signoff run signoff/sizes.toml --only drc,lvs,lef` |
 
-Two targets are run by hand, never by `make`, `make test` or CI. `make views` copies the built LEF, site LEF, track file, Liberty and Verilog to their committed paths before a commit, and sign-off compares the committed views with the ones just built. `make bench-char` times the characterisation of inv_1, c2_1 and mutex_1 at each corner.
+Three targets are run by hand, never by `make`, `make test` or CI. `make views` copies the built LEF, site LEF, track file, Liberty and Verilog to their committed paths before a commit, and sign-off compares the committed views with the ones just built. `make bench-char` times the characterisation of inv_1, c2_1 and mutex_1 at each corner. `make bench-block` runs the block flow and prints the seconds of each step with the block's figures.
 
 ## 2. Tools
 
@@ -23,7 +24,9 @@ The project needs the tools below on `PATH`. CI checks for each and fails when o
 | `signoff` | the library's sign-off: DRC, LVS, LEF, abutment, originality, extraction, and the Liberty and Verilog against fresh ngspice runs |
 | Magic, Netgen, KLayout, OpenSTA, Yosys | run by `signoff` |
 | ngspice | the characteriser, the benches and `signoff` |
-| Icarus Verilog, Yosys | the unit tests of the Verilog views |
+| Icarus Verilog, Yosys | the unit tests of the Verilog views and the gate-level test of pipe4_arb2 |
+| OpenROAD | place and route of pipe4_arb2 |
+| OpenSTA (`sta`) | the disabled-arc check of pipe4_arb2 |
 | Python 3.11, make | the generators and the flow |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and no release is cut while that list holds a row.
@@ -200,7 +203,29 @@ The slowest overwrite crosses 50% 0.61 ns after the inputs, at ss and 1.44 V. c2
 
 A candidate sizing needs the handshake bench at tt and ss and the keeper bench at 1.44 V at tt and ss, four ngspice processes of one thread each. On commit 9976b96 they took 6 to 14 s each, and 14 s of wall time side by side on 8 cores, in each of two runs on the extracted netlists of that commit. The 30 mismatch samples add 30 keeper runs in sign-off.
 
-## 7. Layout
+## 7. Block
+
+pipe4_arb2 is the library's first routed block, a four-stage micropipeline of c2_1 stages whose input stage mutex_1 shares between an input channel and a side channel. Its netlist, SDC, OpenROAD script and testbench are in `block/`, and its datasheet is `doc/block.rst`. `make block` places and routes it with OpenROAD on the ipc12t site, writes `build/block/pipe4_arb2.gds` with KLayout from the routed DEF and the cells' own GDS, and checks taps, antennas and the SDC's disabled arcs. Sign-off's routed check then runs DRC and LVS on that GDS.
+
+The figures below were printed by `make bench-block` on commit a53e378, limited to 2 cores with `taskset`, with two OpenROAD threads.
+
+| Figure | Value |
+|---|---|
+| die | 30.36 um by 20.40 um, 619.34 um² |
+| core | three rows of 46 sites, 259.00 um² |
+| cells | 4 c2_1, 4 inv_1, 1 mutex_1, 7 tap, 70 fill |
+| cell area without tap and fill | 114.48 um² |
+| utilisation (cells and taps over the core) | 49.3% |
+| routed wire | 169.45 um (met1 81.49 um, met2 87.96 um) |
+| farthest cell from a tap | 3.22 um (limit 15 um) |
+| OpenROAD, all steps | 2.49 s, of which detailed routing 1.99 s |
+| GDS, tap check and OpenSTA | 0.09 s |
+
+OpenROAD's own totals agree with the figures read from the DEF: its detailed router gave 81 um of met1 and 87 um of met2, and global placement 127.622 um² of cells and taps in a core of 258.998 um².
+
+`tests/test_block.py` checks the DEF figures and the tap distance against a hand calculation on a small DEF in `tests/cases/block/`, and the disabled arcs on a block that OpenROAD routes during the test, with and without one arc of the SDC. `tests/test_block_sim.py` runs the gate-level test of the datasheet on 20 seeds, with four planted bugs that each fail every seed.
+
+## 8. Layout
 
 | Path | Contents |
 |---|---|
@@ -212,4 +237,7 @@ A candidate sizing needs the handshake bench at tt and ss and the keeper bench a
 | `ipctune/benches/` | the modules that complete, run and measure the handshake and keeper decks |
 | `signoff/` | sign-off configurations (`ipc.toml` for the library, `sizes.toml` for the range corners), locked limits and the pending list |
 | `tests/` | unit tests, with own inputs in `tests/cases/` |
+| `block/` | pipe4_arb2: netlist, SDC, OpenROAD script and gate-level testbench |
+| `ipctune/block/` | the block flow, its GDS writer and its tap, disabled-arc and gate-level checks |
+| `doc/block.rst` | the datasheet of pipe4_arb2 |
 | `doc/design_review.rst` | the design review of the plan and what covers each fault |
