@@ -312,36 +312,21 @@ module pipe4_arb2_tb;
         end
     endtask
 
+    // Forces follow held1 to held4, which are scalars because Icarus
+    // evaluates a force from a bit select only once.
+    reg held1, held2, held3, held4;
+
     task hold_stages(input [1:4] values);
         begin
-            if (values[1]) begin
-                force dut.stage1.A = 1'b1;
-                force dut.stage1.B = 1'b1;
-            end else begin
-                force dut.stage1.A = 1'b0;
-                force dut.stage1.B = 1'b0;
-            end
-            if (values[2]) begin
-                force dut.stage2.A = 1'b1;
-                force dut.stage2.B = 1'b1;
-            end else begin
-                force dut.stage2.A = 1'b0;
-                force dut.stage2.B = 1'b0;
-            end
-            if (values[3]) begin
-                force dut.stage3.A = 1'b1;
-                force dut.stage3.B = 1'b1;
-            end else begin
-                force dut.stage3.A = 1'b0;
-                force dut.stage3.B = 1'b0;
-            end
-            if (values[4]) begin
-                force dut.stage4.A = 1'b1;
-                force dut.stage4.B = 1'b1;
-            end else begin
-                force dut.stage4.A = 1'b0;
-                force dut.stage4.B = 1'b0;
-            end
+            {held1, held2, held3, held4} = values;
+            force dut.stage1.A = held1;
+            force dut.stage1.B = held1;
+            force dut.stage2.A = held2;
+            force dut.stage2.B = held2;
+            force dut.stage3.A = held3;
+            force dut.stage3.B = held3;
+            force dut.stage4.A = held4;
+            force dut.stage4.B = held4;
         end
     endtask
 

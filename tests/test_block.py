@@ -4,6 +4,7 @@
 
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 from conftest import patched_copy
 
@@ -207,4 +208,18 @@ def test_stream_without_cell_gds_fails(routed, tmp_path):
     out, _ = routed
     gds = [tmp_path / f"{cell}.gds" for cell in flow.CELLS]
     with pytest.raises(BlockError, match="cell GDS is missing"):
+        stream.stream(out / "pipe4_arb2.def", flow.lef_files(), gds, tmp_path / "block.gds")
+
+
+def test_stream_without_one_cell_fails(routed, tmp_path):
+    out, _ = routed
+    gds = []
+    for cell in flow.CELLS:
+        if cell == "mutex_1":
+            continue
+        layout = kdb.Layout()
+        layout.create_cell(cell).shapes(layout.layer(68, 20)).insert(kdb.Box(0, 0, 460, 4080))
+        gds.append(tmp_path / f"{cell}.gds")
+        layout.write(str(gds[-1]))
+    with pytest.raises(BlockError, match="no GDS for mutex_1"):
         stream.stream(out / "pipe4_arb2.def", flow.lef_files(), gds, tmp_path / "block.gds")

@@ -12,7 +12,7 @@ import sys
 import time
 from pathlib import Path
 
-from ipctune.block import BlockError, placement, stream, timing
+from ipctune.block import BlockError, kit_file, placement, stream, timing
 
 DESIGN   = "pipe4_arb2"
 CELLS    = ("tap", "fill", "inv_1", "c2_1", "mutex_1")
@@ -24,13 +24,7 @@ SDC      = Path(f"block/{DESIGN}.sdc")
 
 
 def tech_lef() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BlockError("PDK_ROOT is not set, so the kit's technology LEF is not found")
-    path = Path(root) / KIT_TLEF
-    if not path.is_file():
-        raise BlockError(f"{path}: the kit's technology LEF is missing")
-    return path
+    return kit_file(KIT_TLEF, "the kit's technology LEF")
 
 
 def lef_files() -> list[Path]:

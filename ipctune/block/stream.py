@@ -5,25 +5,18 @@
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import klayout.db as kdb
 
-from ipctune.block import BlockError
+from ipctune.block import BlockError, kit_file
 
 KIT_MAP = "sky130A/libs.tech/klayout/tech/sky130A.map"
 
 
 def layer_map() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BlockError("PDK_ROOT is not set, so the kit's LEF/DEF layer map is not found")
-    path = Path(root) / KIT_MAP
-    if not path.is_file():
-        raise BlockError(f"{path}: the kit's LEF/DEF layer map is missing")
-    return path
+    return kit_file(KIT_MAP, "the kit's LEF/DEF layer map")
 
 
 def cell_library(gds_files: list[Path]) -> kdb.Layout:
@@ -56,19 +49,14 @@ def stream(def_file: Path, lef_files: list[Path], gds_files: list[Path], out: Pa
 
     # Every instance must resolve to a drawn cell
     top = layout.top_cell()
-    missing = sorted({layout.cell(inst.cell_index).name for inst in top.each_inst()
-                      if layout.cell(inst.cell_index).is_empty()
-                      and layout.cell(inst.cell_index).name not in library_names(library)})
+    names = {layout.cell(inst.cell_index).name for inst in top.each_inst()}
+    missing = sorted(name for name in names if layout.cell(name).is_empty())
     if missing:
         raise BlockError(f"{def_file}: no GDS for {', '.join(missing)}")
 
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
     return layout
-
-
-def library_names(library: kdb.Layout) -> set[str]:
-    return {cell.name for cell in library.each_cell()}
 
 
 def main(argv: list[str] | None = None) -> int:
