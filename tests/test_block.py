@@ -118,6 +118,20 @@ def test_worst_tap_distance_in_both_orders(sizes, centres):
     assert name == f"inv{centres.index(9.0)}"
 
 
+def test_flipped_row_reaches_taps_of_both_neighbours(sizes):
+    # Rows start 0.03 um up, where y + 4.08 differs from the next row's y in
+    # its last bit. The flipped middle row has no tap of its own.
+    rows = [Row(f"ROW_{index}", 0.0, (30 + index * 4080) / 1000, orient, 40, SITE)
+            for index, orient in enumerate(("N", "FS", "N"))]
+    parts = [Component("tap0", "tap", 0.0, rows[0].y, "N"),
+             Component("tap2", "tap", 4.6, rows[2].y, "N"),
+             Component("inv0", "inv_1", 9.2, rows[1].y, "FS")]
+    distances = placement.tap_distances(Placement((0, 0, 20, 12.27), rows, parts), sizes)
+    found = {well: distance for _, well, distance in distances}
+    assert found["nwell"] == pytest.approx(9.2 + 0.69 - 0.23)
+    assert found["pwell"] == pytest.approx(9.2 + 0.69 - 4.83)
+
+
 def test_no_cell_to_judge_fails():
     with pytest.raises(BlockError, match="no placed cell"):
         placement.check_taps([])

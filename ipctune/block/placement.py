@@ -204,10 +204,11 @@ def figures(placement: Placement, sizes: dict[str, tuple[float, float]]) -> dict
 
 def wells(row: Row, height: float) -> dict[str, float]:
     """Height of the rail that each well of a row lies on."""
+    top, bottom = round(row.y + height, 6), round(row.y, 6)
     if row.orient in ("N", "FN"):
-        return {"nwell": row.y + height, "pwell": row.y}
+        return {"nwell": top, "pwell": bottom}
     if row.orient in ("S", "FS"):
-        return {"nwell": row.y, "pwell": row.y + height}
+        return {"nwell": bottom, "pwell": top}
     raise BlockError(f"row {row.name}: orientation {row.orient} is not a standard-cell row")
 
 
