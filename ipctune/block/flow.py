@@ -17,10 +17,10 @@ from ipctune.block import BlockError, kit_file, placement, stream, timing
 DESIGN   = "pipe4_arb2"
 CELLS    = ("tap", "fill", "inv_1", "c2_1", "mutex_1")
 KIT_TLEF = "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
-LIBERTY  = Path("lib/ipc12t_tt_025C_1v80.lib")
 ROOT     = Path(__file__).resolve().parents[2]
+LIBERTY  = ROOT / "lib" / "ipc12t_tt_025C_1v80.lib"
 SCRIPT   = ROOT / "block" / "pnr.tcl"
-SDC      = Path(f"block/{DESIGN}.sdc")
+SDC      = ROOT / "block" / f"{DESIGN}.sdc"
 
 
 def tech_lef() -> Path:
@@ -28,7 +28,7 @@ def tech_lef() -> Path:
 
 
 def lef_files() -> list[Path]:
-    return [tech_lef(), Path("lef/ipc12t_site.lef"), *(Path(f"lef/{cell}.lef") for cell in CELLS)]
+    return [tech_lef(), ROOT / "lef" / "ipc12t_site.lef", *(ROOT / "lef" / f"{cell}.lef" for cell in CELLS)]
 
 
 def place_and_route(out: Path, threads: int, script: Path = SCRIPT) -> list[tuple[str, float]]:
@@ -82,7 +82,7 @@ def run(out: Path, threads: int) -> tuple[list[tuple[str, float]], dict, tuple[s
     inner = timed("openroad", lambda: place_and_route(out, threads))
     steps[:0] = [(f"  {name}", seconds) for name, seconds in inner]
 
-    gds = [Path(f"build/gds/{cell}.gds") for cell in CELLS]
+    gds = [ROOT / "build" / "gds" / f"{cell}.gds" for cell in CELLS]
     timed("stream", lambda: stream.stream(out / f"{DESIGN}.def", lef_files(), gds, out / f"{DESIGN}.gds"))
 
     def taps():
