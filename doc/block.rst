@@ -216,9 +216,10 @@ Each seed first deposits a random state into every stage and into the mutex
 by forcing the cells' input pins and releasing them together. Between them
 the seeds deposit all 16 stage states, and the empty pipeline with no grant,
 with G1 and with G2. Both requests are then held low and the receiver
-answers out_req until the pipeline has been quiet for 20 ns. Only then do
-the checks start, with both clients making random numbers of handshakes with
-random delays:
+answers out_req until the pipeline has been quiet for 20 ns. The exclusion
+and in_ack checks run from the release of the deposit on, and the counts of
+grants, tokens and handshakes start only after the drain, when both clients
+make random numbers of handshakes with random delays:
 
 - the two grants are never high together, and in_ack never rises while
   side_ack is high;

@@ -160,18 +160,24 @@ def track_file():
     return "\n".join(lines) + "\n"
 
 
-def lef_area(lef, cell):
-    """Area in um2 of MACRO `cell` in a LEF file."""
+def lef_size(lef, cell):
+    """Width and height in um of MACRO `cell` in a LEF file."""
     inside = False
     for line in Path(lef).read_text().splitlines():
         words = line.split()
         if words[:2] == ["MACRO", cell]:
             inside = True
         elif inside and words[:1] == ["SIZE"] and len(words) >= 4 and words[2] == "BY":
-            return float(words[1]) * float(words[3].rstrip(";"))
+            return float(words[1]), float(words[3].rstrip(";"))
         elif inside and words[:2] == ["END", cell]:
             break
     raise ValueError(f"{lef}: no SIZE of MACRO {cell}")
+
+
+def lef_area(lef, cell):
+    """Area in um2 of MACRO `cell` in a LEF file."""
+    width, height = lef_size(lef, cell)
+    return width * height
 
 
 def write_tech_views(root):

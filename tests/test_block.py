@@ -13,7 +13,7 @@ from ipctune.block.placement import Component, Placement, Row
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "block"
-LEFS  = [ROOT / "lef" / f"{cell}.lef" for cell in flow.CELLS]
+LEFS  = {cell: ROOT / "lef" / f"{cell}.lef" for cell in flow.CELLS}
 SDC   = ROOT / "block" / "pipe4_arb2.sdc"
 LIB   = ROOT / "lib" / "ipc12t_tt_025C_1v80.lib"
 SITE  = 0.46
@@ -85,7 +85,17 @@ def test_missing_def_fails(tmp_path):
 def test_cell_without_lef_fails():
     with pytest.raises(BlockError, match="no LEF size for c2_1"):
         placement.figures(placement.read_def(CASES / "small.def"),
-                          placement.macro_sizes(LEFS[:3]))
+                          placement.macro_sizes({cell: LEFS[cell] for cell in ("tap", "fill", "inv_1")}))
+
+
+def test_lef_without_the_cell_fails():
+    with pytest.raises(BlockError, match="no SIZE of MACRO c2_1"):
+        placement.macro_sizes({"c2_1": LEFS["inv_1"]})
+
+
+def test_missing_lef_fails(tmp_path):
+    with pytest.raises(BlockError, match="LEF is missing"):
+        placement.macro_sizes({"c2_1": tmp_path / "c2_1.lef"})
 
 
 # -----------------------------------------------------------------------------

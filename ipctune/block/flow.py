@@ -87,7 +87,7 @@ def run(out: Path, threads: int) -> tuple[list[tuple[str, float]], dict, tuple[s
 
     def taps():
         placed = placement.read_def(out / f"{DESIGN}.def")
-        sizes = placement.macro_sizes(lef_files()[1:])
+        sizes = placement.macro_sizes({cell: ROOT / "lef" / f"{cell}.lef" for cell in CELLS})
         worst = placement.check_taps(placement.tap_distances(placed, sizes))
         return placement.figures(placed, sizes), worst
     figures, worst = timed("taps", taps)

@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ipctune.block import BlockError
+from ipctune.views import lef_size
 
 TAP  = "tap"
 FILL = "fill"
@@ -155,21 +156,16 @@ def wires(statement: str, path: Path) -> list[tuple[str, float]]:
 # LEF
 # -----------------------------------------------------------------------------
 
-def macro_sizes(lef_files: list[Path]) -> dict[str, tuple[float, float]]:
+def macro_sizes(lefs: dict[str, Path]) -> dict[str, tuple[float, float]]:
+    """Width and height of each cell, from its LEF."""
     sizes = {}
-    for path in lef_files:
+    for cell, path in lefs.items():
         if not path.is_file():
             raise BlockError(f"{path}: LEF is missing")
-        macro = None
-        for line in path.read_text().splitlines():
-            words = line.split()
-            if words[:1] == ["MACRO"]:
-                macro = words[1]
-            elif macro and words[:1] == ["SIZE"]:
-                if len(words) < 4 or words[2] != "BY":
-                    raise BlockError(f"{path}: unparsed SIZE of {macro}: {line}")
-                sizes[macro] = (float(words[1]), float(words[3].rstrip(";")))
-                macro = None
+        try:
+            sizes[cell] = lef_size(path, cell)
+        except ValueError as error:
+            raise BlockError(str(error)) from error
     return sizes
 
 
