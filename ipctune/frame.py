@@ -499,11 +499,23 @@ class _Cell:
             for extra in found[1:]:
                 self.report("two_pins_column", k * site, extra.cy, f"{len(found)} pins in column {k}")
 
+        # A label outside every pin names an inner net for probing. Inner nets
+        # are lower case, as in the schematics, so a pin label that strays
+        # from its pin is still caught. Each sits on li1 and labels its net
+        # once.
+        pin_names = {l.text for l in texts if any(pin.contains(l.x, l.y) for pin in pins)}
+        inner = [l for l in texts if not any(pin.contains(l.x, l.y) for pin in pins)]
         for label in texts:
-            if not any(pin.contains(label.x, label.y) for pin in pins):
-                self.report("pin_label", label.x, label.y, f"label {label.text} lies outside every pin")
             if label.text in POWER_NETS:
                 self.report("pin_layer", label.x, label.y, f"{label.text} pin on li1")
+        for label in inner:
+            if label.text in pin_names or label.text != label.text.lower():
+                self.report("pin_label", label.x, label.y, f"label {label.text} lies outside every pin")
+            elif not any(box.contains(label.x, label.y) for box in self.shapes["li1"]):
+                self.report("net_label", label.x, label.y, f"inner net label {label.text} lies off li1")
+            elif sum(other.text == label.text for other in inner) > 1:
+                self.report("net_label", label.x, label.y, f"inner net {label.text} is labelled "
+                            f"{sum(other.text == label.text for other in inner)} times")
 
         # met1 access per net
         needed = self.rules.pin_tracks

@@ -232,6 +232,7 @@ class Cell:
         self.design = Design(name=name, libname="ipc12t")
         self.count = 0
         self.pins = {}
+        self.net_labels = []
         self.contacts = {"n": {}, "p": {}}
         self.diffusion = {}
         self.gate_rows = []
@@ -329,11 +330,15 @@ class Cell:
             out.append(("li1_pin", int(x0), int(y0), int(x1), int(y1)))
         return out
 
+    def label(self, name, x, y):
+        self.net_labels.append((name, x, y))
+
     def labels(self):
         out = []
         for name, rects in self.pins.items():
             x0, y0, x1, y1 = rects[0]
             out.append(("li1_label", name, (x0 + x1) // 2, (y0 + y1) // 2))
+        out += [("li1_label", name, x, y) for name, x, y in self.net_labels]
         return out
 
     def rail_pins(self):
@@ -394,7 +399,7 @@ def straps(cell, vgnd, vpwr):
         cell.li(x - 100, cell.contacts["p"][x][1], x + 100, HEIGHT)
 
 
-def wire(cell, routes, pins, rows):
+def wire(cell, routes, pins, rows, labels=()):
     """Draw a route table and the pins, then npc.
 
     Points sit on half-site positions (x = 0.23 um times the position, so
@@ -402,7 +407,8 @@ def wire(cell, routes, pins, rows):
     levels B (under the nfets), N (nfet strip), M1 to Mn (between the
     strips), P (pfet strip) and T (over the pfets). Each entry is one straight
     li1 or poly segment, or a poly contact (ct). A pin is a column position
-    and the levels of its two ends.
+    and the levels of its two ends. Each inner net in `labels` gets a label
+    on its first li1 segment, so that a bench can probe it by name.
     """
     levels = _levels(cell, rows)
     n_contact = [(low, high) for _, low, high in cell.contacts["n"].values()]
@@ -466,6 +472,8 @@ def wire(cell, routes, pins, rows):
                 raise GenerateError(f"{cell.name}: segment {segment!r} of {net} is not straight")
             if kind == "li":
                 cell.li(*shape)
+                if net in labels and net not in [text for text, _, _ in cell.net_labels]:
+                    cell.label(net, (shape[0] + shape[2]) // 2, (shape[1] + shape[3]) // 2)
             elif kind == "po":
                 cell.rect("poly", *shape)
                 for k, level in ((i, a), (j, b)):
@@ -481,6 +489,9 @@ def wire(cell, routes, pins, rows):
                     cell.rect("poly", min(pad[0], end[0]), min(pad[1], end[1]),
                               max(pad[2], end[2]), max(pad[3], end[3]))
     _npc(cell)
+    missing = [net for net in labels if net not in [text for text, _, _ in cell.net_labels]]
+    if missing:
+        raise GenerateError(f"{cell.name}: no li1 segment to label {' '.join(missing)} on")
 
     for net, (i, a, b) in pins.items():
         x = i * HALF

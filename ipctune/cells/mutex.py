@@ -41,6 +41,10 @@ ROUTES = {
 
 PINS = {"R1": (4, "B", "M1"), "R2": (22, "B", "M1"), "G1": (16, "M3", "P"), "G2": (10, "M3", "P")}
 
+# The latch nodes are labelled so that the mutex bench reaches them by name
+# in the extracted netlist.
+LABELS = ("g1b", "g2b")
+
 
 # ----------------------------------------------------------------------------
 # Generator
@@ -59,5 +63,5 @@ def mutex_1(widths, name="mutex_1"):
         raise GenerateError(f"{name}: every nfet and every pfet must have one width, because the wiring "
                             "between the strips is drawn for one nfet and one pfet width")
     straps(cell, VGND_TAPS, VPWR_TAPS)
-    wire(cell, ROUTES, PINS, ROWS)
+    wire(cell, ROUTES, PINS, ROWS, labels=LABELS)
     return cell

@@ -49,6 +49,7 @@ The frame of every cell is listed below.
 | Poly | on site centres, x = 0.23 + 0.46k |
 | Contacts and pins | on site boundaries, x = 0.46k, pins on li1 |
 | Pin access | one pin a column, each reaching at least two met1 tracks clear of the rails |
+| Labels | each pin label inside its pin, and at most one lower-case li1 label on li1 for an inner net that a bench probes |
 | Poly loop channels | 0.145 to 0.325 um and 3.755 to 3.935 um |
 
 The strips stand 0.615 um off the tie strips. The gap holds a poly channel on each side, where a cell can join two gates of one input around the gates between them.
@@ -139,10 +140,10 @@ mutex_1 is characterised for requests that change one at a time. A simultaneous 
 
 | Arc of G1 | Condition | tt delay (ps) | tt transition (ps) | ss delay (ps) | ss transition (ps) |
 |---|---|---|---|---|---|
-| R1 rising, G1 rising | R2 low | 412.7 | 338.6 | 597.3 | 447.2 |
-| R1 falling, G1 falling | R2 low | 222.1 | 108.9 | 311.0 | 174.2 |
-| R1 falling, G1 falling | R2 high, G1 held | 221.3 | 107.8 | 309.9 | 172.1 |
-| R2 falling, G1 rising | R1 high, handover | 521.1 | 338.3 | 741.8 | 446.7 |
+| R1 rising, G1 rising | R2 low | 412.7 | 338.7 | 597.3 | 447.2 |
+| R1 falling, G1 falling | R2 low | 221.6 | 108.8 | 310.3 | 174.1 |
+| R1 falling, G1 falling | R2 high, G1 held | 220.7 | 107.6 | 309.2 | 171.9 |
+| R2 falling, G1 rising | R1 high, handover | 521.3 | 338.3 | 742.0 | 446.7 |
 
 The input capacitance of R1 and R2 is 2.37 fF at tt.
 
