@@ -23,6 +23,7 @@ FATAL = re.compile(
     re.IGNORECASE)
 VALUE = re.compile(r"^(?P<name>[A-Za-z_][\w.]*)\s*=\s*(?P<value>\S+)\s*$")
 MARKER = re.compile(r"^point\s+(\d+)\s+(\d+)\s*$")
+PROMPT = re.compile(r"^ngspice \d+ -> ")
 
 
 class SimulationError(Exception):
@@ -140,3 +141,85 @@ def parse_wrdata(lines, source, columns):
     if np.any(np.diff(data[:, 0]) < 0):
         raise SimulationError(f"{source}: time runs backwards")
     return data[:, 0], {column: data[:, index + 1] for index, column in enumerate(columns)}
+
+
+# -----------------------------------------------------------------------------
+# Sessions
+# -----------------------------------------------------------------------------
+
+class Session:
+    """One ngspice process in pipe mode, for runs that share a netlist.
+
+    The models load once, and each run changes parameters with alterparam
+    and reset. Every command's output goes to NAME.log in the run folder, and
+    a fatal line, an exit or a closed pipe raises SimulationError.
+    """
+
+    def __init__(self, deck, folder, name):
+        if shutil.which("ngspice") is None:
+            raise SimulationError("ngspice not found on PATH")
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.name = name
+        (self.folder / f"{name}.sp").write_text(deck)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.count = 0
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder,
+                                        env=environment, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        text=True, bufsize=1)
+        try:
+            self.command("set num_threads=1")
+        except SimulationError:
+            self.close()
+            raise
+
+    def command(self, *lines):
+        """Send `lines` and return what ngspice printed for them."""
+        self.count += 1
+        marker = f"ipctune_done_{self.count}"
+        try:
+            self.process.stdin.write("\n".join([*lines, f"echo {marker}", ""]))
+            self.process.stdin.flush()
+        except (BrokenPipeError, ValueError):
+            raise SimulationError(f"{self.name}: ngspice has exited\n{self.tail()}") from None
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.close()
+                raise SimulationError(f"{self.name}: ngspice exited with "
+                                      f"{self.process.returncode}\n{self.tail()}")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            output.append(line)
+        self.log.flush()
+        for line in output:
+            if FATAL.match(line) and not PROMPT.match(line):
+                raise SimulationError(f"{self.name}: {line.strip()}")
+        return "".join(output)
+
+    def tail(self):
+        if not self.log.closed:
+            self.log.flush()
+        return tail((self.folder / f"{self.name}.log").read_text())
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except (BrokenPipeError, ValueError):
+                pass
+            self.process.wait()
+        if not self.log.closed:
+            self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+        return False
