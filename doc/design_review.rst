@@ -148,8 +148,13 @@ gives the section of the ipctune architecture that holds each fix.
        run. The estimator refuses a sweep whose decade slopes differ by more
        than 10%.
      - 3.5
-     - Not built yet: the mutex bench and its estimator tests on synthetic
-       data with a flat top decade and a floor.
+     - The bracket was later set at 1e-17 s and the sweep at 1e-12 to
+       1e-15 s (R18, R19). ``tests/test_resolution.py`` refuses synthetic
+       sweeps with a flat top decade, a floor and too few offsets, and slope
+       spreads of 10.1% against 9.9%. The mutex bench fails a run that
+       aborts, and ``signoff run signoff/ipc.toml`` on commit 7be918e ran it
+       at tt and ss with largest neighbouring-decade differences of 1.82%
+       and 2.45% for the nand pair.
    * - R9
      - tap, fill and tie have no handshake, so all eight other cells must
        improve to reach 8 of 11. With an FO4 load that grows with the
@@ -214,9 +219,12 @@ what covers it.
      - The filter of each grant takes the other grant as a second input.
      - ``tests/test_cdl.py`` holds each grant low at switch level while the
        other grant is high, and a copy of mutex_1 without the second input
-       (``tests/cases/cdl/mutex_1_no_handover.cdl``) fails that test. Not
-       built yet: the mutex bench, which is to count handover runs with the
-       largest load on the releasing grant.
+       (``tests/cases/cdl/mutex_1_no_handover.cdl``) fails that test. The
+       mutex bench hands the grant over from each client with 0.15565 pF on
+       the releasing grant, and on commit 7be918e no run at tt or ss had
+       both grants above half the supply (at most 32.8% and 34.3% of the
+       supply together). ``tests/test_mutex.py`` checks the overlap count on
+       synthetic waves.
    * - 2
      - Input capacitance costs nothing in the sizing cost or the handshake
        figures, so a cell with oversized inputs wins.
@@ -237,9 +245,12 @@ what covers it.
      - The Verilog grants exactly one client by a fixed choice and keeps the
        other waiting.
      - The Verilog of mutex_1 grants client 1 on an exact tie and keeps
-       client 2 waiting (``tests/test_verilog.py``). Not built yet: the
-       gate-level test of the block pipe4_arb2, which raises both requests
-       at once.
+       client 2 waiting (``tests/test_verilog.py``). The gate-level test of
+       pipe4_arb2 raises both requests at once in both statement orders
+       (``tests/test_block_sim.py``). The extracted cell itself grants
+       client 2 on an exact tie: the mutex bench on commit 7be918e put its
+       balance separation at 2.197 ps (tt) and 2.647 ps (ss), the lead that
+       client 1 needs to win.
    * - 4
      - The frame set no side clearance for li1 or met1, so nothing kept the
        li1 and met1 of abutted cells apart.
@@ -351,8 +362,13 @@ its five findings and what covers each now.
      - high
      - The bracket stops at 1e-17 s, and the sweep ends at 1e-15 s, 100 times
        the bracket.
-     - Not built yet: the mutex bench at tt and ss, and the estimator test
-       that refuses a sweep closer than 100 brackets (``bench:mutex``).
+     - The mutex bench at tt and ss on commit 7be918e, which bracketed
+       every balance to 1e-17 s on a 1e-18 s grid. Request corners a few
+       1e-18 s apart still aborted at ss (3e-18 s), so the decks merge
+       breakpoints closer than 1e-15 s, which left the resolution times
+       unchanged to 0.01 ps where both ran. ``tests/test_resolution.py``
+       refuses a smallest offset of 0.99e-15 s at a 1e-17 s bracket and
+       takes one of exactly 100 brackets.
    * - R19
      - The decade of the nand pair from 1e-11 to 1e-12 s is 9.4% short of
        the decades below at tt with 2 fF, 13.5% at ss, and 15.4% to 21% with
@@ -361,8 +377,11 @@ its five findings and what covers each now.
      - high
      - The sweep runs from 1e-12 s down to 100 times the confirmed bracket
        (1e-15 s).
-     - Not built yet: the mutex bench at both corners, and estimator tests
-       with a flat top decade and a floor (``bench:mutex``).
+     - The mutex bench at tt and ss on commit 7be918e, whose sweeps from
+       1e-12 s passed the 10% refusal with largest neighbouring-decade
+       differences of 2.38% and 1.56% (mutex_1) and 1.82% and 2.45% (nand
+       pair). ``tests/test_resolution.py`` refuses synthetic sweeps with a
+       flat top decade and a floor.
    * - R20
      - Gate lines run through field at the 0.15 um poly minimum (2 such
        lines in inv_1, 10 in c2_1 and 13 in mutex_1), with li1 0.185 um wide

@@ -196,11 +196,45 @@ c2_1 starts in the held state Y = 0 with A = B = 0. Both inputs rise together th
 
 The slowest overwrite crosses 50% 0.61 ns after the inputs, at ss and 1.44 V. c2_1 has no ratioed keeper, since its hold devices sit in series with the inputs, so the overwrite takes the plain delay of the cell and its driver.
 
-### 6.3 Measurement tests
+### 6.3 Mutex
+
+mutex_1 runs beside a latch of two cross-coupled sky130_fd_sc_hd__nand2_1 whose outputs each drive the input of one extracted sky130_fd_sc_hd__inv_1, the first gate of the filter that an arbiter of kit gates needs. Each grant of mutex_1 carries the tuning load. Each request drives the nand input next to the output, as R1 and R2 do in mutex_1. The requests are ramps from ideal sources with the same 0.204 ns rail-to-rail time as the driver inputs above. R1 starts at 0.5 ns and R2 one separation later, so a positive separation favours client 1. `ipctune/benches/mutex.py` runs the decks `benches/mutex.sp`, `mutex_nand2.sp`, `mutex_handover.sp` and `mutex_power_up.sp`, and `ipctune/benches/resolution.py` holds the estimator.
+
+An extracted latch is never exactly symmetric, so the bench first finds the balance separation of each latch, at which neither client wins. It reads the differential voltage of the latch nodes (g2b less g1b) at 0.35, 0.70 and 1.05 ns after R1's edge. A secant search finds its zero at the first of these times from runs at -1 ps and +1 ps, and then at each later time from the runs whose voltage there is within 10% of the supply of zero. At the later times the part of the voltage that does not regenerate has faded, so the zero moves towards the true balance. Two runs 1e-17 s apart around the last zero must then be won by opposite clients. Where both go to one client, the runs step away by doubling distances and bisection closes the gap. Every separation is rounded to 1e-18 s. Request corners a few 1e-18 s apart aborted ngspice with a timestep too small (seen at ss at 3e-18 s), so the decks merge breakpoints closer than 1e-15 s (`minbreak`), which left the resolution times unchanged to 0.01 ps where both ran. A search has 20 runs a latch and corner, and fails beyond them.
+
+The sweep then runs at 1e-12, 1e-13, 1e-14 and 1e-15 s from the balance on both sides, and each run must be won by the client on its side. The resolution time runs from the earlier request's 50% point to the winning grant's crossing of half the supply, or for the nand pair to a latch differential of half the supply. A run stops once its winning grant is within 10% of the supply, or the nand pair's winning node within 10% of ground, and a run that has not decided by 8 ns fails. The fitted time constant is the numpy least-squares slope of resolution time against the logarithm of the offset over both sides. The estimator refuses a side of fewer than three offsets, a smallest offset under 100 brackets, and decade slopes that differ by more than 10%. The bench's own estimate is the regeneration rate of the differential voltage between 1% and 10% of the supply in the run of the search that took longest to resolve. `fit_error_pct` is the larger of the two latches' differences between the two estimates, over the regeneration estimate. `both_granted` counts the runs of mutex_1, search and sweep, in which both grants exceed half the supply at once, and `glitch_pct` is the largest value of the losing grant over those runs.
+
+The handover runs put the largest load of the characterisation table (0.15565 pF) on the releasing grant and the tuning load on the other. One client requests, the other requests one phase later, and the first releases one phase after that. A phase is 25.35 ns, the 2 ns plus 150 kohm times the load that the characteriser waits for a mutex grant. Both clients release in turn. The power-up run holds both requests high and releases both latch nodes from 0 V by initial condition, the state in which the switch-level test grants both for one pass. ngspice runs with one thread, reltol 1e-6, abstol 1e-15 A, vntol 1e-9 V and a largest step of 2 ps (20 ps in the handover). The runs of each latch share one ngspice process in pipe mode, with `alterparam` and `reset` between runs, and the two latches and the handover and power-up runs go to a pool of up to three workers.
+
+The table below gives the figures of `make` on commit 7be918e, in which `signoff run signoff/ipc.toml` ran the bench at both corners.
+
+| Figure | mutex_1, tt | nand pair, tt | mutex_1, ss | nand pair, ss |
+|---|---|---|---|---|
+| Balance separation (ps) | 2.197 | -0.000005 | 2.647 | 0.000002 |
+| Runs of the balance search | 8 | 6 | 13 | 5 |
+| Time constant, fit (ps) | 58.20 | 71.37 | 113.98 | 153.53 |
+| Time constant, regeneration rate (ps) | 58.32 | 71.93 | 114.25 | 153.77 |
+| Fit error | -0.20% | -0.78% | -0.23% | -0.16% |
+| Largest difference between neighbouring decades | 2.38% | 1.82% | 1.56% | 2.45% |
+| Losing grant at most (share of the supply) | 0.93% | 42.8% | 0.91% | 39.3% |
+
+mutex_1 resolves 0.815 times as slowly as the nand pair at tt and 0.742 times at ss, so `mutex_tau_ratio` holds at both corners, and so do `mutex_fit_error` (0.78% and 0.23%), `mutex_exclusion` (no run with both grants high) and `mutex_glitch` (0.93% and 0.91%). Client 1 must lead by the balance separation to win, so on an exact tie the extracted cell grants client 2, where the Verilog model grants client 1. No handover run, from either client at either corner, had both grants above half the supply, and both stood together at no more than 32.8% (tt) and 34.3% (ss) of the supply. From both latch nodes low, one grant rose and both stood together at no more than 5.1% (tt) and 16.7% (ss) of the supply, so the one-pass overlap of the switch-level model does not appear in the extracted cell.
+
+The plot below shows the resolution times of the same run. It is drawn by `doc/mutex_resolution.py` from the bench's printed figures.
+
+![Resolution time against offset from the balance separation](doc/mutex_resolution.png)
+
+The tolerances were to be chosen so that neighbouring decades of the nand pair agree within 2%. At ss its decade from 1e-12 to 1e-13 s is 2.45% shorter than the next. On the netlists of `make extract`, reltol from 1e-4 to 1e-7 and a largest step from 2 ps to 0.5 ps moved those decade slopes by under 0.01 ps, so the shortfall is the law bending near 1e-12 s, as the decade above it does more strongly, and it stays a listed miss (`miss:mutex_nand2_decades`).
+
+On 2 cores (`taskset -c 0,1 signoff sim signoff/ipc.toml mutex`) the bench took 30 s of wall time for both corners.
+
+### 6.4 Measurement tests
 
 `tests/test_handshake.py` and `tests/test_keeper.py` run the decks on stand-in cells of ideal switches and known capacitors, in `tests/cases/bench/`. The handshake energy agrees with C V² of every capacitor that the side charges, and each delay with ln 2 R C of the driver into the cell input plus the cell into its output, both within 2%. A stand-in of the opposite sense, a stuck output, a missing netlist, a renamed supply, a garbled waveform file and an ngspice error each fail with the cell and the figure named. Synthetic waveforms put the output just inside and just outside the 2% rail band of the handshake and the 10% band and 2 ns window of the keeper, and the mean over orders is checked with unequal orders both ways round.
 
-### 6.4 Cost of one evaluation
+`tests/test_resolution.py` checks the estimator on synthetic latches and sweeps. A fit recovers a known time constant within 1%, and sweeps with a flat top decade, a floor, two offsets a side, slopes 10.1% apart and a smallest offset of 99 brackets are refused, each with its reason, while slopes 9.9% apart and a smallest offset of exactly 100 brackets pass. The search brackets balance points that are positive, negative, zero and 200 others drawn with a fixed seed, and fails past its budget or where the voltage never moves. The regeneration rate of an exponential comes back within 0.5%. Synthetic waveforms fix the winner, resolution time, glitch and overlap of one run of each latch, and a run without a settled winner, a run won on the wrong side of the balance, a garbled deck in an ngspice session and a missing waveform file each fail. `tests/test_mutex.py` checks the printed figures, the largest fit error and slope difference with unequal values in both orders, the handover timing against a hand calculation and the handover and power-up measures on synthetic waves.
+
+### 6.5 Cost of one evaluation
 
 A candidate sizing needs the handshake bench at tt and ss and the keeper bench at 1.44 V at tt and ss, four ngspice processes of one thread each. On commit 9976b96 they took 6 to 14 s each, and 14 s of wall time side by side on 8 cores, in each of two runs on the extracted netlists of that commit. The 30 mismatch samples add 30 keeper runs in sign-off.
 
