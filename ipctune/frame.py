@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import argparse
 import sys
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Iterable, NamedTuple
@@ -505,6 +506,7 @@ class _Cell:
         # once.
         pin_names = {l.text for l in texts if any(pin.contains(l.x, l.y) for pin in pins)}
         inner = [l for l in texts if not any(pin.contains(l.x, l.y) for pin in pins)]
+        counts = Counter(l.text for l in inner)
         for label in texts:
             if label.text in POWER_NETS:
                 self.report("pin_layer", label.x, label.y, f"{label.text} pin on li1")
@@ -513,9 +515,9 @@ class _Cell:
                 self.report("pin_label", label.x, label.y, f"label {label.text} lies outside every pin")
             elif not any(box.contains(label.x, label.y) for box in self.shapes["li1"]):
                 self.report("net_label", label.x, label.y, f"inner net label {label.text} lies off li1")
-            elif sum(other.text == label.text for other in inner) > 1:
-                self.report("net_label", label.x, label.y, f"inner net {label.text} is labelled "
-                            f"{sum(other.text == label.text for other in inner)} times")
+            elif counts[label.text] > 1:
+                self.report("net_label", label.x, label.y,
+                            f"inner net {label.text} is labelled {counts[label.text]} times")
 
         # met1 access per net
         needed = self.rules.pin_tracks

@@ -79,6 +79,11 @@ def parameters(tech=None) -> dict[str, float]:
     return stimulus(tech) | {"t1": T1, "sep": 0.0, "tstop": TSTOP, "step": STEP}
 
 
+def with_options(deck: Path, setup: Setup, params: dict[str, float]) -> str:
+    """The composed deck with the bench's tolerances."""
+    return compose(deck, setup, params).replace("\n.end\n", f"\n{OPTIONS}\n.end\n")
+
+
 # -----------------------------------------------------------------------------
 # One run of a latch
 # -----------------------------------------------------------------------------
@@ -173,7 +178,7 @@ class LatchRuns:
         self.folder = Path(folder) / latch.name
         self.count = 0
         self.waves: dict[float, tuple] = {}
-        deck = compose(latch.deck, setup, params).replace("\n.end\n", f"\n{OPTIONS}\n.end\n")
+        deck = with_options(latch.deck, setup, params)
         try:
             self.session = ngspice.Session(deck, self.folder, latch.name)
             self.session.command("set wr_singlescale", "set wr_vecnames", "option numdgt=15")
@@ -260,7 +265,7 @@ def handover(setup: Setup, folder: Path, tech=None) -> dict[str, float]:
     folder = Path(folder) / "handover"
     names = ["v(g1)", "v(g2)"]
     runs = {client: handover_parameters(client, tech) for client in (1, 2)}
-    deck = compose(HANDOVER, setup, runs[1]).replace("\n.end\n", f"\n{OPTIONS}\n.end\n")
+    deck = with_options(HANDOVER, setup, runs[1])
     count, peak = 0, 0.0
     try:
         with ngspice.Session(deck, folder, HANDOVER.stem) as session:
@@ -303,10 +308,10 @@ def power_up(setup: Setup, folder: Path, tech=None) -> dict[str, float]:
 
 def simulate_waves(deck: Path, setup: Setup, params: dict[str, float], folder: Path,
                    names: list[str]):
-    text = compose(deck, setup, params).replace("\n.end\n", f"\n{OPTIONS}\n.end\n")
-    text = text.replace("\n.end\n", "\n.control\nset num_threads=1\nset wr_singlescale\n"
-                        "set wr_vecnames\noption numdgt=15\nrun\n"
-                        f"wrdata {deck.stem}.txt {' '.join(names)}\n.endc\n.end\n")
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=15",
+               "run", f"wrdata {deck.stem}.txt {' '.join(names)}"]
+    text = with_options(deck, setup, params).replace(
+        "\n.end\n", "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
     try:
         ngspice.run(text, folder, deck.stem)
     except ngspice.SimulationError as error:
