@@ -200,7 +200,7 @@ The slowest overwrite crosses 50% 0.61 ns after the inputs, at ss and 1.44 V. c2
 
 mutex_1 runs beside a latch of two cross-coupled sky130_fd_sc_hd__nand2_1 whose outputs each drive the input of one extracted sky130_fd_sc_hd__inv_1, the first gate of the filter that an arbiter of kit gates needs. Each grant of mutex_1 carries the tuning load. Each request drives the nand input next to the output, as R1 and R2 do in mutex_1. The requests are ramps from ideal sources with the same 0.204 ns rail-to-rail time as the driver inputs above. R1 starts at 0.5 ns and R2 one separation later, so a positive separation favours client 1. `ipctune/benches/mutex.py` runs the decks `benches/mutex.sp`, `mutex_nand2.sp`, `mutex_handover.sp` and `mutex_power_up.sp`, and `ipctune/benches/resolution.py` holds the estimator.
 
-An extracted latch is never exactly symmetric, so the bench first finds the balance separation of each latch, at which neither client wins. It reads the differential voltage of the latch nodes (g2b less g1b) at 0.35, 0.70 and 1.05 ns after R1's edge. A secant search finds its zero at the first of these times from runs at -1 ps and +1 ps, and then at each later time from the runs whose voltage there is within 10% of the supply of zero. At the later times the part of the voltage that does not regenerate has faded, so the zero moves towards the true balance. Two runs 1e-17 s apart around the last zero must then be won by opposite clients. Where both go to one client, the runs step away by doubling distances and bisection closes the gap. Every separation is rounded to 1e-18 s. Request corners a few 1e-18 s apart aborted ngspice with a timestep too small (seen at ss at 3e-18 s), so the decks merge breakpoints closer than 1e-15 s (`minbreak`), which left the resolution times unchanged to 0.01 ps where both ran. A search has 20 runs a latch and corner, and fails beyond them.
+An extracted latch is never exactly symmetric, so the bench first finds the balance separation of each latch, at which neither client wins. It reads the differential voltage of the latch nodes (g2b less g1b) at 0.35, 0.70 and 1.05 ns after R1's edge. A secant search finds its zero at the first of these times from runs at -1 ps and +1 ps, and then at each later time from the runs whose voltage there is within 10% of the supply of zero. At the later times the part of the voltage that does not regenerate has faded, so the zero moves towards the true balance. Two runs 1e-17 s apart around the last zero must then be won by opposite clients. Where both go to one client, the runs step away by doubling distances and bisection closes the gap. Every separation is rounded to 1e-18 s. Request corners a few 1e-18 s apart aborted ngspice with a timestep too small (seen at ss at 3e-18 s), so the decks merge breakpoints closer than 1e-15 s (`minbreak`), which left the resolution times unchanged to 0.01 ps where both ran. A search has 20 runs a latch and corner, and fails beyond them, and the sweep adds 8 more, so a latch takes at most 28 runs at a corner.
 
 The sweep then runs at 1e-12, 1e-13, 1e-14 and 1e-15 s from the balance on both sides, and each run must be won by the client on its side. The resolution time runs from the earlier request's 50% point to the winning grant's crossing of half the supply, or for the nand pair to a latch differential of half the supply. A run stops once its winning grant is within 10% of the supply, or the nand pair's winning node within 10% of ground, and a run that has not decided by 8 ns fails. The fitted time constant is the numpy least-squares slope of resolution time against the logarithm of the offset over both sides. The estimator refuses a side of fewer than three offsets, a smallest offset under 100 brackets, and decade slopes that differ by more than 10%. The bench's own estimate is the regeneration rate of the differential voltage between 1% and 10% of the supply in the run of the search that took longest to resolve. `fit_error_pct` is the larger of the two latches' differences between the two estimates, over the regeneration estimate. `both_granted` counts the runs of mutex_1, search and sweep, in which both grants exceed half the supply at once, and `glitch_pct` is the largest value of the losing grant over those runs.
 
