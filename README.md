@@ -218,7 +218,7 @@ The table below gives the figures of `make` on commit 7be918e, in which `signoff
 | Largest difference between neighbouring decades | 2.38% | 1.82% | 1.56% | 2.45% |
 | Losing grant at most (share of the supply) | 0.93% | 42.8% | 0.91% | 39.3% |
 
-mutex_1 resolves 0.815 times as slowly as the nand pair at tt and 0.742 times at ss, so `mutex_tau_ratio` holds at both corners, and so do `mutex_fit_error` (0.78% and 0.23%), `mutex_exclusion` (no run with both grants high) and `mutex_glitch` (0.93% and 0.91%). Client 1 must lead by the balance separation to win, so on an exact tie the extracted cell grants client 2, where the Verilog model grants client 1. No handover run, from either client at either corner, had both grants above half the supply, and both stood together at no more than 32.8% (tt) and 34.3% (ss) of the supply. From both latch nodes low, one grant rose and both stood together at no more than 5.1% (tt) and 16.7% (ss) of the supply, so the one-pass overlap of the switch-level model does not appear in the extracted cell.
+The time constant of mutex_1 is 0.815 times that of the nand pair at tt and 0.742 times at ss, so `mutex_tau_ratio` holds at both corners, and so do `mutex_fit_error` (0.78% and 0.23%), `mutex_exclusion` (no run with both grants high) and `mutex_glitch` (0.93% and 0.91%). Client 1 must lead by the balance separation to win, so on an exact tie the extracted cell grants client 2, where the Verilog model grants client 1. No handover run, from either client at either corner, had both grants above half the supply, and both stood together at no more than 32.8% (tt) and 34.3% (ss) of the supply. From both latch nodes low, one grant rose and both stood together at no more than 5.1% (tt) and 16.7% (ss) of the supply, so the one-pass overlap of the switch-level model does not appear in the extracted cell.
 
 The plot below shows the resolution times of the same run. It is drawn by `doc/mutex_resolution.py` from the bench's printed figures.
 
