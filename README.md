@@ -226,7 +226,7 @@ The plot below shows the resolution times of the same run. It is drawn by `doc/m
 
 The tolerances were to be chosen so that neighbouring decades of the nand pair agree within 2%. At ss its decade from 1e-12 to 1e-13 s is 2.45% shorter than the next. On the netlists of `make extract`, reltol from 1e-4 to 1e-7 and a largest step from 2 ps to 0.5 ps moved those decade slopes by under 0.01 ps, so the shortfall is the law bending near 1e-12 s, as the decade above it does more strongly, and it stays a listed miss (`miss:mutex_nand2_decades`).
 
-On 2 cores (`taskset -c 0,1 signoff sim signoff/ipc.toml mutex`) the bench took 30 s of wall time for both corners.
+On commit 9eb7b7a, `taskset -c 0,1 signoff sim signoff/ipc.toml mutex` ran the bench at both corners in 26 s of wall time on 2 cores.
 
 ### 6.4 Measurement tests
 
