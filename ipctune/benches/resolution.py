@@ -17,9 +17,9 @@ class EstimatorError(Exception):
 
 # Request edges closer than about 5e-19 s abort ngspice at the sources'
 # corner points, so the balance is bracketed to 1e-17 s and no finer, and
-# every separation is rounded to 1e-18 s. The
-# sweep keeps its smallest offset 100 brackets away, where the bracket's
-# error moves the offset by 1% at most.
+# every separation is rounded to 1e-18 s. The sweep keeps its smallest
+# offset 100 brackets away, where the bracket's error moves the offset by 1%
+# at most.
 BRACKET      = 1e-17
 GRID         = 1e-18
 WIDE         = 1e-15
@@ -34,9 +34,9 @@ class Run:
 
     separation is R2's edge less R1's, so a positive one favours client 1.
     diffs holds the latch's differential voltage at each of the search's
-    fixed times, positive where client 1 is ahead. resolution runs from the first request
-    edge to the winner's decision, and glitch is the losing grant's largest
-    excursion in volts.
+    fixed times, positive where client 1 is ahead. resolution runs from the
+    first request edge to the winner's decision, and glitch is the losing
+    grant's largest excursion in volts.
     """
 
     separation: float
@@ -74,9 +74,10 @@ class Balance:
 class Search:
     """Runs of one search, with the closest pair of opposite winners."""
 
-    def __init__(self, evaluate: Callable[[float], Run], budget: int):
+    def __init__(self, evaluate: Callable[[float], Run], budget: int, bracket: float):
         self.evaluate = evaluate
         self.budget = budget
+        self.bracket = bracket
         self.runs: list[Run] = []
         self.low: Run | None = None
         self.high: Run | None = None
@@ -94,7 +95,7 @@ class Search:
         if done:
             return done
         if len(self.runs) >= self.budget:
-            raise EstimatorError(f"no bracket of {BRACKET:g} s within the budget of "
+            raise EstimatorError(f"no bracket of {self.bracket:g} s within the budget of "
                                  f"{self.budget} runs ({self.describe()})")
         run = self.evaluate(separation)
         if run.winner not in (1, 2):
@@ -148,7 +149,7 @@ def balance(evaluate: Callable[[float], Run], start: tuple[float, float], budget
     distances until the other client wins, and bisection closes the gap.
     Every run counts against `budget`.
     """
-    search = Search(evaluate, budget)
+    search = Search(evaluate, budget, bracket)
     search.run(start[0])
     guess = search.run(start[1]).separation
 
