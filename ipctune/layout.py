@@ -22,6 +22,8 @@ CUT = nm(FRAME["cut"])
 HALF_CUT = CUT // 2
 GRID = nm(TECH["grid"])
 GATE_HALF = nm(FRAME["gate_length"]) // 2
+LINE_HALF = nm(TECH["yield_rules"]["poly"]["width"]) // 2
+POLY_SPACE = nm(TECH["yield_rules"]["poly"]["space"])
 LI_HALF = 100
 NDIFF_BOTTOM = nm(FRAME["ndiff_bottom"])
 PDIFF_TOP = nm(FRAME["pdiff_top"])
@@ -236,6 +238,8 @@ class Cell:
         self.contacts = {"n": {}, "p": {}}
         self.diffusion = {}
         self.gate_rows = []
+        self.pads = []
+        self.lines = []
         self.strips = []
         self.place(FRAME_TEMPLATE, {"sites": sites, "ties": ties})
 
@@ -289,12 +293,73 @@ class Cell:
         self.rect("psdm", 0, pfet_bottom - 125, self.width, HEIGHT - tie)
 
     def gate(self, site, bottom, top):
-        x = site_centre(site)
-        self.rect("poly", x - GATE_HALF, bottom, x + GATE_HALF, top)
+        self.line(site_centre(site), bottom, top)
+
+    def line(self, x, bottom, top):
+        """A vertical poly line, drawn by draw_lines once every pad is placed."""
+        self.lines.append((x, min(bottom, top), max(bottom, top)))
 
     def gate_contact(self, x, y):
         self.place(GATE_CONTACT_TEMPLATE, {"x": x, "y": y})
         self.gate_rows.append((x, y))
+        self.pads.append((x - HALF_CUT - 50, y - HALF_CUT - 80, x + HALF_CUT + 50, y + HALF_CUT + 80))
+
+    def draw_lines(self):
+        """Poly lines at the gate length over diffusion and its endcap, and at
+        the yield width through field.
+
+        A field line keeps its inner edge where a gate pad stands in the
+        neighbouring column, and widens away from it, which gives the pad the
+        yield space. The jog runs past the pad's corners far enough for the
+        space to hold diagonally too.
+        """
+        channels = [box for layer, *box in self.shapes() if layer == "diff"]
+        pitch = SITE
+        jog = LINE_HALF - GATE_HALF
+        for x, bottom, top in self.lines:
+            zones = sorted((max(bottom, y0 - ENDCAP), min(top, y1 + ENDCAP))
+                           for x0, y0, x1, y1 in channels
+                           if x0 < x < x1 and y0 < top and y1 > bottom)
+            cuts, start = [], bottom
+            for low, high in zones:
+                self.rect("poly", x - GATE_HALF, low, x + GATE_HALF, high)
+                if low > start:
+                    cuts.append((start, low))
+                start = max(start, high)
+            if start < top:
+                cuts.append((start, top))
+
+            for low, high in cuts:
+                sides = []
+                for x0, y0, x1, y1 in self.pads:
+                    centre = (x0 + x1) // 2
+                    if abs(abs(centre - x) - pitch) > GRID:
+                        continue
+                    margin = _diagonal(POLY_SPACE, pitch - (x1 - x0) // 2 - LINE_HALF)
+                    span = (max(low, y0 - margin), min(high, y1 + margin))
+                    if span[0] < span[1]:
+                        sides.append((span, 1 if centre < x else -1))
+                marks = sorted({low, high, *(y for span, _ in sides for y in span)})
+                pieces = []
+                for y0, y1 in zip(marks, marks[1:]):
+                    away = {side for (s0, s1), side in sides if s0 <= y0 and y1 <= s1}
+                    if len(away) > 1:
+                        raise GenerateError(f"{self.name}: the poly line at x = {x / 1000} um has gate pads on both "
+                                            f"sides from y = {y0 / 1000} to {y1 / 1000} um")
+                    pieces.append([y0, y1, away.pop() if away else 0])
+
+                # A gap between two jogs the same way is jogged too, and so is
+                # the rest of the line past its last jog, so that no short step
+                # faces a wire that joins the line there.
+                for index, piece in enumerate(pieces):
+                    before = pieces[index - 1][2] if index > 0 else None
+                    after = pieces[index + 1][2] if index < len(pieces) - 1 else None
+                    if piece[2] == 0 and (before == after or None in (before, after)):
+                        piece[2] = before or after or 0
+                for y0, y1, side in pieces:
+                    shift = jog * side
+                    self.rect("poly", x - LINE_HALF + shift, y0, x + LINE_HALF + shift, y1)
+        self.lines = []
 
     def npc(self):
         xs = [x for x, _ in self.gate_rows]
@@ -352,7 +417,7 @@ class Cell:
 
 HALF = SITE // 2
 ROW_PITCH = 400
-ENDCAP = 130
+ENDCAP = nm(FRAME["endcap"])
 CONTACT_TO_NDIFF = 190 + 85
 CONTACT_TO_PDIFF = 235 + 85
 TIE_HALF = nm(FRAME["tie_height"]) // 2
@@ -423,14 +488,14 @@ def wire(cell, routes, pins, rows, labels=()):
     li_band = {"B": UNDER_NFET,
                "N": (min(low for low, _ in n_contact), max(high for _, high in n_contact)),
                "P": (min(low for low, _ in p_contact), max(high for _, high in p_contact)),
-               "T": (PDIFF_TOP + 155, PDIFF_TOP + 355)}
+               "T": (PDIFF_TOP + 175, PDIFF_TOP + 375)}
     poly_band = {"B": (CHANNEL_LOW, CHANNEL_LOW + CHANNEL_WIDTH),
                  "N": (NDIFF_BOTTOM - ENDCAP, n_top + ENDCAP),
                  "P": (p_bottom - ENDCAP, PDIFF_TOP + ENDCAP),
                  "T": (CHANNEL_HIGH, CHANNEL_HIGH + CHANNEL_WIDTH)}
     for name, y in levels.items():
         li_band[name] = (y - 100, y + 100)
-        poly_band[name] = (y - 75, y + 75)
+        poly_band[name] = (y - LINE_HALF, y + LINE_HALF)
         contact_y[name] = y
     order = ["B", "N", *levels, "P", "T"]
 
@@ -444,30 +509,32 @@ def wire(cell, routes, pins, rows, labels=()):
                 if level not in order:
                     raise GenerateError(f"{cell.name}: no level {level} in {segment!r} of {net}")
                 x, y = i * HALF, contact_y[level]
+                cell.gate_contact(x, y)
                 if level in levels:
-                    cell.gate_contact(x, y)
                     cell.li(x - 165, y - 100, x + 165, y + 100)
-                    pad = (x - 135, y - 165, x + 135, y + 165)
                 else:
-                    pad = (x - 165, y - 135, x + 165, y + 135)
-                    cell.rect("licon", x - 85, y - 85, x + 85, y + 85)
-                    cell.rect("poly", *pad)
-                    cell.li(x - 165, min(y - 85, li_band[level][0]), x + 165, y + 85)
-                    cell.gate_rows.append((x, y))
-                pads.append((i, level, pad))
+                    cell.li(x - 165, min(y - 85, li_band[level][0]), x + 165, max(y + 85, li_band[level][1]))
+                pads.append((i, level, cell.pads[-1]))
                 continue
             (i, a), (j, b) = _point(cell.name, points[0]), _point(cell.name, points[1])
             if a not in order or b not in order:
                 raise GenerateError(f"{cell.name}: no level for {segment!r} of {net}")
             band = li_band if kind == "li" else poly_band
-            half = 100 if kind == "li" else 75
+            half = 100 if kind == "li" else LINE_HALF
             if i == j:
                 low, high = sorted((band[a], band[b]))
                 x = i * HALF
                 shape = (x - half, low[0], x + half, high[1])
+                if kind == "po":
+                    cell.line(x, low[0], high[1])
+                    ends[i, a] = (x - GATE_HALF, poly_band[a][0], x + GATE_HALF, poly_band[a][1])
+                    ends[j, b] = (x - GATE_HALF, poly_band[b][0], x + GATE_HALF, poly_band[b][1])
+                    continue
             elif a == b:
+                # A poly run ends inside the lines it joins, even where they jog.
                 x0, x1 = sorted((i * HALF, j * HALF))
-                shape = (x0 - half, band[a][0], x1 + half, band[a][1])
+                end = half if kind == "li" else GATE_HALF
+                shape = (x0 - end, band[a][0], x1 + end, band[a][1])
             else:
                 raise GenerateError(f"{cell.name}: segment {segment!r} of {net} is not straight")
             if kind == "li":
@@ -477,7 +544,8 @@ def wire(cell, routes, pins, rows, labels=()):
             elif kind == "po":
                 cell.rect("poly", *shape)
                 for k, level in ((i, a), (j, b)):
-                    ends[k, level] = (k * HALF - 75, poly_band[level][0], k * HALF + 75, poly_band[level][1])
+                    ends[k, level] = (k * HALF - GATE_HALF, poly_band[level][0], k * HALF + GATE_HALF,
+                                      poly_band[level][1])
             else:
                 raise GenerateError(f"{cell.name}: unknown segment kind in {segment!r}")
 
@@ -488,6 +556,7 @@ def wire(cell, routes, pins, rows, labels=()):
                 if abs(k - i) <= 1 and abs(order.index(other) - order.index(level)) <= 1:
                     cell.rect("poly", min(pad[0], end[0]), min(pad[1], end[1]),
                               max(pad[2], end[2]), max(pad[3], end[3]))
+    cell.draw_lines()
     _npc(cell)
     missing = [net for net in labels if net not in [text for text, _, _ in cell.net_labels]]
     if missing:
@@ -516,6 +585,15 @@ def _npc(cell):
                 break
     for box in boxes:
         cell.rect("npc", *box)
+
+
+def _diagonal(space, across):
+    """Height, on the 5 nm grid, that a corner must stand clear by when the
+    edges stand `across` apart."""
+    if across >= space:
+        return 0
+    need = (space * space - across * across) ** 0.5
+    return int(-(-need // GRID) * GRID)
 
 
 def write_gds(cell, path):

@@ -24,7 +24,7 @@ MACRO c2_1
     ANTENNAGATEAREA 0.3780 ;
     PORT
       LAYER li1 ;
-        RECT 2.660 2.620 2.860 3.730 ;
+        RECT 2.660 2.620 2.860 3.750 ;
     END
   END B
   PIN Y
@@ -80,10 +80,10 @@ MACRO c2_1
       RECT 1.740 2.115 1.940 3.290 ;
       RECT 1.740 2.115 3.090 2.315 ;
       RECT 1.740 2.620 1.940 3.290 ;
-      RECT 1.905 0.310 2.235 0.495 ;
+      RECT 1.905 0.310 2.235 0.510 ;
       RECT 1.970 0.310 2.400 0.510 ;
-      RECT 2.365 3.530 2.695 3.780 ;
-      RECT 2.430 3.530 2.860 3.730 ;
+      RECT 2.365 3.550 2.695 3.780 ;
+      RECT 2.430 3.550 2.860 3.750 ;
       RECT 2.660 0.000 2.860 1.080 ;
       RECT 2.660 0.750 2.860 1.080 ;
       RECT 2.825 1.300 3.155 1.500 ;

@@ -71,7 +71,7 @@ MACRO mutex_1
       RECT 0.360 0.750 0.560 3.290 ;
       RECT 0.360 2.115 1.480 2.315 ;
       RECT 0.360 2.620 0.560 3.290 ;
-      RECT 0.525 0.310 0.855 0.495 ;
+      RECT 0.525 0.310 0.855 0.510 ;
       RECT 0.590 0.310 1.020 0.510 ;
       RECT 0.820 2.620 1.020 3.290 ;
       RECT 0.820 2.620 1.020 4.080 ;
@@ -79,13 +79,12 @@ MACRO mutex_1
       RECT 1.050 1.705 4.700 1.905 ;
       RECT 1.280 0.000 1.480 1.080 ;
       RECT 1.280 0.750 1.480 1.080 ;
-      RECT 1.280 2.115 1.480 3.730 ;
+      RECT 1.280 2.115 1.480 3.750 ;
       RECT 1.280 2.620 1.480 3.290 ;
-      RECT 1.280 3.530 4.010 3.730 ;
+      RECT 1.280 3.550 4.010 3.750 ;
       RECT 1.740 0.750 1.940 1.080 ;
       RECT 1.740 0.750 1.940 1.500 ;
       RECT 1.740 1.300 2.860 1.500 ;
-      RECT 1.905 1.705 2.235 1.905 ;
       RECT 2.200 0.000 2.400 1.080 ;
       RECT 2.200 0.750 2.400 1.080 ;
       RECT 2.200 2.115 2.860 2.315 ;
@@ -94,7 +93,7 @@ MACRO mutex_1
       RECT 2.595 2.115 2.925 2.315 ;
       RECT 2.660 0.310 2.860 1.500 ;
       RECT 2.660 0.310 3.090 0.510 ;
-      RECT 2.825 0.310 3.155 0.495 ;
+      RECT 2.825 0.310 3.155 0.510 ;
       RECT 3.285 1.300 3.615 1.500 ;
       RECT 3.285 2.115 3.615 2.315 ;
       RECT 3.350 1.300 4.240 1.500 ;
@@ -102,7 +101,7 @@ MACRO mutex_1
       RECT 3.580 0.000 3.780 1.080 ;
       RECT 3.580 0.750 3.780 1.080 ;
       RECT 3.580 2.620 3.780 3.290 ;
-      RECT 3.745 3.530 4.075 3.780 ;
+      RECT 3.745 3.550 4.075 3.780 ;
       RECT 4.040 0.750 4.240 1.080 ;
       RECT 4.040 0.750 4.240 1.500 ;
       RECT 4.500 0.000 4.700 1.080 ;
@@ -113,7 +112,7 @@ MACRO mutex_1
       RECT 4.960 0.310 5.390 0.510 ;
       RECT 4.960 2.620 5.160 3.290 ;
       RECT 4.960 2.620 5.160 4.080 ;
-      RECT 5.125 0.310 5.455 0.495 ;
+      RECT 5.125 0.310 5.455 0.510 ;
       RECT 5.420 0.750 5.620 1.080 ;
       RECT 5.420 0.750 5.620 3.290 ;
       RECT 5.420 2.620 5.620 3.290 ;

@@ -147,3 +147,35 @@ def test_mutex_pins_by_hand(tmp_path):
     # G1's nfet drain lies 0.31 um between two gates, its pfet drain 0.30 um
     # from a gate's edge to the strip's end
     assert antenna(lef, "G1") == {"ANTENNADIFFAREA": pytest.approx(0.31 * 0.42 + 0.30 * 0.84, abs=1e-4)}
+
+
+# ----------------------------------------------------------------------------
+# Gate lines
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["inv_1", "c2_1", "mutex_1"])
+def test_gate_length_over_diffusion(name):
+    from ipctune.cdl import widths
+    from ipctune.cells import GENERATORS
+    generator, _ = GENERATORS[name]
+    cell = generator(widths(ROOT / "cells" / f"{name}.cdl"), name=name)
+    rects = cell.shapes()
+    poly = [gdstk.rectangle(r[1:3], r[3:5]) for r in rects if r[0] == "poly"]
+    diff = [gdstk.rectangle(r[1:3], r[3:5]) for r in rects if r[0] == "diff"]
+    channels = gdstk.boolean(poly, diff, "and")
+    assert channels
+    for channel in channels:
+        (x0, _), (x1, _) = channel.bounding_box()
+        assert x1 - x0 == pytest.approx(150), channel.points
+
+
+def test_line_between_pads_refused(monkeypatch):
+    from ipctune.cdl import widths
+    from ipctune.cells import mutex
+    from ipctune.layout import GenerateError
+
+    # g2b contacted in one row on both sides of the G1 gate line
+    monkeypatch.setitem(mutex.ROUTES, "g2b", ("li 24N 24P", "li 20M3 24M3", "li 20M2 20P", "li 5M2 20M2",
+                                              "ct 5M2", "ct 9M2", "po 5N 5P", "po 9N 9P"))
+    with pytest.raises(GenerateError, match="x = 1.61 um has gate pads on both sides"):
+        mutex.mutex_1(widths(ROOT / "cells" / "mutex_1.cdl"))

@@ -33,7 +33,7 @@ module inv_1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.1269, 0.1084);
+        (A => Y) = (0.1268, 0.1085);
     endspecify
 
 endmodule

@@ -17,6 +17,7 @@ def inv_1(widths, name="inv_1"):
     cell.gate(1, NDIFF_BOTTOM - ENDCAP, PDIFF_TOP + ENDCAP)
     x_gate = site_centre(1)
     cell.gate_contact(x_gate, GATE_ROW)
+    cell.draw_lines()
     cell.npc()
 
     # sources to the rails
