@@ -10,7 +10,7 @@ KIT     := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__nand2
 CONFIG  := signoff/ipc.toml
 THREADS ?= 2
 
-.PHONY: all test venv cells extract lib block signoff sizes views bench-char bench-block clean
+.PHONY: all test venv cells extract lib block signoff sizes dfm views bench-char bench-block clean
 
 all: signoff
 
@@ -53,6 +53,13 @@ sizes: venv
 	$(PY) -m ipctune sizes
 	$(PY) -m ipctune.frame build/sizes/gds/*.gds
 	signoff run signoff/sizes.toml --only drc,lvs,lef
+
+# Yield rule table and double cuts on every cell and range corner, judged
+# against the dfm: rows of signoff/pending
+dfm: cells
+	rm -rf build/sizes/gds
+	$(PY) -m ipctune sizes
+	$(PY) -m ipctune.dfm $(CELLS:%=build/gds/%.gds) build/sizes/gds/*.gds
 
 test: venv
 	$(PY) -m pytest -q
