@@ -48,7 +48,10 @@ gives the section of the ipctune architecture that holds each fix.
        apart.
      - 1.1
      - The frame test (``tests/test_frame.py``) on every generated cell, and
-       signoff abutment on tap, fill, inv_1 and c2_1.
+       signoff abutment on tap, fill, inv_1 and c2_1. ``make dfm`` measures
+       diffusion space against 0.31 um and poly space, pads included,
+       against 0.25 um on every cell and range corner, and found nothing on
+       commit 78b4366.
    * - R2
      - Start sizing (stack nfet 0.42 um, pfet 0.84 um, ratioed keeper
        0.42/0.15) with A and B falling from Y = 1. The internal node peaks at
@@ -194,8 +197,11 @@ gives the section of the ipctune architecture that holds each fix.
      - medium
      - The build of a fault is ``make cells`` or the one step it needs.
      - 7
-     - Not built yet: the planted faults, whose cost shows in the CI run
-       time printed at the end of ``.ci/run``.
+     - Three of the four faults are built, each with ``make cells`` in its
+       copy: signoff's faults check passed them in 75 s on 2 cores on commit
+       78b4366. The cost shows in the CI run time printed at the end of
+       ``.ci/run``. Not built yet: c2p_1's swapped inputs
+       (``fault:c2p_swap``).
 
 
 2. Second review
@@ -247,10 +253,12 @@ what covers it.
      - The Verilog of mutex_1 grants client 1 on an exact tie and keeps
        client 2 waiting (``tests/test_verilog.py``). The gate-level test of
        pipe4_arb2 raises both requests at once in both statement orders
-       (``tests/test_block_sim.py``). The extracted cell itself grants
-       client 2 on an exact tie: the mutex bench on commit 7be918e put its
-       balance separation at 2.197 ps (tt) and 2.647 ps (ss), the lead that
-       client 1 needs to win.
+       (``tests/test_block_sim.py``). The extracted cell's own choice on
+       an exact tie follows its balance separation, the lead that client 1
+       needs to win. The mutex bench put it at 2.197 ps (tt) and 2.647 ps
+       (ss) on commit 7be918e, so a tie went to client 2, and at -0.460 ps
+       and -0.906 ps on commit 78b4366, after the g2b gates were joined by
+       a poly loop, so a tie goes to client 1.
    * - 4
      - The frame set no side clearance for li1 or met1, so nothing kept the
        li1 and met1 of abutted cells apart.
@@ -283,8 +291,9 @@ table below gives its four findings and what covers each now.
        X), with an empty site before X.
      - The frame test's pin_access rule (``tests/test_frame.py``), which
        counts two met1 tracks for every pin of every generated cell and of
-       every range corner. The eight-site arrangement is not drawn
-       (``cell:c2_1_eight_sites``).
+       every range corner. ``make dfm`` holds the li1 rows of every cell and
+       range corner to the 0.20 um width and space of the yield table. The
+       eight-site arrangement is not drawn (``cell:c2_1_eight_sites``).
    * - R13
      - At nfet 0.65 um and pfet 1.00 um no eight-site order fits its gate
        contacts between the strips.
@@ -306,10 +315,12 @@ table below gives its four findings and what covers each now.
    * - R15
      - The range corners were to be checked by kit DRC and LVS only, which
        pass the faults of R12 and R13.
-     - The frame test runs on every range corner, and so will ``make dfm``.
+     - The frame test and ``make dfm`` run on every range corner.
      - ``make sizes`` runs the frame check on every corner before sign-off,
-       and ``tests/test_frame.py`` does too. Not built yet: ``make dfm``
-       (``step:dfm``).
+       and ``tests/test_frame.py`` does too. ``make dfm`` runs the yield
+       check on the 24 corners after ``make sizes`` in CI, and found nothing
+       on commit 78b4366. ``tests/test_dfm.py`` draws every corner and
+       expects no finding.
 
 
 4. Review of the benches, the yield checker and the tuner
@@ -393,7 +404,14 @@ its five findings and what covers each now.
        0.015 um away from a neighbouring gate pad. A finding that stays is
        listed by cell and rule with its count and worst value, and a new,
        more numerous or worse finding ends DFM FAIL.
-     - Not built yet: ``make dfm`` on every cell and range corner, and its
-       tests with a second finding under a listed cell and rule
-       (``step:dfm``).
+     - ``make dfm`` on every cell and range corner, in CI, which found
+       nothing on commit 78b4366. The same checker found 2, 14 and 19 gate
+       line pieces through field, 1 and 3 li1 widths of 0.185 um and 3 poly
+       spaces of 0.222 to 0.227 um in each of c2_1 and mutex_1 on the
+       layouts of commit 723c1d9. ``tests/test_dfm.py`` ends DFM FAIL for a
+       second finding under a listed cell and rule, a worse value than its
+       row and a row with nothing under it, exempts a gate and its endcap
+       and judges a line past the endcap and through field.
+       ``tests/test_generate.py`` refuses a line with pads on both sides at
+       one height.
 

@@ -4,7 +4,7 @@ ipctune generates ipc12t, a library of asynchronous control cells for SKY130 (sk
 
 ## 1. Commands
 
-The commands below are all a fresh clone needs, and CI runs `make test` and then `make sizes`. Both first set up the package in `.venv` with Python 3.11.
+The commands below are all a fresh clone needs, and CI runs `make test`, `make sizes` and `make dfm` in that order. Both first set up the package in `.venv` with Python 3.11.
 
 | Command | What it does |
 |---|---|
@@ -12,6 +12,7 @@ The commands below are all a fresh clone needs, and CI runs `make test` and then
 | `make block` | places and routes pipe4_arb2 with OpenROAD, writes its GDS and checks its taps and disabled timing arcs |
 | `make test` | runs the unit tests with pytest, then `make` |
 | `make sizes` | draws every corner of the width ranges under its own name, runs the frame check on each and `signoff run signoff/sizes.toml --only drc,lvs,lef` |
+| `make dfm` | checks every cell and every range corner against the yield rule table and for single cuts where two fit (section 4) |
 
 Three targets are run by hand, never by `make`, `make test` or CI. `make views` copies the built LEF, site LEF, track file, Liberty and Verilog to their committed paths before a commit, and sign-off compares the committed views with the ones just built. `make bench-char` times the characterisation of inv_1, c2_1 and mutex_1 at each corner. `make bench-block` runs the block flow and prints the seconds of each step with the block's figures.
 
@@ -58,7 +59,64 @@ Two gates that share a diffusion node must have equal widths. The node is 0.31 u
 
 The primitives (the frame with its rails and ties, a diffusion strip with its gates and contacts, a gate contact) are laygo2 `UserDefinedTemplate`s. Each cell is a laygo2 `Design` whose columns come from a laygo2 `PlacementGrid`, with site boundaries on even points and site centres on odd points. laygo2's routing grids are not used, because they need a via template for every layer pair from a technology package that laygo2 does not ship for sky130. The wires are drawn as rectangles on the site grid instead. gdstk writes the database to GDS in the kit's layer numbers.
 
-## 4. Cells
+## 4. Yield rules
+
+Every shape is drawn to the yield rule table of `tech/ipc12t.yaml`, whose targets stand above the kit's minimums, and `make dfm` checks every cell and every range corner against it. The table is given below in um.
+
+| Layer | Kit minimum width | Target width | Kit minimum space | Target space |
+|---|---|---|---|---|
+| poly | 0.15 | 0.18 | 0.21 | 0.25 |
+| diff | 0.15 | 0.18 | 0.27 | 0.31 |
+| tap | 0.15 | 0.18 | 0.27 | 0.31 |
+| li1 | 0.17 | 0.20 | 0.17 | 0.20 |
+| met1 | 0.14 | 0.17 | 0.14 | 0.17 |
+
+The gate length of a transistor is the device's L, so poly over diffusion and within the 0.13 um endcap past it is drawn at 0.15 um and is exempt from the width target. A gate line that runs on through field is a wire and is drawn at 0.18 um. Beside a 0.27 um gate pad in the neighbouring column, such a line would stand only 0.235 um off the pad. The generator therefore keeps the line's near edge where the gate's edge is and widens the line away from the pad, a jog of 0.015 um that gives 0.25 um. The jog runs 0.09 um past each end of the pad, so the space also holds diagonally, and it runs on to the line's end, or to the next jog the same way, so no short step faces a wire that joins the line. A line with pads in both neighbouring columns at one height cannot jog, and the generator refuses it. Gate pads two columns apart therefore sit in different rows. For this reason mutex_1 joins the two gates of g2b by a poly loop under the nfet strip with one contact between the strips. The contacts in the loop channels use the same 0.27 by 0.33 um pad as those between the strips.
+
+Every source, drain, gate and pin connection carries two cuts wherever the two shapes that it joins can hold two. The checker places a pair of cuts by the kit's rules below, which the technology file also holds (lengths in um).
+
+| Cut | Size | Space | Enclosure and clearance |
+|---|---|---|---|
+| licon | 0.17 | 0.17 | diffusion 0.04, and 0.06 on both sides in one direction, with 0.055 to a gate (licon.5a, 5c, 11) |
+| | | | tap 0.12 on both sides in one direction (licon.7) |
+| | | | poly 0.05, and 0.08 on both sides in one direction, with 0.19 to diffusion (licon.8, 8a, 14) |
+| | | | li1 0.08 on both sides in one direction (li.5) |
+| mcon | 0.17 | 0.19 | li1 covers it, met1 0.03, and 0.06 on both sides in one direction (ct.4, met1.4, met1.5) |
+
+`make dfm` draws every cell of `CELLS` and every range corner, and runs `python -m ipctune.dfm` on them. It reads each GDS through the frame check's reader and measures with KLayout regions. It prints one line for each of the findings below, with the measured value, the target and the place, and a summary for each cell.
+
+| Rule | Finding |
+|---|---|
+| `LAYER_width` | a width under the target, measured across facing edges |
+| `LAYER_space` | a space or notch under the target, measured in Euclidean distance |
+| `licon_single`, `mcon_single` | a connection held by one cut where two fit |
+| `licon_landing`, `mcon_landing` | a cut that does not lie inside one shape of each layer it joins |
+
+A connection is the set of cuts that join one source or drain node (diffusion between gates), tap or poly shape to one li1 shape, or one li1 shape to one met1 shape. A connection that cannot hold two cuts is not a finding, and the summary counts such connections for each cell, as below. Two cuts need 0.59 um of diffusion, so every source and drain contact on the nfet strips (0.42 to 0.55 um) holds one, and every gate contact stands on a pad of one cut.
+
+| Cell | At the sizing of `cells/CELL.cdl` | Over its range corners |
+|---|---|---|
+| tap | 4 (2 licon, 2 mcon) | |
+| fill | 0 | |
+| inv_1 | 3 | 3 to 5 |
+| c2_1 | 10 | 10 to 16 |
+| mutex_1 | 17 | 17 to 25 |
+
+A finding that cannot be removed yet stands in `signoff/pending` as a row `dfm:CELL:RULE` whose reason starts with its count and worst value, for example `dfm:c2_1:poly_space   2 findings, worst 0.222 um; reason`. A range corner is judged against the rows of its cell. `make dfm` ends with `DFM PASS` when nothing is found, `DFM OPEN` (exit 0) when every finding is covered by its row, and `DFM FAIL` (exit 1) when a finding has no row, when a count or worst value is over its row, or when a row has nothing under it. A missing layer or an unknown rule in the table, an unreadable or empty GDS and a cell that is not in its GDS end `DFM FAIL` with exit 2 and the file named.
+
+On commit 78b4366, `taskset -c 0,1 make dfm` found nothing on the 5 cells and the 24 range corners and ended with `DFM PASS` in 15.5 s of wall time on 2 cores, so `signoff/pending` holds no `dfm:` row. The same checker on the layouts of commit 723c1d9, drawn before this change, found gate lines 0.15 um wide through field (2 pieces in inv_1, 14 in c2_1 and 19 in mutex_1), li1 0.185 um wide (1 in c2_1 and 3 in mutex_1) and poly spaces of 0.222 and 0.227 um (3 each in c2_1 and mutex_1).
+
+`tests/test_dfm.py` holds cases in `tests/cases/dfm/` at the target and 5 nm under it for the width and the space of each layer, a gate with its endcap, a line past the endcap and a line through field, cuts on nodes that fit two and that do not, and a gate contact on a pad of one cut. It checks unequal findings in both orders, a missing layer, a garbled table, garbled rows, unreadable, empty and absent GDS files, and every verdict with its rows. The space that the checker measures between c2_1's gate pad at x = 2.99 um and the jogged gate line beside it is compared with 0.46 - 0.135 - 0.075 = 0.250 um, worked from the generator's coordinates. `tests/test_generate.py` checks that every channel stays 0.15 um long and that a line between two pads at one height is refused.
+
+Three planted faults in `tests/faults/` test the yield checker and LVS. Sign-off's faults check applies each patch to a copy of the project, runs `make cells` there, and requires the catch below. On commit 78b4366, `taskset -c 0,1 signoff run signoff/ipc.toml --only faults` passed all three in 75 s.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| inv_1's lower Y jog in li1 drawn at the kit's 0.17 um | `yield_margin.patch` | `make dfm`, as an li1_width finding of inv_1 |
+| the second cut of inv_1's VPWR contact removed | `single_contact.patch` | `make dfm`, as licon_single in inv_1 |
+| c2_1's one gate contact from Y to the hold gates removed | `gate_contact.patch` | signoff lvs of c2_1 |
+
+## 5. Cells
 
 The cells below are built. Their device sizes come from `cells/CELL.cdl`, the only source of sizes. Areas and wiring capacitances are the figures of `signoff run signoff/ipc.toml` on this commit.
 
@@ -66,9 +124,9 @@ The cells below are built. Their device sizes come from `cells/CELL.cdl`, the on
 |---|---|---|---|---|
 | tap | ties and rails | 1 | 1.8768 | 0.356 |
 | fill | rails and well | 1 | 1.8768 | 0.403 |
-| inv_1 | Y = !A | 3 | 5.6304 | 1.556 |
-| c2_1 | Y' = A·B + Y·(A + B) | 9 | 16.891 | 5.789 |
-| mutex_1 | G1 and G2 never high together | 13 | 24.398 | 8.783 |
+| inv_1 | Y = !A | 3 | 5.6304 | 1.559 |
+| c2_1 | Y' = A·B + Y·(A + B) | 9 | 16.891 | 5.843 |
+| mutex_1 | G1 and G2 never high together | 13 | 24.398 | 9.065 |
 
 c2_1 is the static C-element with twelve devices. The hold devices are gated by Y and sit in series with the inputs, so no device fights another. Its gates run B2, A2, YH, A, B, an empty site and X in sites 1 to 7, over the nfet nodes nh, VGND, nh, xb, ns, VGND and Y, so both hold nodes lie on one side of xb. The empty site frees the output inverter's widths from those of the stack, and the VGND node runs under it with a contact on each side. The hold-node straps close the middle of sites 1 and 2, so the A gates are joined by a poly loop under the nfet strip and the B gates by a loop over the pfet strip, and each input takes its contact in its own loop's channel. xb reaches the inverter's gate through a poly line in the empty site, under the row that carries Y to the hold gate. The wiring uses li1 and poly only, in three li1 rows between the strips at the 0.40 um pitch of the yield table. The cell is 1.69 times the area of sky130_fd_sc_hd__maj3_1 (10.0096 um²).
 
@@ -95,7 +153,7 @@ An eight-site c2_1, the same gates in one unbroken strip, is not drawn. Boundary
 
 mutex_1 is the mutual exclusion element for two clients, with requests R1 and R2 and grants G1 and G2. A cross-coupled pair of NAND2 gates (nodes g1b and g2b) forms the latch, and a metastability filter follows on each grant. G1 is pulled up from g2b through a pfet gated by g1b, so it rises only once the two latch nodes stand more than a threshold apart. A second pfet in series and an nfet in parallel, both gated by G2, hold G1 low until G2 has fallen, which keeps the grants apart when the grant is handed over into a large load. G2 is the mirror image. The latch of client 1 and the filter of grant 2 take sites 1 to 4, and the other halves take sites 8 to 11. The pull-up network has four nodes of odd degree (g1b, g2b, G1 and G2), so its pfets cannot form one unbroken strip, and both strips break in sites 5 to 7, where two poly lines pass between them. The wiring uses li1 and poly only, in three li1 rows between the strips. Every nfet is 0.42 um and every pfet 0.84 um. The generator refuses unequal widths, and widths that leave no room for the three rows (an nfet and a pfet together above 1.275 um). The nfet and pfet contacts of each grant are joined through 0.8 um of poly, so mutex_1 is extracted with wire resistance. The cell is 3.25 times the area of two sky130_fd_sc_hd__nand2_1 (7.5072 um²), which have neither the filter nor the handover devices.
 
-## 5. Characterisation
+## 6. Characterisation
 
 `make lib` characterises every cell with logic on the netlist that `signoff extract` writes, at the two corners of the locked limits. The kit's `libs.tech/combined` models are used. The Liberty files are `lib/ipc12t_tt_025C_1v80.lib` and `lib/ipc12t_ss_100C_1v60.lib`, and `verilog/CELL.v` is written from the tt file. tap and fill appear in the Liberty with their area and supplies only.
 
@@ -120,10 +178,10 @@ The delays of c2_1 at the middle table point (slew 0.1225 ns, load 8.82 fF) are 
 
 | Arc | c2_1 (ps) | maj3_1 (ps) |
 |---|---|---|
-| A rising to output rising | 238.3 | 213.2 |
-| A falling to output falling | 254.0 | 412.1 |
-| B rising to output rising | 231.1 | 212.3 |
-| B falling to output falling | 261.3 | 392.6 |
+| A rising to output rising | 238.6 | 213.2 |
+| A falling to output falling | 254.5 | 412.1 |
+| B rising to output rising | 231.4 | 212.3 |
+| B falling to output falling | 261.9 | 392.6 |
 
 `make bench-char` gave the figures below on commit 423bdb8, on a machine of 8 cores with 8 workers. The extracted netlists carry 13 wire resistors in inv_1, 148 in c2_1 and 217 in mutex_1. With wire capacitance alone, c2_1 took 23.8 to 24.5 s on commit 1814dcc. The figures of one cell vary by about a third between runs on a shared machine (inv_1 at tt took 11.7 s on commit 7e01912). Each cell and corner runs in a fresh process, and the peak is the largest resident set in its process tree.
 
@@ -140,22 +198,22 @@ mutex_1 is characterised for requests that change one at a time. A simultaneous 
 
 | Arc of G1 | Condition | tt delay (ps) | tt transition (ps) | ss delay (ps) | ss transition (ps) |
 |---|---|---|---|---|---|
-| R1 rising, G1 rising | R2 low | 412.7 | 338.7 | 597.3 | 447.2 |
-| R1 falling, G1 falling | R2 low | 221.6 | 108.8 | 310.3 | 174.1 |
-| R1 falling, G1 falling | R2 high, G1 held | 220.7 | 107.6 | 309.2 | 171.9 |
-| R2 falling, G1 rising | R1 high, handover | 521.3 | 338.3 | 742.0 | 446.7 |
+| R1 rising, G1 rising | R2 low | 414.1 | 339.5 | 599.4 | 448.4 |
+| R1 falling, G1 falling | R2 low | 222.4 | 109.1 | 311.7 | 174.6 |
+| R1 falling, G1 falling | R2 high, G1 held | 221.5 | 107.8 | 310.4 | 172.2 |
+| R2 falling, G1 rising | R1 high, handover | 526.9 | 339.2 | 749.5 | 447.8 |
 
-The input capacitance of R1 and R2 is 2.37 fF at tt.
+The input capacitance of R1 and R2 is 2.38 and 2.36 fF at tt.
 
 tap and fill have no logic. The testbench `benches/rails.sp` stands in for them in sign-off. It holds the DC current between each cell's rails under 1 pA and prints the rail capacitance, which `signoff sim signoff/ipc.toml rails` gave as 0.356 fF for tap and 0.080 fF for fill at both corners.
 
-## 6. Benches
+## 7. Benches
 
 The benches measure the rows of the specification that the characterisation does not. Each is a deck in `benches/` that a module of `ipctune/benches/` completes with the models, the cells and its stimulus, runs in ngspice and measures. `signoff run signoff/ipc.toml` calls the modules as its own commands with the netlists that `signoff extract` writes, and a candidate sizing can be run through the same functions with its own netlists.
 
 Every input of a cell under test is driven by its own extracted sky130_fd_sc_hd__inv_1, so the input capacitance of a cell shows in its delay and in the drivers' energy. Each driver input is a straight ramp from rail to rail whose 20% to 80% time is the fourth slew of the characterisation grid (0.1225 ns). Each output carries the tuning load of the technology file (8.75 fF). Delays run from 50% of the driver input to 50% of the cell output.
 
-### 6.1 Handshake
+### 7.1 Handshake
 
 c2_1 and sky130_fd_sc_hd__maj3_1, with X fed back to C, run side by side from the same driver inputs. Each side has one supply for the cell and one for its two drivers. Each cell goes through two four-phase handshakes, first A rises, B rises, A falls and B falls, then the same with B first, with the input edges 2.5 ns apart. The delay of a handshake is the mean of the last input's rise to the output's rise and the last input's fall to the output's fall. Its energy is the charge drawn from both supplies of the side over a 10 ns window around the handshake, times the supply. A run fails where the output misses one of the rails by more than 2% before an edge or at the end of its window, or does not cross 50% before the next edge.
 
@@ -184,7 +242,9 @@ c2_1 meets `c2_delay_ratio` at both corners. At its starting sizes it draws 6% t
 
 signoff extracts a kit cell with wire capacitance only, so maj3_1 and the drivers carry no wire resistance while c2_1 does. `ipctune.benches.handshake.run` on the C-only extraction of c2_1 at commit 1814dcc gave a c2_1 delay of 292.7 ps and a delay ratio of 0.761 at tt, against 307.2 ps and 0.799 here, with the energy ratio 1.066 against 1.062.
 
-### 6.2 Keeper
+The layouts of section 4, with the gate lines through field at 0.18 um, raised the input capacitance of c2_1 in the tt Liberty from 4.13 to 4.16 fF on A and from 4.42 to 4.46 fF on B. On commit 78b4366, `signoff sim signoff/ipc.toml handshake` gave delay ratios of 0.801 (tt) and 0.730 (ss), energy ratios of 1.066 and 1.076, and area times delay times energy of 1.440 and 1.325, so `c2_delay_ratio` still holds at both corners.
+
+### 7.2 Keeper
 
 c2_1 starts in the held state Y = 0 with A = B = 0. Both inputs rise together through their drivers, and 5 ns later both fall. An overwrite counts when Y comes within 10% of the new rail inside 2 ns of the driver inputs' 50% point and stays within that band until the next edge, or until the end of the run after the last one. `c2_1_flips` is 1 only when both overwrites count. The table below gives the figures of the same run. The 30 mismatch samples are drawn by signoff with fixed seeds at tt and 1.8 V.
 
@@ -196,7 +256,9 @@ c2_1 starts in the held state Y = 0 with A = B = 0. Both inputs rise together th
 
 The slowest overwrite crosses 50% 0.61 ns after the inputs, at ss and 1.44 V. c2_1 has no ratioed keeper, since its hold devices sit in series with the inputs, so the overwrite takes the plain delay of the cell and its driver.
 
-### 6.3 Mutex
+On commit 78b4366, `signoff sim signoff/ipc.toml keeper` gave `c2_1_flips` of 1 at both corners at 1.44 V and in every sample, with rising and falling overwrites of 507.2 and 448.8 ps at tt and 610.1 and 533.5 ps at ss.
+
+### 7.3 Mutex
 
 mutex_1 runs beside a latch of two cross-coupled sky130_fd_sc_hd__nand2_1 whose outputs each drive the input of one extracted sky130_fd_sc_hd__inv_1, the first gate of the filter that an arbiter of kit gates needs. Each grant of mutex_1 carries the tuning load. Each request drives the nand input next to the output, as R1 and R2 do in mutex_1. The requests are ramps from ideal sources with the same 0.204 ns rail-to-rail time as the driver inputs above. R1 starts at 0.5 ns and R2 one separation later, so a positive separation favours client 1. `ipctune/benches/mutex.py` runs the decks `benches/mutex.sp`, `mutex_nand2.sp`, `mutex_handover.sp` and `mutex_power_up.sp`, and `ipctune/benches/resolution.py` holds the estimator.
 
@@ -206,19 +268,19 @@ The sweep then runs at 1e-12, 1e-13, 1e-14 and 1e-15 s from the balance on both 
 
 The handover runs put the largest load of the characterisation table (0.15565 pF) on the releasing grant and the tuning load on the other. One client requests, the other requests one phase later, and the first releases one phase after that. A phase is 25.35 ns, the 2 ns plus 150 kohm times the load that the characteriser waits for a mutex grant. Both clients release in turn. The power-up run holds both requests high and releases both latch nodes from 0 V by initial condition, the state in which the switch-level test grants both for one pass. ngspice runs with one thread, reltol 1e-6, abstol 1e-15 A, vntol 1e-9 V and a largest step of 2 ps (20 ps in the handover). The runs of each latch share one ngspice process in pipe mode, with `alterparam` and `reset` between runs, and the two latches and the handover and power-up runs go to a pool of up to three workers.
 
-The table below gives the figures of `make` on commit 7be918e, in which `signoff run signoff/ipc.toml` ran the bench at both corners.
+The table below gives the figures of `signoff sim signoff/ipc.toml mutex` on commit 78b4366, which ran the bench at both corners on the layout that joins the g2b gates by a poly loop (section 4).
 
 | Figure | mutex_1, tt | nand pair, tt | mutex_1, ss | nand pair, ss |
 |---|---|---|---|---|
-| Balance separation (ps) | 2.197 | -0.000005 | 2.647 | 0.000002 |
-| Runs of the balance search | 8 | 6 | 13 | 5 |
-| Time constant, fit (ps) | 58.20 | 71.37 | 113.98 | 153.53 |
-| Time constant, regeneration rate (ps) | 58.32 | 71.93 | 114.25 | 153.77 |
-| Fit error | -0.20% | -0.78% | -0.23% | -0.16% |
-| Largest difference between neighbouring decades | 2.38% | 1.82% | 1.56% | 2.45% |
-| Losing grant at most (share of the supply) | 0.93% | 42.8% | 0.91% | 39.3% |
+| Balance separation (ps) | -0.460 | -0.000005 | -0.906 | 0.000002 |
+| Runs of the balance search | 17 | 6 | 10 | 5 |
+| Time constant, fit (ps) | 59.56 | 71.37 | 116.53 | 153.53 |
+| Time constant, regeneration rate (ps) | 59.69 | 71.93 | 116.79 | 153.77 |
+| Fit error | -0.22% | -0.78% | -0.23% | -0.16% |
+| Largest difference between neighbouring decades | 2.18% | 1.82% | 1.47% | 2.45% |
+| Losing grant at most (share of the supply) | 0.91% | 42.8% | 0.89% | 39.3% |
 
-The time constant of mutex_1 is 0.815 times that of the nand pair at tt and 0.742 times at ss, so `mutex_tau_ratio` holds at both corners, and so do `mutex_fit_error` (0.78% and 0.23%), `mutex_exclusion` (no run with both grants high) and `mutex_glitch` (0.93% and 0.91%). Client 1 must lead by the balance separation to win, so on an exact tie the extracted cell grants client 2, where the Verilog model grants client 1. No handover run, from either client at either corner, had both grants above half the supply, and both stood together at no more than 32.8% (tt) and 34.3% (ss) of the supply. From both latch nodes low, one grant rose and both stood together at no more than 5.1% (tt) and 16.7% (ss) of the supply, so the one-pass overlap of the switch-level model does not appear in the extracted cell.
+The time constant of mutex_1 is 0.834 times that of the nand pair at tt and 0.759 times at ss, so `mutex_tau_ratio` holds at both corners, and so do `mutex_fit_error` (0.78% and 0.23%), `mutex_exclusion` (no run with both grants high) and `mutex_glitch` (0.91% and 0.89%). Client 1 wins when it leads by more than the balance separation, which is now a little under zero, so on an exact tie the extracted cell grants client 1, as the Verilog model does. With both g2b contacts in one row, on commit 7be918e, the balance stood at 2.197 ps (tt) and 2.647 ps (ss), and an exact tie went to client 2. No handover run, from either client at either corner, had both grants above half the supply, and both stood together at no more than 32.5% (tt) and 34.4% (ss) of the supply. From both latch nodes low, one grant rose and both stood together at no more than 5.2% (tt) and 16.9% (ss) of the supply, so the one-pass overlap of the switch-level model does not appear in the extracted cell.
 
 The plot below shows the resolution times of the same run. It is drawn by `doc/mutex_resolution.py` from the bench's printed figures.
 
@@ -228,17 +290,17 @@ The tolerances were to be chosen so that neighbouring decades of the nand pair a
 
 On commit 9eb7b7a, `taskset -c 0,1 signoff sim signoff/ipc.toml mutex` ran the bench at both corners in 26 s of wall time on 2 cores.
 
-### 6.4 Measurement tests
+### 7.4 Measurement tests
 
 `tests/test_handshake.py` and `tests/test_keeper.py` run the decks on stand-in cells of ideal switches and known capacitors, in `tests/cases/bench/`. The handshake energy agrees with C V² of every capacitor that the side charges, and each delay with ln 2 R C of the driver into the cell input plus the cell into its output, both within 2%. A stand-in of the opposite sense, a stuck output, a missing netlist, a renamed supply, a garbled waveform file and an ngspice error each fail with the cell and the figure named. Synthetic waveforms put the output just inside and just outside the 2% rail band of the handshake and the 10% band and 2 ns window of the keeper, and the mean over orders is checked with unequal orders both ways round.
 
 `tests/test_resolution.py` checks the estimator on synthetic latches and sweeps. A fit recovers a known time constant within 1%, and sweeps with a flat top decade, a floor, two offsets a side, slopes 10.1% apart and a smallest offset of 99 brackets are refused, each with its reason, while slopes 9.9% apart and a smallest offset of exactly 100 brackets pass. The search brackets balance points that are positive, negative, zero and 200 others drawn with a fixed seed, and fails past its budget or where the voltage never moves. The regeneration rate of an exponential comes back within 0.5%. Synthetic waveforms fix the winner, resolution time, glitch and overlap of one run of each latch, and a run without a settled winner, a run won on the wrong side of the balance, a garbled deck in an ngspice session and a missing waveform file each fail. `tests/test_mutex.py` checks the printed figures, the largest fit error and slope difference with unequal values in both orders, the handover timing against a hand calculation and the handover and power-up measures on synthetic waves.
 
-### 6.5 Cost of one evaluation
+### 7.5 Cost of one evaluation
 
 A candidate sizing needs the handshake bench at tt and ss and the keeper bench at 1.44 V at tt and ss, four ngspice processes of one thread each. On commit 9976b96 they took 6 to 14 s each, and 14 s of wall time side by side on 8 cores, in each of two runs on the extracted netlists of that commit. The 30 mismatch samples add 30 keeper runs in sign-off.
 
-## 7. Block
+## 8. Block
 
 pipe4_arb2 is the library's first routed block, a four-stage micropipeline of c2_1 stages whose input stage mutex_1 shares between an input channel and a side channel. Its netlist, SDC, OpenROAD script and testbench are in `block/`, and its datasheet is `doc/block.rst`. `make block` places and routes it with OpenROAD on the ipc12t site, writes `build/block/pipe4_arb2.gds` with KLayout from the routed DEF and the cells' own GDS, and checks taps, antennas and the SDC's disabled arcs. Sign-off's routed check then runs DRC and LVS on that GDS.
 
@@ -260,18 +322,18 @@ OpenROAD's own totals agree with the figures read from the DEF: its detailed rou
 
 `tests/test_block.py` checks the DEF figures and the tap distance against a hand calculation on a small DEF in `tests/cases/block/`, and the disabled arcs on a block that OpenROAD routes during the test, with and without one arc of the SDC. `tests/test_block_sim.py` runs the gate-level test of the datasheet on 20 seeds, with four planted bugs that each fail every seed.
 
-## 8. Layout
+## 9. Layout
 
 | Path | Contents |
 |---|---|
-| `ipctune/` | package: technology loader, CDL reader, switch-level evaluator, frame checker, templates, views, characteriser, Liberty reader and writer, Verilog writer |
+| `ipctune/` | package: technology loader, CDL reader, switch-level evaluator, frame checker, yield checker (`dfm.py`), templates, views, characteriser, Liberty reader and writer, Verilog writer |
 | `ipctune/cells/` | one generator a family |
 | `cells/` | hand-written CDL schematics |
 | `lef/`, `lib/`, `verilog/` | committed views, generated |
 | `benches/` | testbench decks that sign-off runs: `rails.sp` for tap and fill, and the handshake and keeper decks |
 | `ipctune/benches/` | the modules that complete, run and measure the handshake and keeper decks |
 | `signoff/` | sign-off configurations (`ipc.toml` for the library, `sizes.toml` for the range corners), locked limits and the pending list |
-| `tests/` | unit tests, with own inputs in `tests/cases/` |
+| `tests/` | unit tests, with own inputs in `tests/cases/` and the planted faults of sign-off in `tests/faults/` |
 | `block/` | pipe4_arb2: netlist, SDC, OpenROAD script and gate-level testbench |
 | `ipctune/block/` | the block flow, its GDS writer and its tap, disabled-arc and gate-level checks |
 | `doc/block.rst` | the datasheet of pipe4_arb2 |
