@@ -320,16 +320,16 @@ class Cell:
             zones = sorted((max(bottom, y0 - ENDCAP), min(top, y1 + ENDCAP))
                            for x0, y0, x1, y1 in channels
                            if x0 < x < x1 and y0 < top and y1 > bottom)
-            cuts, start = [], bottom
+            fields, start = [], bottom
             for low, high in zones:
                 self.rect("poly", x - GATE_HALF, low, x + GATE_HALF, high)
                 if low > start:
-                    cuts.append((start, low))
+                    fields.append((start, low))
                 start = max(start, high)
             if start < top:
-                cuts.append((start, top))
+                fields.append((start, top))
 
-            for low, high in cuts:
+            for low, high in fields:
                 sides = []
                 for x0, y0, x1, y1 in self.pads:
                     centre = (x0 + x1) // 2
@@ -521,15 +521,17 @@ def wire(cell, routes, pins, rows, labels=()):
                 raise GenerateError(f"{cell.name}: no level for {segment!r} of {net}")
             band = li_band if kind == "li" else poly_band
             half = 100 if kind == "li" else LINE_HALF
+            if i == j and kind == "po":
+                x = i * HALF
+                low, high = sorted((band[a], band[b]))
+                cell.line(x, low[0], high[1])
+                for level in (a, b):
+                    ends[i, level] = (x - GATE_HALF, poly_band[level][0], x + GATE_HALF, poly_band[level][1])
+                continue
             if i == j:
                 low, high = sorted((band[a], band[b]))
                 x = i * HALF
                 shape = (x - half, low[0], x + half, high[1])
-                if kind == "po":
-                    cell.line(x, low[0], high[1])
-                    ends[i, a] = (x - GATE_HALF, poly_band[a][0], x + GATE_HALF, poly_band[a][1])
-                    ends[j, b] = (x - GATE_HALF, poly_band[b][0], x + GATE_HALF, poly_band[b][1])
-                    continue
             elif a == b:
                 # A poly run ends inside the lines it joins, even where they jog.
                 x0, x1 = sorted((i * HALF, j * HALF))
@@ -597,6 +599,8 @@ def _diagonal(space, across):
 
 
 def write_gds(cell, path):
+    if cell.lines:
+        raise GenerateError(f"{cell.name}: poly lines were placed after draw_lines")
     layers = TECH["layers"]
     library = gdstk.Library(name="ipc12t", unit=1e-6, precision=1e-9)
     top = library.new_cell(cell.name)
