@@ -462,7 +462,7 @@ def read_rows(path: str | Path) -> dict[tuple[str, str], Row]:
         if not line.strip().lower().startswith("dfm:"):
             continue
         parts = line.split(None, 1)
-        key = ROW_KEY.match(line.split(None, 1)[0]) if line.startswith("dfm:") else None
+        key = ROW_KEY.match(parts[0]) if line.startswith("dfm:") else None
         form = ROW_FORM.match(parts[1].strip()) if len(parts) == 2 else None
         if key is None or form is None:
             raise DfmError(f"{path}:{number}: dfm row is not 'dfm:CELL:RULE  N findings, worst V um; reason'")
