@@ -185,6 +185,18 @@ def test_cut_without_keep_off_layer(rects, singles, found, rules):
     assert report.singles == singles
 
 
+# Two li1 rectangles that overlap by 0.13 um square at a corner leave a
+# diagonal neck of 0.184 um between their inner corners. Widths are taken
+# across facing edges, so that the 0.015 um jogs of the gate lines are not
+# read as necks, and no facing edges span this one.
+@pytest.mark.xfail(strict=True, reason="listed miss miss:dfm_diagonal_neck: a width is measured "
+                                       "across facing edges only, so a diagonal neck is not found")
+def test_diagonal_neck(rules):
+    report = check_shapes("probe", [("li1", 0.0, 0.0, 0.3, 1.0), ("li1", 0.17, 0.87, 0.47, 2.0)], rules)
+    assert [(finding.rule, finding.value) for finding in report.findings] == [
+        ("li1_width", pytest.approx(0.184, abs=0.001))]
+
+
 # -----------------------------------------------------------------------------
 # Summary
 # -----------------------------------------------------------------------------

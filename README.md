@@ -92,6 +92,8 @@ Every source, drain, gate and pin connection carries two cuts wherever the two s
 | `licon_single`, `mcon_single` | a connection held by one cut where two fit |
 | `licon_landing`, `mcon_landing` | a cut that does not lie inside one shape of each layer it joins |
 
+A width is measured across facing edges because the jog of a 0.18 um gate line leaves 0.165 um between its two inner corners, which a diagonal measure would report at every jog. A diagonal neck where two shapes overlap only at a corner is therefore not found, and it stays a listed miss (`miss:dfm_diagonal_neck`).
+
 A connection is the set of cuts that join one source or drain node (diffusion between gates), tap or poly shape to one li1 shape, or one li1 shape to one met1 shape. A connection that cannot hold two cuts is not a finding, and the summary counts such connections for each cell, as below. Two cuts need 0.59 um of diffusion, so every source and drain contact on the nfet strips (0.42 to 0.55 um) holds one, and every gate contact stands on a pad of one cut.
 
 | Cell | At the sizing of `cells/CELL.cdl` | Over its range corners |
