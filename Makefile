@@ -9,8 +9,13 @@ CELLS   := tap fill inv_1 c2_1 mutex_1
 KIT     := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__nand2_1
 CONFIG  := signoff/ipc.toml
 THREADS ?= 2
+TUNE_JOBS ?= 6
 
-.PHONY: all test venv cells extract lib block signoff sizes dfm views bench-char bench-block clean
+# A recipe line run under $(call timed,LABEL,COMMAND) prints its wall time
+# for the CI log, and keeps the command's exit status.
+timed = start=$$(date +%s); $(2); status=$$?; echo "==== $(1) took $$(( $$(date +%s) - start )) s"; exit $$status
+
+.PHONY: all test venv cells extract lib block signoff sizes dfm views tune bench-char bench-block clean
 
 all: signoff
 
@@ -35,24 +40,24 @@ cells: venv
 	$(PY) -m ipctune tech --out build
 
 extract: cells
-	signoff extract $(CONFIG) $(CELLS) $(KIT)
+	$(call timed,extract,signoff extract $(CONFIG) $(CELLS) $(KIT))
 
 lib: extract
-	$(PY) -m ipctune lib $(CELLS)
+	$(call timed,characterisation,$(PY) -m ipctune lib $(CELLS))
 	$(PY) -m ipctune verilog $(CELLS)
 
 # pipe4_arb2 placed and routed on the library, streamed and checked
 block: cells
-	$(PY) -m ipctune.block.flow --threads $(THREADS)
+	$(call timed,block,$(PY) -m ipctune.block.flow --threads $(THREADS))
 
 signoff: lib block
-	signoff run $(CONFIG)
+	$(call timed,signoff run ipc,signoff run $(CONFIG))
 
 # Every corner of the width ranges, drawn under its own name
 sizes: venv
 	$(PY) -m ipctune sizes
 	$(PY) -m ipctune.frame build/sizes/gds/*.gds
-	signoff run signoff/sizes.toml --only drc,lvs,lef
+	$(call timed,signoff run sizes,signoff run signoff/sizes.toml --only drc,lvs,lef)
 
 # Yield rule table and double cuts on every cell and range corner, judged
 # against the dfm: rows of signoff/pending
@@ -62,7 +67,7 @@ dfm: cells
 	$(PY) -m ipctune.dfm $(CELLS:%=build/gds/%.gds) build/sizes/gds/*.gds
 
 test: venv
-	$(PY) -m pytest -q
+	$(call timed,pytest,$(PY) -m pytest -q)
 	$(MAKE) all
 
 # ----------------------------------------------------------------------------
@@ -75,6 +80,11 @@ views: lib
 	cp build/tech/ipc12t.tracks tech/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+
+# Search and width sweep of every tunable cell; writes tune/report.md and
+# tune/chosen.csv, and the chosen widths into cells/. Run make views after it.
+tune: venv
+	$(PY) -m ipctune.tune --apply --jobs $(TUNE_JOBS)
 
 bench-char: extract
 	$(PY) -m ipctune bench-char inv_1 c2_1 mutex_1

@@ -292,7 +292,7 @@ def _lower_pfets(sizing: Sizing, kinds: dict[str, str], chosen: dict[str, float]
         chosen[key] = lowered
 
 
-def _corner_name(cell: str, chosen: dict[str, float]) -> str:
+def corner_name(cell: str, chosen: dict[str, float]) -> str:
     name = cell
     for key, width in chosen.items():
         if not _on_step(width, NAME_UNIT) or not 0 < width < 10:
@@ -317,7 +317,7 @@ def corners(cell_name: str, schematic, tech=None) -> list[tuple[str, dict[str, f
         if sizing.cap is not None:
             _lower_pfets(sizing, kinds, chosen, step)
 
-        name = _corner_name(cell_name, chosen)
+        name = corner_name(cell_name, chosen)
         if name in seen:
             continue
         seen.add(name)
@@ -367,6 +367,25 @@ def _set_width(lines: list[str], card: list[int], device: str, width: str) -> No
 def corner_cdl(text: str, old_name: str, new_name: str, widths: Mapping[str, float],
                tech=None) -> str:
     """CDL of old_name renamed to new_name with the given widths (um)."""
+    lines = _resized(text, old_name, new_name, widths, tech)
+
+    # The old banner names the old file, so it is dropped when it is exactly
+    # the three ruled lines of the house style.
+    if (len(lines) >= 3 and BANNER_RULE.match(lines[0]) and BANNER_RULE.match(lines[2])
+            and lines[1].split()[1:2] == [f"{old_name}.cdl"]):
+        lines = lines[3:]
+
+    header = f"* {new_name}.cdl written by ipctune.sizes from cells/{old_name}.cdl, widths changed only\n"
+    return header + "".join(lines)
+
+
+def set_widths(text: str, cell: str, widths: Mapping[str, float], tech=None) -> str:
+    """The cell's CDL with the given widths (um) and every other character kept."""
+    return "".join(_resized(text, cell, cell, widths, tech))
+
+
+def _resized(text: str, old_name: str, new_name: str, widths: Mapping[str, float],
+             tech=None) -> list[str]:
     grid = _setting(_tech(tech), None, "grid")
     wanted = {}
     for device, width in widths.items():
@@ -413,12 +432,4 @@ def corner_cdl(text: str, old_name: str, new_name: str, widths: Mapping[str, flo
     missing = [device for key, (device, _) in wanted.items() if key not in found]
     if missing:
         raise SizeError(f"{new_name}: {', '.join(missing)} not found in {old_name}")
-
-    # The old banner names the old file, so it is dropped when it is exactly
-    # the three ruled lines of the house style.
-    if (len(lines) >= 3 and BANNER_RULE.match(lines[0]) and BANNER_RULE.match(lines[2])
-            and lines[1].split()[1:2] == [f"{old_name}.cdl"]):
-        lines = lines[3:]
-
-    header = f"* {new_name}.cdl written by ipctune.sizes from cells/{old_name}.cdl, widths changed only\n"
-    return header + "".join(lines)
+    return lines

@@ -108,7 +108,9 @@ def sources(deck: Path) -> set[str]:
 
 def require_sources(deck: Path, names: tuple[str, ...], what: str) -> None:
     """Refuse a deck that lacks a supply whose current a figure reads."""
-    named = sources(deck) if deck.is_file() else set()
+    if not deck.is_file():
+        raise BenchError(f"{what}: deck {deck} not found")
+    named = sources(deck)
     absent = [name.upper() for name in names if name.lower() not in named]
     if absent:
         raise BenchError(f"{what}: no supply source {' '.join(absent)} in {deck}")

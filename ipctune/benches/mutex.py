@@ -332,21 +332,38 @@ def extras(setup: Setup, folder: Path) -> dict[str, float]:
 
 
 def run(setup: Setup, folder: Path, params: dict[str, float] | None = None,
-        pool: int | None = None) -> dict[str, float]:
+        pool: int | None = None, reference: Result | None = None) -> dict[str, float]:
     """Every figure of the bench at one corner.
 
     The two latches and the handover and power-up runs go to a pool of
-    workers, each in a folder of its own.
+    workers, each in a folder of its own, or run in turn for a pool of one.
+    A reference study of the nand pair at the same corner, as the tuner
+    keeps for its candidates, stands in for the pair's own runs.
     """
     params = params or parameters()
     check_netlists(setup, WHAT)
     folder = Path(folder)
-    with ProcessPoolExecutor(max_workers=pool or workers()) as executor:
-        studies = [executor.submit(study, latch, setup, folder, params) for latch in LATCHES]
-        others = executor.submit(extras, setup, folder)
-        results = [job.result() for job in studies]
-        found = others.result()
+    latches = [latch for latch in LATCHES if reference is None or latch.name != reference.latch]
+    if (pool or workers()) == 1:
+        results = [study(latch, setup, folder, params) for latch in latches]
+        found = extras(setup, folder)
+    else:
+        with ProcessPoolExecutor(max_workers=pool or workers()) as executor:
+            studies = [executor.submit(study, latch, setup, folder, params) for latch in latches]
+            others = executor.submit(extras, setup, folder)
+            results = [job.result() for job in studies]
+            found = others.result()
+    if reference is not None:
+        if reference.latch != "nand2":
+            raise BenchError(f"{WHAT}: the reference study is of {reference.latch}, not the nand pair")
+        results.append(reference)
     return figures(results, setup.vdd) | found
+
+
+def pair_study(setup: Setup, folder: Path, params: dict[str, float] | None = None) -> Result:
+    """The nand pair alone, for runs that keep it as their reference."""
+    pair = next(latch for latch in LATCHES if latch.name == "nand2")
+    return study(pair, setup, Path(folder), params or parameters())
 
 
 def slope_spread(slopes: dict[int, tuple[float, ...]]) -> float:
