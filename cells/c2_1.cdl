@@ -15,13 +15,13 @@ XMN_A2  nh  A  VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN_B2  nh  B  VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * pull-up of xb: !A.!B + !Y.(!A + !B)
-XMP_A   xb  A  ps  VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XMP_B   ps  B  VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XMP_YH  xb  Y  ph  VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XMP_A2  ph  A  VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XMP_B2  ph  B  VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMP_A   xb  A  ps  VPWR sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
+XMP_B   ps  B  VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
+XMP_YH  xb  Y  ph  VPWR sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
+XMP_A2  ph  A  VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
+XMP_B2  ph  B  VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
 
 * output inverter
-XMN_X   Y   xb VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP_X   Y   xb VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMN_X   Y   xb VGND VGND sky130_fd_pr__nfet_01v8 w=0.46 l=0.15
+XMP_X   Y   xb VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.72 l=0.15
 .ENDS c2_1

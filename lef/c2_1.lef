@@ -12,28 +12,28 @@ MACRO c2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.3780 ;
+    ANTENNAGATEAREA 0.2970 ;
     PORT
       LAYER li1 ;
-        RECT 2.200 0.310 2.400 1.080 ;
+        RECT 2.200 0.310 2.400 1.100 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.3780 ;
+    ANTENNAGATEAREA 0.2970 ;
     PORT
       LAYER li1 ;
-        RECT 2.660 2.620 2.860 3.750 ;
+        RECT 2.660 2.680 2.860 3.750 ;
     END
   END B
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.3780 ;
+    ANTENNADIFFAREA 0.3540 ;
     PORT
       LAYER li1 ;
-        RECT 3.580 0.750 3.780 3.290 ;
+        RECT 3.580 0.750 3.780 3.350 ;
     END
   END Y
   PIN VGND
@@ -59,41 +59,41 @@ MACRO c2_1
       RECT 0.000 -0.100 4.140 0.100 ;
       RECT 0.000 3.980 4.140 4.180 ;
       RECT 0.360 0.750 0.560 1.080 ;
-      RECT 0.360 0.750 0.560 1.500 ;
-      RECT 0.360 1.300 1.480 1.500 ;
-      RECT 0.360 2.115 0.560 3.290 ;
-      RECT 0.360 2.115 1.480 2.315 ;
-      RECT 0.360 2.620 0.560 3.290 ;
+      RECT 0.360 0.750 0.560 1.540 ;
+      RECT 0.360 1.340 1.480 1.540 ;
+      RECT 0.360 2.235 0.560 3.350 ;
+      RECT 0.360 2.235 1.480 2.435 ;
+      RECT 0.360 2.925 0.560 3.255 ;
       RECT 0.820 0.000 1.020 1.080 ;
       RECT 0.820 0.750 1.020 1.080 ;
-      RECT 0.820 2.620 1.020 3.290 ;
-      RECT 0.820 2.620 1.020 4.080 ;
+      RECT 0.820 2.925 1.020 3.255 ;
+      RECT 0.820 2.925 1.020 4.080 ;
       RECT 1.280 0.750 1.480 1.080 ;
-      RECT 1.280 0.750 1.480 1.500 ;
-      RECT 1.280 2.115 1.480 3.290 ;
-      RECT 1.280 2.620 1.480 3.290 ;
-      RECT 1.445 1.705 1.775 1.905 ;
-      RECT 1.510 1.705 3.780 1.905 ;
+      RECT 1.280 0.750 1.480 1.540 ;
+      RECT 1.280 2.235 1.480 3.350 ;
+      RECT 1.280 2.925 1.480 3.255 ;
+      RECT 1.445 1.785 1.775 1.985 ;
+      RECT 1.510 1.785 3.780 1.985 ;
       RECT 1.740 0.750 1.940 1.080 ;
-      RECT 1.740 0.750 1.940 1.500 ;
-      RECT 1.740 1.300 3.090 1.500 ;
-      RECT 1.740 2.115 1.940 3.290 ;
-      RECT 1.740 2.115 3.090 2.315 ;
-      RECT 1.740 2.620 1.940 3.290 ;
+      RECT 1.740 0.750 1.940 1.540 ;
+      RECT 1.740 1.340 3.090 1.540 ;
+      RECT 1.740 2.235 1.940 3.350 ;
+      RECT 1.740 2.235 3.090 2.435 ;
+      RECT 1.740 2.925 1.940 3.255 ;
       RECT 1.905 0.310 2.235 0.510 ;
       RECT 1.970 0.310 2.400 0.510 ;
       RECT 2.365 3.550 2.695 3.780 ;
       RECT 2.430 3.550 2.860 3.750 ;
       RECT 2.660 0.000 2.860 1.080 ;
       RECT 2.660 0.750 2.860 1.080 ;
-      RECT 2.825 1.300 3.155 1.500 ;
-      RECT 2.825 2.115 3.155 2.315 ;
-      RECT 3.120 0.000 3.320 1.080 ;
-      RECT 3.120 0.750 3.320 1.080 ;
-      RECT 3.120 2.620 3.320 3.290 ;
-      RECT 3.120 2.620 3.320 4.080 ;
-      RECT 3.580 0.750 3.780 1.080 ;
-      RECT 3.580 2.620 3.780 3.290 ;
+      RECT 2.825 1.340 3.155 1.540 ;
+      RECT 2.825 2.235 3.155 2.435 ;
+      RECT 3.120 0.000 3.320 1.100 ;
+      RECT 3.120 0.770 3.320 1.100 ;
+      RECT 3.120 2.680 3.320 3.350 ;
+      RECT 3.120 2.680 3.320 4.080 ;
+      RECT 3.580 0.770 3.780 1.100 ;
+      RECT 3.580 2.680 3.780 3.350 ;
   END
 END c2_1
 

@@ -12,16 +12,16 @@ MACRO inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.1890 ;
+    ANTENNAGATEAREA 0.2235 ;
     PORT
       LAYER li1 ;
-        RECT 0.360 1.280 0.560 2.420 ;
+        RECT 0.360 1.335 0.560 2.190 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.3780 ;
+    ANTENNADIFFAREA 0.4470 ;
     PORT
       LAYER li1 ;
         RECT 0.820 0.310 1.020 1.510 ;
@@ -49,16 +49,16 @@ MACRO inv_1
     LAYER li1 ;
       RECT 0.000 -0.100 1.380 0.100 ;
       RECT 0.000 3.980 1.380 4.180 ;
-      RECT 0.360 0.000 0.560 1.080 ;
-      RECT 0.360 0.750 0.560 1.080 ;
+      RECT 0.360 0.000 0.560 1.135 ;
+      RECT 0.360 0.805 0.560 1.135 ;
       RECT 0.360 1.710 0.855 1.910 ;
-      RECT 0.360 2.620 0.560 3.290 ;
-      RECT 0.360 2.620 0.560 4.080 ;
-      RECT 0.820 0.750 1.020 1.080 ;
+      RECT 0.360 2.390 0.560 3.400 ;
+      RECT 0.360 2.390 0.560 4.080 ;
+      RECT 0.820 0.805 1.020 1.135 ;
       RECT 0.820 1.310 1.280 1.510 ;
-      RECT 0.820 2.110 1.020 3.290 ;
+      RECT 0.820 2.110 1.020 3.400 ;
       RECT 0.820 2.110 1.280 2.310 ;
-      RECT 0.820 2.620 1.020 3.290 ;
+      RECT 0.820 2.390 1.020 3.400 ;
       RECT 1.080 1.310 1.280 2.310 ;
   END
 END inv_1

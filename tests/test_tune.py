@@ -329,3 +329,36 @@ def test_committed_cell_must_be_the_start_with_widths_changed(project):
     cdl.write_text(cdl.read_text().replace(".ENDS", "* note\n.ENDS"))
     with pytest.raises(BenchError, match="more than widths"):
         tune_bench.committed("inv_1", root)
+
+
+def test_split_takes_each_subcircuit_and_refuses_a_missing_one(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt inv_1 A Y VGND VPWR\nX0 Y A VGND VGND n\n.ends inv_1\n\n"
+                       ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB n\n"
+                       ".ends sky130_fd_sc_hd__inv_1\n")
+    found = tune_bench.split(netlist, ["inv_1", "sky130_fd_sc_hd__inv_1"], tmp_path / "split")
+    text = found["inv_1"].read_text()
+    assert text.startswith(".subckt inv_1 ") and text.rstrip().endswith(".ends inv_1")
+    assert "sky130" not in text
+    with pytest.raises(BenchError, match="no .subckt c2_1"):
+        tune_bench.split(netlist, ["c2_1"], tmp_path / "split")
+
+
+@pytest.mark.parametrize("off, fails", [(0.0005, False), (0.0011, True), (-0.0011, True)])
+def test_cost_bench_must_agree_with_the_handshake_bench(project, monkeypatch, tmp_path, off, fails):
+    root, kit = project
+    drawn = evaluate.Drawn("c2_1_x", tmp_path / "c2_1.spice", tmp_path / "c2_1.lef")
+    monkeypatch.setattr(evaluate, "draw_and_extract", lambda *args: drawn)
+    monkeypatch.setattr(evaluate.cost, "run", lambda *args, **kw: Terms(300e-12, 100e-15, ()))
+    monkeypatch.setattr(evaluate.cost, "sites", lambda *args: 9)
+    figures = {"c2_delay_ratio": 0.8, "c2_energy_ratio": 0.97, "c2_1_flips": 1,
+               "c2_delay_ps": 300 * (1 + off), "c2_energy_fj": 100.0}
+    monkeypatch.setattr(evaluate, "run_bench", lambda *args: figures)
+    context = evaluate.Context(root, kit, TOOLS)
+    if fails:
+        with pytest.raises(TuneError, match="c2_1: .* differ by 0.1"):
+            evaluate.measure("c2_1", C2_START, context, tmp_path / "runs")
+    else:
+        found = evaluate.measure("c2_1", C2_START, context, tmp_path / "runs")
+        assert found.agreement == pytest.approx(abs(1 / (1 + off) - 1) * 100)
+        assert found.feasible

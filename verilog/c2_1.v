@@ -51,8 +51,8 @@ module c2_1 (
     ipc12t_udp_c2_1 state0 (Y, A, B);
 
     specify
-        (A => Y) = (0.2386, 0.2545);
-        (B => Y) = (0.2314, 0.2619);
+        (A => Y) = (0.2358, 0.2936);
+        (B => Y) = (0.2307, 0.2975);
     endspecify
 
 endmodule

@@ -33,7 +33,7 @@ module inv_1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.1268, 0.1085);
+        (A => Y) = (0.1181, 0.0979);
     endspecify
 
 endmodule

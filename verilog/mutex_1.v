@@ -53,14 +53,14 @@ module mutex_1 (
     assign G2 = IQ2;
 
     specify
-        if (~R2) (negedge R1 => (G1 : R1)) = 0.2224;
-        if (R2)  (negedge R1 => (G1 : R1)) = 0.2215;
-                 (posedge R1 => (G1 : R1)) = 0.4141;
-                 (negedge R2 => (G1 : R2)) = 0.5269;
-                 (negedge R1 => (G2 : R1)) = 0.5269;
-        if (~R1) (negedge R2 => (G2 : R2)) = 0.2246;
-        if (R1)  (negedge R2 => (G2 : R2)) = 0.2246;
-                 (posedge R2 => (G2 : R2)) = 0.4163;
+        if (~R2) (negedge R1 => (G1 : R1)) = 0.2209;
+        if (R2)  (negedge R1 => (G1 : R1)) = 0.2200;
+                 (posedge R1 => (G1 : R1)) = 0.4165;
+                 (negedge R2 => (G1 : R2)) = 0.5322;
+                 (negedge R1 => (G2 : R1)) = 0.5323;
+        if (~R1) (negedge R2 => (G2 : R2)) = 0.2230;
+        if (R1)  (negedge R2 => (G2 : R2)) = 0.2230;
+                 (posedge R2 => (G2 : R2)) = 0.4187;
     endspecify
 
 endmodule
