@@ -123,11 +123,12 @@ def test_antenna_areas_by_hand(tmp_path):
     assert result.returncode == 0, result.stderr
     lef = (tmp_path / "lef" / "c2_1.lef").read_text()
 
-    # A gates two nfets of 0.42 um and two pfets of 0.84 um, all 0.15 um long
-    assert antenna(lef, "A") == {"ANTENNAGATEAREA": pytest.approx((2 * 0.42 + 2 * 0.84) * 0.15, abs=1e-4)}
+    # A gates two nfets of 0.42 um and two pfets of 0.57 um, all 0.15 um long
+    assert antenna(lef, "A") == {"ANTENNAGATEAREA": pytest.approx((2 * 0.42 + 2 * 0.57) * 0.15, abs=1e-4)}
 
     # Y's drains run 0.30 um from gate X's edge to the strip's end, in both strips
-    assert antenna(lef, "Y") == {"ANTENNADIFFAREA": pytest.approx(0.30 * (0.42 + 0.84), abs=1e-4)}
+    # (output inverter of 0.46 and 0.72 um)
+    assert antenna(lef, "Y") == {"ANTENNADIFFAREA": pytest.approx(0.30 * (0.46 + 0.72), abs=1e-4)}
 
 
 def test_mutex_pins_by_hand(tmp_path):
@@ -141,12 +142,12 @@ def test_mutex_pins_by_hand(tmp_path):
     block = lef.split("  PIN G1\n", 1)[1].split("  END G1\n", 1)[0]
     assert "DIRECTION OUTPUT" in block
 
-    # R1 gates one nfet of 0.42 um and one pfet of 0.84 um
-    assert antenna(lef, "R1") == {"ANTENNAGATEAREA": pytest.approx((0.42 + 0.84) * 0.15, abs=1e-4)}
+    # R1 gates one nfet of 0.44 um and one pfet of 0.81 um
+    assert antenna(lef, "R1") == {"ANTENNAGATEAREA": pytest.approx((0.44 + 0.81) * 0.15, abs=1e-4)}
 
     # G1's nfet drain lies 0.31 um between two gates, its pfet drain 0.30 um
     # from a gate's edge to the strip's end
-    assert antenna(lef, "G1") == {"ANTENNADIFFAREA": pytest.approx(0.31 * 0.42 + 0.30 * 0.84, abs=1e-4)}
+    assert antenna(lef, "G1") == {"ANTENNADIFFAREA": pytest.approx(0.31 * 0.44 + 0.30 * 0.81, abs=1e-4)}
 
 
 # ----------------------------------------------------------------------------

@@ -15,6 +15,10 @@ from ipctune.tech import load_tech
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CELLS = REPOSITORY / "cells"
+
+# Sizings are built on the rule-of-thumb start (nfets 0.42 um, pfets 0.84 um),
+# which stays fixed while the committed widths follow the tuner.
+START = REPOSITORY / "tune" / "start"
 CASES = Path(__file__).resolve().parent / "cases" / "sizes"
 
 TECH = load_tech()
@@ -47,7 +51,7 @@ def resized(cell, widths):
 def sized(name, **group_widths):
     groups = ranges(name).groups
     widths = {device: width for key, width in group_widths.items() for device in groups[key].devices}
-    return resized(read_cdl(CELLS / f"{name}.cdl"), widths)
+    return resized(read_cdl(START / f"{name}.cdl"), widths)
 
 
 def faults(cell_name, schematic, tech=None):
@@ -175,7 +179,7 @@ def test_range_bounds(name, widths, fault):
 
 @pytest.mark.parametrize("first, second", [(0.82, 0.80), (0.80, 0.82)], ids=["larger first", "smaller first"])
 def test_unequal_group_fails(first, second):
-    schematic = resized(read_cdl(CELLS / "c2_1.cdl"), {"MP_A": first, "MP_B": second})
+    schematic = resized(read_cdl(START / "c2_1.cdl"), {"MP_A": first, "MP_B": second})
     assert faults("c2_1", schematic) == [
         f"c2_1: MP_A is {first:.2f} um and MP_B {second:.2f} um, but group p keeps one width"]
 
@@ -327,7 +331,7 @@ def test_corner_cdl_bad_input_fails(old_name, widths, message):
 
 
 def test_corner_cdl_device_twice_fails():
-    source = (CELLS / "c2_1.cdl").read_text()
+    source = (START / "c2_1.cdl").read_text()
     line = "XMN_X   Y   xb VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
     with pytest.raises(SizeError, match="MN_X appears twice in c2_1"):
         corner_cdl(source.replace(line, line + line), "c2_1", "c2_1_new", {"MN_X": 0.42})

@@ -2,6 +2,7 @@
 # test_tune.py  tuner evaluations, cache, width groups and report
 # =============================================================================
 
+import re
 import shutil
 from pathlib import Path
 
@@ -255,7 +256,9 @@ def test_single_device_move_is_refused(tmp_path):
     source = (ROOT / "cells" / "c2_1.cdl").read_text()
     line = next(line for line in source.splitlines() if line.startswith("XMP_A "))
     path = tmp_path / "c2_1.cdl"
-    path.write_text(source.replace(line, line.replace("w=0.84", "w=0.60")))
+    moved = re.sub(r"w=\S+", "w=0.60", line)
+    assert moved != line
+    path.write_text(source.replace(line, moved))
     with pytest.raises(TuneError, match="group p .* does not hold one width"):
         evaluate.group_widths("c2_1", path)
     with pytest.raises(GenerateError, match="keeps one width"):
