@@ -310,8 +310,10 @@ table below gives its four findings and what covers each now.
      - The tuner's variables are the width groups of the technology file,
        and the arrangement itself.
      - The groups and their one-width rule are checked by
-       ``tests/test_sizes.py``. Not built yet: the tuner and its group-move
-       test (``tune:width_groups``).
+       ``tests/test_sizes.py``. The tuner moves whole groups, and
+       ``tests/test_tune.py`` draws a group move and refuses a CDL in which
+       one device of a group was moved, both in the tuner and in the
+       generator.
    * - R15
      - The range corners were to be checked by kit DRC and LVS only, which
        pass the faults of R12 and R13.
@@ -352,9 +354,14 @@ its five findings and what covers each now.
      - Each evaluation runs the handshake bench at every corner where its
        rows bind. The tuner returns the cheapest feasible point no costlier
        than the start, and the start when there is none.
-     - The handshake bench (``ipctune/benches/handshake.py``), which signoff
-       runs at tt and ss for both rows. Not built yet: the tuner and its test
-       with an infeasible start (``tuner``).
+     - Each tuner evaluation runs the handshake bench at tt and ss
+       (``ipctune/tune/evaluate.py``). ``tests/test_search.py`` returns the
+       start from an infeasible start with no feasible cheaper point and
+       rejects a cheaper infeasible neighbour. In ``make tune`` on commit
+       3c7a46d, 61 of the 120 sizings of c2_1 evaluated failed
+       c2_energy_ratio at ss, 18 of them while passing it at tt, and the ss
+       ratio ran 0.51% to 1.02% above the tt one. The chosen sizing's energy
+       ratio is 0.9922 at tt and 0.9997 at ss.
    * - R17
      - The cheapest sizing of c2_1 that passes at both corners costs about
        0.984 of the start, so every feasible point no costlier than the
@@ -363,8 +370,10 @@ its five findings and what covers each now.
      - medium
      - The chosen cost may exceed the sweep's lowest feasible cost by at most
        a tenth of the gain from the start to that cost, and by at most 2%.
-     - Not built yet: the width sweep and its test in which the start and a
-       point halfway to the optimum fail (``tuner``).
+     - ``tests/test_sweep.py`` fails the start and a point halfway to an
+       optimum 1.6% below it, and places a gap just inside and just past
+       each tolerance. ``make tune`` on commit 3c7a46d found every chosen
+       cost equal to its sweep's lowest feasible cost (``tune/report.md``).
    * - R18
      - Two identical nand2_1 balance at exactly zero separation. Runs at plus
        and minus 5e-19 s abort with "Timestep too small" at the request
@@ -415,3 +424,77 @@ its five findings and what covers each now.
        ``tests/test_generate.py`` refuses a line with pads on both sides at
        one height.
 
+
+
+5. Review of the tuner, the drive cells and the reset
+=====================================================
+
+A fifth review read the requirements, the plan and the work orders of the
+tuner, the drive cells (inv_4, buf_2, tie, c2_2) and c2r_1 with the block's
+reset. It ran the handshake bench on width edits of the extracted c2_1 at tt
+and ss, called the generators at the first points of the width sweep, timed
+characterisation and a keeper run on 2 cores, and ramped the supply of a tie
+at five corners. The table below gives its five findings and what covers
+each now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - c2_1's start fails c2_energy_ratio at both corners, and no single
+       step of 0.08 to 0.01 um reaches a feasible cheaper point, so a search
+       that moves only to such points stays at the start. The stack pfets
+       pass at 0.52 um, four steps away.
+     - high
+     - While the current point fails a binding row, the search moves to the
+       neighbour with the smallest worst excess over its limit. Once a point
+       is feasible the cost rules apply, and the return rule stays.
+     - ``tests/test_search.py`` reaches a feasible region three 0.08 um steps
+       from an infeasible start. In ``make tune`` on commit 3c7a46d, c2_1
+       walked its stack pfets from 0.84 um to 0.52 um in four steps, where
+       its 19th evaluation was the first to pass at both corners, and
+       converged after 71 of its 100 evaluations.
+   * - R22
+     - With every stage a c2r_1, the block no longer uses c2_1 or c2_2, and
+       signoff's routed check requires every row cell.
+     - high
+     - The block's output forks to two consumers, and C-elements without a
+       reset join their acknowledges.
+     - Not built yet: it comes with the drive cells and c2r_1
+       (``cell:c2_2``, ``cell:c2r_1``, ``block:power_up_token``).
+   * - R23
+     - With the pfets held at 0.84 um, the first sweep point n = 0.44 um
+       breaks the 1.275 um cap, and the generator refuses it.
+     - medium
+     - The sweep clips each group's range to the cap given the held groups,
+       reports the clip, and takes a clipped end as a bound.
+     - ``tests/test_sweep.py`` sweeps n at 0.42 and 0.43 um only from c2_1's
+       start and names the cap. ``make tune`` on commit 3c7a46d clipped
+       c2_1's p and xp to 0.81 um and mutex_1's n to 0.46 um and p to
+       0.83 um (``tune/report.md``).
+   * - R24
+     - A cache key of the candidate CDL, the generator and the technology
+       file misses the extraction settings, which moved c2_1's delay by
+       4.7%, more than its whole gain.
+     - medium
+     - The key hashes every input of an evaluation: the candidate CDL, the
+       package source, the decks, the technology file, the tuning and library
+       configurations with the limits, the kit netlists and models, and the
+       versions of signoff, Magic and ngspice.
+     - ``tests/test_tune.py`` misses the cache after one changed byte of
+       ``layout.py``, a changed parasitics entry, candidate, kit netlist,
+       tool version, deck and limits file, and hits it with the inputs
+       unchanged. A garbled entry fails with the cell named.
+   * - R25
+     - The CI estimate left out ``make sizes``, pytest and the tune bench,
+       and its items add up to more than its total.
+     - medium
+     - ``.ci/run`` prints the time of each step, and the Makefile the time of
+       pytest, extraction, characterisation, the block and each sign-off run.
+     - CI_TIMES

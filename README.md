@@ -14,7 +14,7 @@ The commands below are all a fresh clone needs, and CI runs `make test`, `make s
 | `make sizes` | draws every corner of the width ranges under its own name, runs the frame check on each and `signoff run signoff/sizes.toml --only drc,lvs,lef` |
 | `make dfm` | checks every cell and every range corner against the yield rule table and for single cuts where two fit (section 4) |
 
-Three targets are run by hand, never by `make`, `make test` or CI. `make views` copies the built LEF, site LEF, track file, Liberty and Verilog to their committed paths before a commit, and sign-off compares the committed views with the ones just built. `make bench-char` times the characterisation of inv_1, c2_1 and mutex_1 at each corner. `make bench-block` runs the block flow and prints the seconds of each step with the block's figures.
+Four targets are run by hand, never by `make`, `make test` or CI. `make tune` sizes inv_1, c2_1 and mutex_1 against their post-layout cost, writes `tune/report.md` and the chosen widths into `cells/` (section 8). `make views` copies the built LEF, site LEF, track file, Liberty and Verilog to their committed paths before a commit, and sign-off compares the committed views with the ones just built. `make bench-char` times the characterisation of inv_1, c2_1 and mutex_1 at each corner. `make bench-block` runs the block flow and prints the seconds of each step with the block's figures.
 
 ## 2. Tools
 
@@ -101,8 +101,10 @@ A connection is the set of cuts that join one source or drain node (diffusion be
 | tap | 4 (2 licon, 2 mcon) | |
 | fill | 0 | |
 | inv_1 | 3 | 3 to 5 |
-| c2_1 | 10 | 10 to 16 |
+| c2_1 | 14 | 10 to 16 |
 | mutex_1 | 17 | 17 to 25 |
+
+The counts at the sizing of `cells/CELL.cdl` are those of `make dfm` on commit 039c5e2, with the widths chosen by `make tune` (section 8). The stack pfets of the tuned c2_1 (0.57 um) are narrower than the 0.59 um that two cuts need.
 
 A finding that cannot be removed yet stands in `signoff/pending` as a row `dfm:CELL:RULE` whose reason starts with its count and worst value, for example `dfm:c2_1:poly_space   2 findings, worst 0.222 um; reason`. A range corner is judged against the rows of its cell. `make dfm` ends with `DFM PASS` when nothing is found, `DFM OPEN` (exit 0) when every finding is covered by its row, and `DFM FAIL` (exit 1) when a finding has no row, when a count or worst value is over its row, or when a row has nothing under it. A missing layer or an unknown rule in the table, an unreadable or empty GDS and a cell that is not in its GDS end `DFM FAIL` with exit 2 and the file named.
 
@@ -115,30 +117,30 @@ Three planted faults in `tests/faults/` test the yield checker and LVS. Sign-off
 | Fault | Patch | Caught by |
 |---|---|---|
 | inv_1's lower Y jog in li1 drawn at the kit's 0.17 um | `yield_margin.patch` | `make dfm`, as an li1_width finding of inv_1 |
-| the second cut of inv_1's VPWR contact removed | `single_contact.patch` | `make dfm`, as licon_single in inv_1 |
+| inv_1's VPWR contact cut down to its first of three cuts | `single_contact.patch` | `make dfm`, as licon_single in inv_1 |
 | c2_1's one gate contact from Y to the hold gates removed | `gate_contact.patch` | signoff lvs of c2_1 |
 
 ## 5. Cells
 
-The cells below are built. Their device sizes come from `cells/CELL.cdl`, the only source of sizes. Areas and wiring capacitances are the figures of `signoff run signoff/ipc.toml` on this commit.
+The cells below are built. Their device sizes come from `cells/CELL.cdl`, the only source of sizes. The areas and wiring capacitances in the table are those of `signoff run signoff/ipc.toml` on commit 039c5e2, with the widths chosen by `make tune` (section 8).
 
 | Cell | Function | Sites | Area (um²) | Wiring (fF) |
 |---|---|---|---|---|
 | tap | ties and rails | 1 | 1.8768 | 0.356 |
 | fill | rails and well | 1 | 1.8768 | 0.403 |
-| inv_1 | Y = !A | 3 | 5.6304 | 1.559 |
-| c2_1 | Y' = A·B + Y·(A + B) | 9 | 16.891 | 5.843 |
-| mutex_1 | G1 and G2 never high together | 13 | 24.398 | 9.065 |
+| inv_1 | Y = !A | 3 | 5.6304 | 1.531 |
+| c2_1 | Y' = A·B + Y·(A + B) | 9 | 16.891 | 5.977 |
+| mutex_1 | G1 and G2 never high together | 13 | 24.398 | 9.074 |
 
-c2_1 is the static C-element with twelve devices. The hold devices are gated by Y and sit in series with the inputs, so no device fights another. Its gates run B2, A2, YH, A, B, an empty site and X in sites 1 to 7, over the nfet nodes nh, VGND, nh, xb, ns, VGND and Y, so both hold nodes lie on one side of xb. The empty site frees the output inverter's widths from those of the stack, and the VGND node runs under it with a contact on each side. The hold-node straps close the middle of sites 1 and 2, so the A gates are joined by a poly loop under the nfet strip and the B gates by a loop over the pfet strip, and each input takes its contact in its own loop's channel. xb reaches the inverter's gate through a poly line in the empty site, under the row that carries Y to the hold gate. The wiring uses li1 and poly only, in three li1 rows between the strips at the 0.40 um pitch of the yield table. The cell is 1.69 times the area of sky130_fd_sc_hd__maj3_1 (10.0096 um²).
+c2_1 is the static C-element with twelve devices. The hold devices are gated by Y and sit in series with the inputs, so no device fights another. Its gates run B2, A2, YH, A, B, an empty site and X in sites 1 to 7, over the nfet nodes nh, VGND, nh, xb, ns, VGND and Y, so both hold nodes lie on one side of xb. The empty site frees the output inverter's widths from those of the stack, and the VGND node runs under it with a contact on each side. The tuned stack has nfets of 0.42 um and pfets of 0.57 um, and the output inverter an nfet of 0.46 um and a pfet of 0.72 um. The hold-node straps close the middle of sites 1 and 2, so the A gates are joined by a poly loop under the nfet strip and the B gates by a loop over the pfet strip, and each input takes its contact in its own loop's channel. xb reaches the inverter's gate through a poly line in the empty site, under the row that carries Y to the hold gate. The wiring uses li1 and poly only, in three li1 rows between the strips at the 0.40 um pitch of the yield table. The cell is 1.69 times the area of sky130_fd_sc_hd__maj3_1 (10.0096 um²).
 
-Every pin of every cell reaches at least two met1 tracks clear of the rails, with one pin a column. The pins of c2_1 are placed as follows.
+Every pin of every cell reaches at least two met1 tracks clear of the rails, with one pin a column. The pins of c2_1 in `lef/c2_1.lef` of commit 039c5e2, rebuilt by `make views` from the tuned cells, are placed as follows.
 
 | Pin | Column x (um) | met1 tracks reached, y (um) |
 |---|---|---|
 | A | 2.30 | 0.51, 0.85 |
 | B | 2.76 | 2.89, 3.23, 3.57 |
-| Y | 3.68 | 0.85, 1.19, 1.53, 1.87, 2.21, 2.55, 2.89 |
+| Y | 3.68 | 0.85, 1.19, 1.53, 1.87, 2.21, 2.55, 2.89, 3.23 |
 
 The widths of each cell may be set within the ranges of `tech/ipc12t.yaml`, and the generator refuses others with the device and the bound named. Gates that share a diffusion node form a width group and keep one width. c2_1 has the groups below, and the widest nfet plus the widest pfet may not exceed 1.275 um, which leaves room for the three li1 rows.
 
@@ -149,17 +151,17 @@ The widths of each cell may be set within the ranges of `tech/ipc12t.yaml`, and 
 | xn | MN_X | 0.42 to 0.55 |
 | xp | MP_X | 0.42 to 0.85 |
 
-inv_1 takes nfets of 0.42 to 0.55 um and pfets of 0.42 to 1.00 um, and mutex_1 one nfet width of 0.42 to 0.55 um and one pfet width of 0.42 to 0.85 um under the same 1.275 um cap. `make sizes` draws every corner of these ranges (16 of c2_1 and 4 each of inv_1 and mutex_1, with the pfets lowered where the cap binds) and signs them off for drc, lvs and lef. On this commit all 24 passed, in 13 s on 8 cores.
+inv_1 takes nfets of 0.42 to 0.55 um and pfets of 0.42 to 1.00 um (tuned to 0.53 and 0.96 um), and mutex_1 one nfet width of 0.42 to 0.55 um and one pfet width of 0.42 to 0.85 um under the same 1.275 um cap. `make sizes` draws every corner of these ranges (16 of c2_1 and 4 each of inv_1 and mutex_1, with the pfets lowered where the cap binds) and signs them off for drc, lvs and lef. On commit a64d07e all 24 passed, in 13 s on 8 cores.
 
 An eight-site c2_1, the same gates in one unbroken strip, is not drawn. Boundary 6 then holds the supply contacts of both B and X, and boundary 5 is the only inner boundary without a diffusion contact, which leaves the two inputs short of pin columns. A scratch CP-SAT model of the cell's li1 and poly wiring on half-site positions and rows (not part of the repository), which approximates the spacings of the yield table, found no wiring for eight sites with two or three rows between the strips, and none for nine sites with two rows. The wider range of the plan (pfets to 1.00 um within 1.58 um of nfet plus pfet) would need xb and Y to cross in two rows, so c2_1 stops at the 1.275 um cap. Both items stay on the pending list.
 
-mutex_1 is the mutual exclusion element for two clients, with requests R1 and R2 and grants G1 and G2. A cross-coupled pair of NAND2 gates (nodes g1b and g2b) forms the latch, and a metastability filter follows on each grant. G1 is pulled up from g2b through a pfet gated by g1b, so it rises only once the two latch nodes stand more than a threshold apart. A second pfet in series and an nfet in parallel, both gated by G2, hold G1 low until G2 has fallen, which keeps the grants apart when the grant is handed over into a large load. G2 is the mirror image. The latch of client 1 and the filter of grant 2 take sites 1 to 4, and the other halves take sites 8 to 11. The pull-up network has four nodes of odd degree (g1b, g2b, G1 and G2), so its pfets cannot form one unbroken strip, and both strips break in sites 5 to 7, where two poly lines pass between them. The wiring uses li1 and poly only, in three li1 rows between the strips. Every nfet is 0.42 um and every pfet 0.84 um. The generator refuses unequal widths, and widths that leave no room for the three rows (an nfet and a pfet together above 1.275 um). The nfet and pfet contacts of each grant are joined through 0.8 um of poly, so mutex_1 is extracted with wire resistance. The cell is 3.25 times the area of two sky130_fd_sc_hd__nand2_1 (7.5072 um²), which have neither the filter nor the handover devices.
+mutex_1 is the mutual exclusion element for two clients, with requests R1 and R2 and grants G1 and G2. A cross-coupled pair of NAND2 gates (nodes g1b and g2b) forms the latch, and a metastability filter follows on each grant. G1 is pulled up from g2b through a pfet gated by g1b, so it rises only once the two latch nodes stand more than a threshold apart. A second pfet in series and an nfet in parallel, both gated by G2, hold G1 low until G2 has fallen, which keeps the grants apart when the grant is handed over into a large load. G2 is the mirror image. The latch of client 1 and the filter of grant 2 take sites 1 to 4, and the other halves take sites 8 to 11. The pull-up network has four nodes of odd degree (g1b, g2b, G1 and G2), so its pfets cannot form one unbroken strip, and both strips break in sites 5 to 7, where two poly lines pass between them. The wiring uses li1 and poly only, in three li1 rows between the strips. Every nfet is 0.44 um and every pfet 0.81 um, the widths chosen by `make tune`. The generator refuses unequal widths, and widths that leave no room for the three rows (an nfet and a pfet together above 1.275 um). The nfet and pfet contacts of each grant are joined through 0.8 um of poly, so mutex_1 is extracted with wire resistance. The cell is 3.25 times the area of two sky130_fd_sc_hd__nand2_1 (7.5072 um²), which have neither the filter nor the handover devices.
 
 ## 6. Characterisation
 
 `make lib` characterises every cell with logic on the netlist that `signoff extract` writes, at the two corners of the locked limits. The kit's `libs.tech/combined` models are used. The Liberty files are `lib/ipc12t_tt_025C_1v80.lib` and `lib/ipc12t_ss_100C_1v60.lib`, and `verilog/CELL.v` is written from the tt file. tap and fill appear in the Liberty with their area and supplies only.
 
-inv_1, c2_1 and mutex_1 are extracted with wire resistance (`parasitics = "rc"` in `signoff/ipc.toml`), because in each of them poly carries the signal past a gate. Against wire capacitance alone, the resistance moved the middle-table delays of inv_1 by 4% to 7% and those of c2_1 by 5% to 8%. tap and fill have no device and are extracted with capacitance only.
+inv_1, c2_1 and mutex_1 are extracted with wire resistance (`parasitics = "rc"` in `signoff/ipc.toml`), because in each of them poly carries the signal past a gate. When the resistance was added on commit d00d498, it moved the middle-table delays of inv_1 by 4% to 7% and those of c2_1 by 5% to 8% against wire capacitance alone. That comparison is of the starting sizes and was not rerun. tap and fill have no device and are extracted with capacitance only.
 
 The measurements follow the table below.
 
@@ -176,16 +178,16 @@ The grid is the 7 by 7 grid of sky130_fd_sc_hd__maj3_1 in the kit's Liberty (sle
 
 One ngspice process runs every point of an arc through a `.control` loop with `alterparam` and `reset`, so the models are loaded once. A process pool runs one process a core, each job in its own folder under `build/char`. An ngspice error, a missing crossing, an output that has not settled to within 2% of its rail, or a table that does not rise along the load axis stops the run with the cell, the arc and the table point named.
 
-The delays of c2_1 at the middle table point (slew 0.1225 ns, load 8.82 fF) are set beside those of sky130_fd_sc_hd__maj3_1 in the table below. The c2_1 figures are read from `lib/ipc12t_tt_025C_1v80.lib` as committed, and those of maj3_1 from the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`.
+The delays of c2_1 at the middle table point (slew 0.1225 ns, load 8.82 fF) are set beside those of sky130_fd_sc_hd__maj3_1 in the table below. The c2_1 figures are read from the Liberty files of commit 039c5e2, rebuilt by `make views` from the tuned cells, and those at the starting sizes from the Liberty files of commit 3c7a46d. The maj3_1 figures are read from the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`.
 
-| Arc | c2_1 (ps) | maj3_1 (ps) |
-|---|---|---|
-| A rising to output rising | 238.6 | 213.2 |
-| A falling to output falling | 254.5 | 412.1 |
-| B rising to output rising | 231.4 | 212.3 |
-| B falling to output falling | 261.9 | 392.6 |
+| Arc | c2_1, tuned (ps) | c2_1, starting sizes (ps) | maj3_1 (ps) |
+|---|---|---|---|
+| A rising to output rising | 235.8 | 238.6 | 213.2 |
+| A falling to output falling | 293.6 | 254.5 | 412.1 |
+| B rising to output rising | 230.7 | 231.4 | 212.3 |
+| B falling to output falling | 297.5 | 261.9 | 392.6 |
 
-`make bench-char` gave the figures below on commit 423bdb8, on a machine of 8 cores with 8 workers. The extracted netlists carry 13 wire resistors in inv_1, 148 in c2_1 and 217 in mutex_1. With wire capacitance alone, c2_1 took 23.8 to 24.5 s on commit 1814dcc. The figures of one cell vary by about a third between runs on a shared machine (inv_1 at tt took 11.7 s on commit 7e01912). Each cell and corner runs in a fresh process, and the peak is the largest resident set in its process tree.
+`make bench-char` gave the figures below on commit 423bdb8, on a machine of 8 cores with 8 workers. They are of the starting sizes and were not rerun for the tuned cells. The extracted netlists of that commit carried 13 wire resistors in inv_1, 148 in c2_1 and 217 in mutex_1, and those of `signoff run signoff/ipc.toml` on commit 039c5e2 carry 13, 105 and 217. With wire capacitance alone, c2_1 took 23.8 to 24.5 s on commit 1814dcc. The figures of one cell vary by about a third between runs on a shared machine (inv_1 at tt took 11.7 s on commit 7e01912). Each cell and corner runs in a fresh process, and the peak is the largest resident set in its process tree.
 
 | Cell | Corner | Seconds | ngspice processes | Peak (MiB) |
 |---|---|---|---|---|
@@ -196,18 +198,18 @@ The delays of c2_1 at the middle table point (slew 0.1225 ns, load 8.82 fF) are 
 | mutex_1 | tt | 52.2 | 9 | 96 |
 | mutex_1 | ss | 48.7 | 9 | 96 |
 
-mutex_1 is characterised for requests that change one at a time. A simultaneous request from no grant has no defined winner in the transistor cell, so its statetable row gives X on both grants, and sign-off's logic check follows the cell's own vector list in `signoff/ipc.toml`. The Verilog model grants client 1 on an exact tie and keeps client 2 waiting. A grant rises through two series pfets from the other latch node, so each run waits 150 kohm times the load, instead of 60 kohm, before the output is judged settled (`settle_kohm` in the technology file). The figures of mutex_1 at the middle table point, read from the committed Liberty files, are given below. G1 and G2 agree within 1.5%.
+mutex_1 is characterised for requests that change one at a time. A simultaneous request from no grant has no defined winner in the transistor cell, so its statetable row gives X on both grants, and sign-off's logic check follows the cell's own vector list in `signoff/ipc.toml`. The Verilog model grants client 1 on an exact tie and keeps client 2 waiting. A grant rises through two series pfets from the other latch node, so each run waits 150 kohm times the load, instead of 60 kohm, before the output is judged settled (`settle_kohm` in the technology file). The figures of mutex_1 at the middle table point, read from the Liberty files of commit 039c5e2, rebuilt by `make views` from the tuned cells, are given below. G1 and G2 agree within 1.5% at that point.
 
 | Arc of G1 | Condition | tt delay (ps) | tt transition (ps) | ss delay (ps) | ss transition (ps) |
 |---|---|---|---|---|---|
-| R1 rising, G1 rising | R2 low | 414.1 | 339.5 | 599.4 | 448.4 |
-| R1 falling, G1 falling | R2 low | 222.4 | 109.1 | 311.7 | 174.6 |
-| R1 falling, G1 falling | R2 high, G1 held | 221.5 | 107.8 | 310.4 | 172.2 |
-| R2 falling, G1 rising | R1 high, handover | 526.9 | 339.2 | 749.5 | 447.8 |
+| R1 rising, G1 rising | R2 low | 416.5 | 350.6 | 596.9 | 463.6 |
+| R1 falling, G1 falling | R2 low | 220.9 | 105.7 | 306.9 | 165.8 |
+| R1 falling, G1 falling | R2 high, G1 held | 220.0 | 104.4 | 305.8 | 163.7 |
+| R2 falling, G1 rising | R1 high, handover | 532.2 | 350.3 | 750.0 | 463.1 |
 
-The input capacitance of R1 and R2 is 2.38 and 2.36 fF at tt.
+The input capacitance of R1 and R2 in the same tt file is 2.38 and 2.36 fF.
 
-tap and fill have no logic. The testbench `benches/rails.sp` stands in for them in sign-off. It holds the DC current between each cell's rails under 1 pA and prints the rail capacitance, which `signoff sim signoff/ipc.toml rails` gave as 0.356 fF for tap and 0.080 fF for fill at both corners.
+tap and fill have no logic. The testbench `benches/rails.sp` stands in for them in sign-off. It holds the DC current between each cell's rails under 1 pA and prints the rail capacitance, which `signoff run signoff/ipc.toml` on commit 039c5e2 gave as 0.356 fF for tap and 0.080 fF for fill at both corners.
 
 ## 7. Benches
 
@@ -228,37 +230,50 @@ The table below gives the figures of `signoff run signoff/ipc.toml` on commit eb
 | ss | A first | 452.2 | 615.3 | 83.29 | 77.37 |
 | ss | B first | 447.8 | 621.2 | 83.33 | 78.07 |
 
-The ratios of c2_1 to maj3_1, over the mean of both orders, are given below. Area is taken from the LEF of each cell (16.891 and 10.0096 um²).
+`signoff run signoff/ipc.toml` on commit 039c5e2, with the tuned c2_1 of section 5, gave the figures below.
 
-| Corner | Delay ratio | Energy ratio | Area times delay times energy |
-|---|---|---|---|
-| tt | 0.799 | 1.062 | 1.431 |
-| ss | 0.728 | 1.072 | 1.317 |
+| Corner | Order | c2_1 delay (ps) | maj3_1 delay (ps) | c2_1 energy (fJ) | maj3_1 energy (fJ) |
+|---|---|---|---|---|---|
+| tt | A first | 322.6 | 382.7 | 96.97 | 97.40 |
+| tt | B first | 319.6 | 386.7 | 96.91 | 98.01 |
+| ss | A first | 471.2 | 615.3 | 77.74 | 77.37 |
+| ss | B first | 466.6 | 621.2 | 77.65 | 78.07 |
 
-c2_1 meets `c2_delay_ratio` at both corners. At its starting sizes it draws 6% to 7% more energy per handshake than maj3_1 and misses `c2_energy_ratio`, which stays on the pending list until the tuner. The output fall of maj3_1 is its slow edge (445 to 757 ps). The supplies of each side split the energy as below, read from the same run's waveforms for the A-first handshake. The cell itself draws less than maj3_1, and the drivers of its larger inputs (A 4.1 fF and B 4.4 fF in the tt Liberty, against 2.7 fF and 2.5 fF on A and B of maj3_1) make up the difference.
+The ratios of c2_1 to maj3_1, over the mean of both orders, are given below for both runs. Area is taken from the LEF of each cell (16.891 and 10.0096 um²). The tuned figures are given to four places because the energy ratio at ss is 0.03% under its limit.
+
+| Corner | Sizing | Delay ratio | Energy ratio | Area times delay times energy |
+|---|---|---|---|---|
+| tt | starting, commit eb926d6 | 0.799 | 1.062 | 1.431 |
+| ss | starting, commit eb926d6 | 0.728 | 1.072 | 1.317 |
+| tt | tuned, commit 039c5e2 | 0.8347 | 0.9922 | 1.3975 |
+| ss | tuned, commit 039c5e2 | 0.7585 | 0.9997 | 1.2795 |
+
+The tuned c2_1 meets both `c2_delay_ratio` and `c2_energy_ratio` at both corners. At the starting sizes it drew 6% to 7% more energy per handshake than maj3_1 and missed `c2_energy_ratio`. The tuner that chose the widths is described in section 8. The output fall of maj3_1 is its slow edge (445 to 757 ps in both runs).
+
+The supplies of each side split the energy as below, read from the waveforms of the A-first handshake in the run on commit eb926d6. This split is of the starting sizes and was not rerun for the tuned c2_1. At those sizes the cell itself drew less than maj3_1, and the drivers of its larger inputs (A 4.1 fF and B 4.4 fF in the tt Liberty of that commit, against 2.7 fF and 2.5 fF on A and B of maj3_1) made up the difference. In the tt Liberty of commit 039c5e2 the tuned c2_1 has 3.62 fF on A and 3.94 fF on B.
 
 | Corner | c2_1 cell (fJ) | c2_1 drivers (fJ) | maj3_1 cell (fJ) | maj3_1 drivers (fJ) |
 |---|---|---|---|---|
 | tt | 64.8 | 38.9 | 68.3 | 29.1 |
 | ss | 52.1 | 31.2 | 54.1 | 23.2 |
 
-signoff extracts a kit cell with wire capacitance only, so maj3_1 and the drivers carry no wire resistance while c2_1 does. `ipctune.benches.handshake.run` on the C-only extraction of c2_1 at commit 1814dcc gave a c2_1 delay of 292.7 ps and a delay ratio of 0.761 at tt, against 307.2 ps and 0.799 here, with the energy ratio 1.066 against 1.062.
+signoff extracts a kit cell with wire capacitance only, so maj3_1 and the drivers carry no wire resistance while c2_1 does. `ipctune.benches.handshake.run` on the C-only extraction of c2_1 at commit 1814dcc gave a c2_1 delay of 292.7 ps and a delay ratio of 0.761 at tt, against 307.2 ps and 0.799 on commit eb926d6, with the energy ratio 1.066 against 1.062. This comparison is of the starting sizes and was not rerun.
 
-The layouts of section 4, with the gate lines through field at 0.18 um, raised the input capacitance of c2_1 in the tt Liberty from 4.13 to 4.16 fF on A and from 4.42 to 4.46 fF on B. On commit 78b4366, `signoff sim signoff/ipc.toml handshake` gave delay ratios of 0.801 (tt) and 0.730 (ss), energy ratios of 1.066 and 1.076, and area times delay times energy of 1.440 and 1.325, so `c2_delay_ratio` still holds at both corners.
+At the starting sizes, the layouts of section 4, with the gate lines through field at 0.18 um, raised the input capacitance of c2_1 in the tt Liberty from 4.13 to 4.16 fF on A and from 4.42 to 4.46 fF on B. On commit 78b4366, `signoff sim signoff/ipc.toml handshake` gave delay ratios of 0.801 (tt) and 0.730 (ss), energy ratios of 1.066 and 1.076, and area times delay times energy of 1.440 and 1.325, so `c2_delay_ratio` held at both corners before tuning.
 
 ### 7.2 Keeper
 
-c2_1 starts in the held state Y = 0 with A = B = 0. Both inputs rise together through their drivers, and 5 ns later both fall. An overwrite counts when Y comes within 10% of the new rail inside 2 ns of the driver inputs' 50% point and stays within that band until the next edge, or until the end of the run after the last one. `c2_1_flips` is 1 only when both overwrites count. The table below gives the figures of the same run. The 30 mismatch samples are drawn by signoff with fixed seeds at tt and 1.8 V.
+c2_1 starts in the held state Y = 0 with A = B = 0. Both inputs rise together through their drivers, and 5 ns later both fall. An overwrite counts when Y comes within 10% of the new rail inside 2 ns of the driver inputs' 50% point and stays within that band until the next edge, or until the end of the run after the last one. `c2_1_flips` is 1 only when both overwrites count. The table below gives the figures of `signoff run signoff/ipc.toml` on commit 039c5e2, with the tuned c2_1. The 30 mismatch samples are drawn by signoff with fixed seeds at tt and 1.8 V.
 
 | Corner | Supply | c2_1_flips | Rising overwrite (ps) | Falling overwrite (ps) |
 |---|---|---|---|---|
-| tt | 1.44 V | 1 | 506.2 | 447.7 |
-| ss | 1.44 V | 1 | 608.8 | 532.2 |
-| tt, 30 samples | 1.80 V | 1 in every sample | 325.1 to 355.8, mean 337.4 | 270.8 to 318.7, mean 296.1 |
+| tt | 1.44 V | 1 | 492.4 | 514.0 |
+| ss | 1.44 V | 1 | 584.5 | 605.6 |
+| tt, 30 samples | 1.80 V | 1 in every sample | 316.5 to 342.1, mean 328.2 | 304.6 to 352.3, mean 328.0 |
 
-The slowest overwrite crosses 50% 0.61 ns after the inputs, at ss and 1.44 V. c2_1 has no ratioed keeper, since its hold devices sit in series with the inputs, so the overwrite takes the plain delay of the cell and its driver.
+The slowest overwrite, the falling one at ss and 1.44 V, crosses 50% 0.61 ns after the inputs. c2_1 has no ratioed keeper, since its hold devices sit in series with the inputs, so the overwrite takes the plain delay of the cell and its driver.
 
-On commit 78b4366, `signoff sim signoff/ipc.toml keeper` gave `c2_1_flips` of 1 at both corners at 1.44 V and in every sample, with rising and falling overwrites of 507.2 and 448.8 ps at tt and 610.1 and 533.5 ps at ss.
+At the starting sizes, on commit 78b4366, `signoff sim signoff/ipc.toml keeper` gave `c2_1_flips` of 1 at both corners at 1.44 V and in every sample, with rising and falling overwrites of 507.2 and 448.8 ps at tt and 610.1 and 533.5 ps at ss.
 
 ### 7.3 Mutex
 
@@ -270,7 +285,7 @@ The sweep then runs at 1e-12, 1e-13, 1e-14 and 1e-15 s from the balance on both 
 
 The handover runs put the largest load of the characterisation table (0.15565 pF) on the releasing grant and the tuning load on the other. One client requests, the other requests one phase later, and the first releases one phase after that. A phase is 25.35 ns, the 2 ns plus 150 kohm times the load that the characteriser waits for a mutex grant. Both clients release in turn. The power-up run holds both requests high and releases both latch nodes from 0 V by initial condition, the state in which the switch-level test grants both for one pass. ngspice runs with one thread, reltol 1e-6, abstol 1e-15 A, vntol 1e-9 V and a largest step of 2 ps (20 ps in the handover). The runs of each latch share one ngspice process in pipe mode, with `alterparam` and `reset` between runs, and the two latches and the handover and power-up runs go to a pool of up to three workers.
 
-The table below gives the figures of `signoff sim signoff/ipc.toml mutex` on commit 78b4366, which ran the bench at both corners on the layout that joins the g2b gates by a poly loop (section 4).
+The table below gives the figures of `signoff sim signoff/ipc.toml mutex` on commit 78b4366, which ran the bench at both corners at the starting sizes, on the layout that joins the g2b gates by a poly loop (section 4).
 
 | Figure | mutex_1, tt | nand pair, tt | mutex_1, ss | nand pair, ss |
 |---|---|---|---|---|
@@ -282,15 +297,27 @@ The table below gives the figures of `signoff sim signoff/ipc.toml mutex` on com
 | Largest difference between neighbouring decades | 2.18% | 1.82% | 1.47% | 2.45% |
 | Losing grant at most (share of the supply) | 0.91% | 42.8% | 0.89% | 39.3% |
 
-The time constant of mutex_1 is 0.834 times that of the nand pair at tt and 0.759 times at ss, so `mutex_tau_ratio` holds at both corners, and so do `mutex_fit_error` (0.78% and 0.23%), `mutex_exclusion` (no run with both grants high) and `mutex_glitch` (0.91% and 0.89%). Client 1 wins when it leads by more than the balance separation, which is now a little under zero, so on an exact tie the extracted cell grants client 1, as the Verilog model does. With both g2b contacts in one row, on commit 7be918e, the balance stood at 2.197 ps (tt) and 2.647 ps (ss), and an exact tie went to client 2. No handover run, from either client at either corner, had both grants above half the supply, and both stood together at no more than 32.5% (tt) and 34.4% (ss) of the supply. From both latch nodes low, one grant rose and both stood together at no more than 5.2% (tt) and 16.9% (ss) of the supply, so the one-pass overlap of the switch-level model does not appear in the extracted cell.
+`signoff run signoff/ipc.toml` on commit 039c5e2, with the tuned mutex_1, gave the figures below. The nand pair does not change with the sizing and gave the same figures in both runs.
 
-The plot below shows the resolution times of the same run. It is drawn by `doc/mutex_resolution.py` from the bench's printed figures.
+| Figure | mutex_1, tt | nand pair, tt | mutex_1, ss | nand pair, ss |
+|---|---|---|---|---|
+| Balance separation (ps) | -0.417 | -0.000005 | -0.821 | 0.000002 |
+| Runs of the balance search | 18 | 6 | 8 | 5 |
+| Time constant, fit (ps) | 59.00 | 71.37 | 111.93 | 153.53 |
+| Time constant, regeneration rate (ps) | 60.28 | 71.93 | 113.29 | 153.77 |
+| Fit error | -2.11% | -0.78% | -1.20% | -0.16% |
+| Largest difference between neighbouring decades | 2.35% | 1.82% | 1.60% | 2.45% |
+| Losing grant at most (share of the supply) | 0.88% | 42.8% | 0.86% | 39.3% |
+
+In the run on commit 039c5e2 the time constant of mutex_1 is 0.827 times that of the nand pair at tt and 0.729 times at ss, against 0.834 and 0.759 on commit 78b4366 at the starting sizes. `mutex_tau_ratio` therefore holds at both corners, and so do `mutex_fit_error` (2.11% and 1.20%), `mutex_exclusion` (no run with both grants high) and `mutex_glitch` (0.88% and 0.86%). Client 1 wins when it leads by more than the balance separation, which is a little under zero in both runs, so on an exact tie the extracted cell grants client 1, as the Verilog model does. With both g2b contacts in one row, on commit 7be918e at the starting sizes, the balance stood at 2.197 ps (tt) and 2.647 ps (ss), and an exact tie went to client 2. In the run on commit 039c5e2, no handover run, from either client at either corner, had both grants above half the supply, and both stood together at no more than 32.1% (tt) and 33.5% (ss) of the supply. From both latch nodes low, one grant rose and both stood together at no more than 5.0% (tt) and 15.6% (ss) of the supply, so the one-pass overlap of the switch-level model does not appear in the extracted cell.
+
+The plot below shows the resolution times of `signoff run signoff/ipc.toml` on commit 039c5e2, with the tuned mutex_1. It is drawn by `doc/mutex_resolution.py` from the bench's printed figures.
 
 ![Resolution time against offset from the balance separation](doc/mutex_resolution.png)
 
 The tolerances were to be chosen so that neighbouring decades of the nand pair agree within 2%. At ss its decade from 1e-12 to 1e-13 s is 2.45% shorter than the next. On the netlists of `make extract`, reltol from 1e-4 to 1e-7 and a largest step from 2 ps to 0.5 ps moved those decade slopes by under 0.01 ps, so the shortfall is the law bending near 1e-12 s, as the decade above it does more strongly, and it stays a listed miss (`miss:mutex_nand2_decades`).
 
-On commit 9eb7b7a, `taskset -c 0,1 signoff sim signoff/ipc.toml mutex` ran the bench at both corners in 26 s of wall time on 2 cores.
+On commit 9eb7b7a, at the starting sizes, `taskset -c 0,1 signoff sim signoff/ipc.toml mutex` ran the bench at both corners in 26 s of wall time on 2 cores. That time was not measured again for the tuned mutex_1.
 
 ### 7.4 Measurement tests
 
@@ -298,11 +325,71 @@ On commit 9eb7b7a, `taskset -c 0,1 signoff sim signoff/ipc.toml mutex` ran the b
 
 `tests/test_resolution.py` checks the estimator on synthetic latches and sweeps. A fit recovers a known time constant within 1%, and sweeps with a flat top decade, a floor, two offsets a side, slopes 10.1% apart and a smallest offset of 99 brackets are refused, each with its reason, while slopes 9.9% apart and a smallest offset of exactly 100 brackets pass. The search brackets balance points that are positive, negative, zero and 200 others drawn with a fixed seed, and fails past its budget or where the voltage never moves. The regeneration rate of an exponential comes back within 0.5%. Synthetic waveforms fix the winner, resolution time, glitch and overlap of one run of each latch, and a run without a settled winner, a run won on the wrong side of the balance, a garbled deck in an ngspice session and a missing waveform file each fail. `tests/test_mutex.py` checks the printed figures, the largest fit error and slope difference with unequal values in both orders, the handover timing against a hand calculation and the handover and power-up measures on synthetic waves.
 
-### 7.5 Cost of one evaluation
+## 8. Sizing
 
-A candidate sizing needs the handshake bench at tt and ss and the keeper bench at 1.44 V at tt and ss, four ngspice processes of one thread each. On commit 9976b96 they took 6 to 14 s each, and 14 s of wall time side by side on 8 cores, in each of two runs on the extracted netlists of that commit. The 30 mismatch samples add 30 keeper runs in sign-off.
+`make tune` sizes every cell with a handshake against its cost after extraction. The tuner (`ipctune/tune/`) draws each candidate sizing, extracts it as sign-off extracts the cell, measures its cost and the binding rows of the specification, and searches the width groups of section 5 for the cheapest sizing that meets those rows. The chosen widths are written into `cells/CELL.cdl`, and `make views` then rebuilds the LEF, Liberty and Verilog. The range corners of `make sizes` do not move with them.
 
-## 8. Block
+### 8.1 Cost
+
+The cost of a sizing is the product of three ratios to the starting sizing, all at tt, 1.80 V and 25 C: delay, energy per handshake and width in sites. The starting sizings are the rule-of-thumb ones (every nfet 0.42 um, every pfet 0.84 um), copied from `cells/` into `tune/start/` before the first tuning. A cost bench in `ipctune/benches/cost.py` drives every input through its own extracted sky130_fd_sc_hd__inv_1 from the fourth slew and puts the tuning load (8.75 fF) on every output, as the other benches do. Delay is the mean of the output edges' delays from 50% of the driver input, and energy the charge drawn from VPWR and from the drivers' supply over one handshake, times the supply. Width is read from the candidate's LEF.
+
+| Cell | Deck | Handshake | Delay is the mean of |
+|---|---|---|---|
+| inv_1 | `benches/cost_inv_1.sp` | A rises, then falls | Y falling and Y rising |
+| c2_1 | `benches/cost_c2_1.sp` | the c2_1 half of the handshake bench, both orders | Y rising and falling in each order |
+| mutex_1 | `benches/cost_mutex_1.sp` | R1 rises and falls with R2 low, then R2 with R1 low | G1 and G2, rising and falling |
+
+c2_1's cost deck is measured by the handshake bench's own functions. Every evaluation of c2_1 compares the two benches at tt, and fails when delay or energy differ by more than 0.1%. In `make tune` the largest difference was 0.0008%. `tests/test_cost.py` holds the delays of the inv_1 and mutex_1 decks to ln 2 R C and their energies to C V² on stand-ins of ideal switches, within 2%.
+
+The table below gives the cost bench's terms of the starting and chosen sizings, from the evaluations of `make tune` on commit 3c7a46d.
+
+| Cell | Start delay (ps) | Start energy (fJ) | Chosen delay (ps) | Chosen energy (fJ) | Sites |
+|---|---|---|---|---|---|
+| inv_1 | 152.04 | 46.604 | 144.69 | 48.001 | 3 |
+| c2_1 | 308.02 | 104.145 | 321.10 | 96.941 | 9 |
+| mutex_1 | 356.45 | 83.609 | 356.78 | 83.390 | 13 |
+
+### 8.2 Search
+
+The variables are the width groups of `tech/ipc12t.yaml` on a 0.01 um grid, within each group's range and the 1.275 um nfet-plus-pfet cap of c2_1 and mutex_1. A move changes every device of a group, and a CDL whose group does not hold one width is refused by the tuner and by the generator. Each evaluation writes the candidate CDL under `build/tune/runs/`, draws the cell under a name that gives its widths (c2_1_n042_p057_xn046_xp072), and extracts it with `signoff extract signoff/tune.toml`, with the parasitics of the cell's own entry in `signoff/ipc.toml`. It then runs the cost bench at tt and the benches of the cell's binding rows at tt and ss, with the limits read from the locked limits file. The mismatch samples are left to sign-off.
+
+| Cell | Binding rows | Benches |
+|---|---|---|
+| inv_1 | none | |
+| c2_1 | c2_delay_ratio, c2_energy_ratio, c2_1_keeper_flips at 1.44 V | handshake, keeper |
+| mutex_1 | mutex_tau_ratio, mutex_fit_error, mutex_exclusion, mutex_glitch | mutex |
+
+The pattern search starts from the starting sizing and tries a step down and up on each group, first 0.08 um, halving to 0.01 um. A move is clipped to the group's range and the cap. While the current point fails a binding row, the search moves to the neighbour with the smallest worst excess over its limit, the excess being the distance past the limit as a share of it. Once the point is feasible, it moves only to the cheapest feasible neighbour that is cheaper. When no move is left the step halves, and the search ends at 0.01 um. Ties go to the lower widths, so the order in which evaluations finish never changes a move. The budgets are 40 evaluations for inv_1, 100 for c2_1 and 50 for mutex_1, and a search that reaches its budget says that it did not converge. The tuner returns the cheapest feasible point no costlier than the start, and the start itself when there is none. Neighbours of one step go to a pool of workers, each in a run folder of its own, with one ngspice thread a run. The nand pair of the mutex bench does not change with the candidate, so its study is run once a session at each corner and shared.
+
+Results are cached in `build/tune/cache` under a hash of every input of an evaluation: the candidate CDL, every source file of the package, the decks, the technology file, `signoff/tune.toml`, `signoff/ipc.toml` and the locked limits, the extracted kit netlists and the kit's model library, and the versions of signoff, Magic and ngspice. A change to any of them runs every evaluation again, and a garbled entry stops the tuner with the cell named.
+
+### 8.3 Width sweep
+
+`ipctune/tune/sweep.py` shares only the evaluation with the search. For each group it evaluates the chosen point with that group moved over its whole range in 0.02 um steps and at both bounds, the other groups held. The top of each range is clipped to the cap given the held groups, and the clip is reported. The chosen cost may exceed the sweep's lowest feasible cost by a tenth of the gain from the start to that cost, and by 2% of the start. A cell that misses either is a listed miss.
+
+### 8.4 Results
+
+The table below gives the result of `make tune` on commit 3c7a46d, from `tune/report.md`, which the tuner writes with its margins, sweep clips and times.
+
+| Cell | Start (um) | Chosen (um) | Cost | Delay | Energy | Evaluations | Sweep lowest | Gap |
+|---|---|---|---|---|---|---|---|---|
+| inv_1 | n 0.42, p 0.84 | n 0.53, p 0.96 | 0.9802 | 0.9516 | 1.0300 | 27 of 40 | 0.9802 | 0 |
+| c2_1 | n 0.42, p 0.84, xn 0.42, xp 0.84 | n 0.42, p 0.57, xn 0.46, xp 0.72 | 0.9704 | 1.0425 | 0.9308 | 71 of 100 | 0.9704 | 0 |
+| mutex_1 | n 0.42, p 0.84 | n 0.44, p 0.81 | 0.9983 | 1.0009 | 0.9974 | 19 of 50 | 0.9983 | 0 |
+
+Every search converged, and every chosen point is the lowest feasible cost of its sweep. c2_1's start fails c2_energy_ratio (1.066 at tt, 1.076 at ss). The search walked its stack pfets from 0.84 um down in four 0.08 um steps, and the first sizing that passed at both corners was the 19th, at 0.52 um. The chosen c2_1 draws 0.9922 (tt) and 0.9997 (ss) of the energy of maj3_1 a handshake, with delay ratios of 0.835 and 0.759, so `c2_energy_ratio` is met with 0.03% to spare at ss. The ss ratio stood 0.51% to 1.02% above the tt one over the 120 sizings of c2_1 evaluated, and 18 sizings that passed at tt failed at ss. The chosen point sits on the edge of that row at ss. In the sweep, stack pfets of 0.58 um and more or an output pfet of 0.74 um and more fail it there, and every narrower one costs more. inv_1 gains 2% by trading 3% more energy for 5% less delay. mutex_1's cost moves little with its widths, and its sweep found nothing below 0.9983. In the tuner's runs its chosen point keeps `mutex_tau_ratio` at 0.827 (tt) and 0.733 (ss), and sign-off's own run gave 0.827 and 0.729 (section 7.3).
+
+The `tune` bench of `signoff/ipc.toml` evaluates the committed start and chosen sizings of every cell in one run at tt. Each start is drawn and extracted through `signoff/tune.toml`, and each chosen sizing is the cell that sign-off itself extracted, with sign-off's own kit driver for both. It prints `worse_cells` and `improved_cells` for the rows `tune_never_worse` and `tune_improved`, and `tuner_gap_pct`, the largest difference between its cost and the tuner's in `tune/chosen.csv`, which the row `tune_agrees_with_tuner` holds under 1%. On commit 039c5e2, `signoff run signoff/ipc.toml` gave `worse_cells` 0 and `improved_cells` 3, with costs of 0.9802 (inv_1), 0.9704 (c2_1) and 0.9983 (mutex_1), and `tuner_gap_pct` of 0.00005%. `taskset -c 0,1 signoff sim signoff/ipc.toml tune` took 30 s on 2 cores.
+
+### 8.5 Time
+
+`make tune` on commit 3c7a46d ran with 7 worker processes on 7 cores (`taskset -c 1-7`), the three cells at once. A c2_1 evaluation took 59.9 s on the mean over its 120 sizings, and a mutex_1 evaluation 125.5 s over its 40. c2_1's search took 1010 s and its sweep 462 s, and mutex_1's search 1799 s and its sweep 375 s, each while sharing the workers. inv_1's 59 sizings had been evaluated just before by `python -m ipctune.tune inv_1 --jobs 6` on cores 2 to 7 with the same inputs, at 13.3 s on the mean, with a search of 158 s and a sweep of 81 s, so `make tune` read them from the cache.
+
+### 8.6 Tests
+
+`tests/test_search.py` runs the search on synthetic landscapes. A start whose every neighbour is costlier is returned, a cheaper infeasible neighbour is rejected, two neighbours of unequal cost in both orders give the cheaper move, and equal costs go to the lower widths. A budget one evaluation short of convergence returns the best point so far and says that the search did not converge. An infeasible start with no feasible cheaper point returns the start, and a feasible region three 0.08 um steps from an infeasible start is reached. `tests/test_sweep.py` sweeps n at 0.42 and 0.43 um only from c2_1's start and names the cap, and puts a gap just inside and just past each tolerance. `tests/test_tune.py` misses the cache after one changed byte of `layout.py` or of c2_1's parasitics entry and hits it with the inputs unchanged. A garbled cache entry, a missing bench figure and a candidate that the generator refuses each fail with the cell named, and a cost bench that differs from the handshake bench by just over 0.1% fails.
+
+## 9. Block
 
 pipe4_arb2 is the library's first routed block, a four-stage micropipeline of c2_1 stages whose input stage mutex_1 shares between an input channel and a side channel. Its netlist, SDC, OpenROAD script and testbench are in `block/`, and its datasheet is `doc/block.rst`. `make block` places and routes it with OpenROAD on the ipc12t site, writes `build/block/pipe4_arb2.gds` with KLayout from the routed DEF and the cells' own GDS, and checks taps, antennas and the SDC's disabled arcs. Sign-off's routed check then runs DRC and LVS on that GDS.
 
@@ -324,17 +411,19 @@ OpenROAD's own totals agree with the figures read from the DEF: its detailed rou
 
 `tests/test_block.py` checks the DEF figures and the tap distance against a hand calculation on a small DEF in `tests/cases/block/`, and the disabled arcs on a block that OpenROAD routes during the test, with and without one arc of the SDC. `tests/test_block_sim.py` runs the gate-level test of the datasheet on 20 seeds, with four planted bugs that each fail every seed.
 
-## 9. Layout
+## 10. Layout
 
 | Path | Contents |
 |---|---|
 | `ipctune/` | package: technology loader, CDL reader, switch-level evaluator, frame checker, yield checker (`dfm.py`), templates, views, characteriser, Liberty reader and writer, Verilog writer |
 | `ipctune/cells/` | one generator a family |
-| `cells/` | hand-written CDL schematics |
+| `cells/` | hand-written CDL schematics, with the widths that `make tune` chose |
+| `ipctune/tune/` | the tuner: evaluation and cache, pattern search, width sweep and report |
+| `tune/` | the starting sizings (`tune/start/`), copied from `cells/` before the first tuning, and the generated `report.md` and `chosen.csv` |
 | `lef/`, `lib/`, `verilog/` | committed views, generated |
-| `benches/` | testbench decks that sign-off runs: `rails.sp` for tap and fill, and the handshake and keeper decks |
-| `ipctune/benches/` | the modules that complete, run and measure the handshake and keeper decks |
-| `signoff/` | sign-off configurations (`ipc.toml` for the library, `sizes.toml` for the range corners), locked limits and the pending list |
+| `benches/` | testbench decks: `rails.sp` for tap and fill, the handshake, keeper and mutex decks, and the cost decks of the tuner |
+| `ipctune/benches/` | the modules that complete, run and measure the decks, and the tune bench |
+| `signoff/` | sign-off configurations (`ipc.toml` for the library, `sizes.toml` for the range corners, `tune.toml` for the tuner's extractions), locked limits and the pending list |
 | `tests/` | unit tests, with own inputs in `tests/cases/` and the planted faults of sign-off in `tests/faults/` |
 | `block/` | pipe4_arb2: netlist, SDC, OpenROAD script and gate-level testbench |
 | `ipctune/block/` | the block flow, its GDS writer and its tap, disabled-arc and gate-level checks |
