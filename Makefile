@@ -15,6 +15,10 @@ TUNE_JOBS ?= 6
 # for the CI log, and keeps the command's exit status.
 timed = start=$$(date +%s); $(2); status=$$?; echo "==== $(1) took $$(( $$(date +%s) - start )) s"; exit $$status
 
+# Checks of the range corners, kept in a variable because a comma inside
+# $(call ...) would split the command
+SIZES_CHECKS := drc,lvs,lef
+
 .PHONY: all test venv cells extract lib block signoff sizes dfm views tune bench-char bench-block clean
 
 all: signoff
@@ -57,7 +61,7 @@ signoff: lib block
 sizes: venv
 	$(PY) -m ipctune sizes
 	$(PY) -m ipctune.frame build/sizes/gds/*.gds
-	$(call timed,signoff run sizes,signoff run signoff/sizes.toml --only drc,lvs,lef)
+	$(call timed,signoff run sizes,signoff run signoff/sizes.toml --only $(SIZES_CHECKS))
 
 # Yield rule table and double cuts on every cell and range corner, judged
 # against the dfm: rows of signoff/pending

@@ -41,3 +41,23 @@ def test_views_in_default_target_caught(tmp_path):
 def test_missing_makefile_fails(tmp_path):
     with pytest.raises(RuntimeError):
         view_writes(tmp_path, [])
+
+
+def recipe(target):
+    result = subprocess.run(["make", "-n", target], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return result.stdout
+
+
+def test_range_corners_run_drc_lvs_and_lef():
+    # A comma inside the timing wrapper once cut this list down to drc.
+    assert re.search(r"signoff run signoff/sizes\.toml --only drc,lvs,lef;", recipe("sizes"))
+
+
+def test_sign_off_runs_every_check():
+    assert re.search(r"signoff run signoff/ipc\.toml;", recipe("signoff"))
+
+
+def test_ci_never_runs_the_tuner():
+    assert "ipctune.tune" not in recipe("test")
+    assert "ipctune.tune --apply" in recipe("tune")
