@@ -497,4 +497,8 @@ each now.
      - medium
      - ``.ci/run`` prints the time of each step, and the Makefile the time of
        pytest, extraction, characterisation, the block and each sign-off run.
-     - CI_TIMES
+     - ``.ci/run`` on a fresh clone of commit 4414785 with
+       ``taskset -c 0,1`` printed every step: pytest 213 s, characterisation
+       520 s, the main sign-off 200 s (benches 138 s, faults 59 s), ``make
+       sizes`` 23 s and ``make dfm`` 12 s, 1020 s in all. The README gives
+       the table.

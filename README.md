@@ -16,6 +16,21 @@ The commands below are all a fresh clone needs, and CI runs `make test`, `make s
 
 Four targets are run by hand, never by `make`, `make test` or CI. `make tune` sizes inv_1, c2_1 and mutex_1 against their post-layout cost, writes `tune/report.md` and the chosen widths into `cells/` (section 8). `make views` copies the built LEF, site LEF, track file, Liberty and Verilog to their committed paths before a commit, and sign-off compares the committed views with the ones just built. `make bench-char` times the characterisation of inv_1, c2_1 and mutex_1 at each corner. `make bench-block` runs the block flow and prints the seconds of each step with the block's figures.
 
+`.ci/run` prints the wall time of each of its steps, and the Makefile prints that of pytest, extraction, characterisation, the block and each sign-off run. The table below gives the times of `.ci/run` on a fresh clone of commit 4414785, limited to 2 cores with `taskset -c 0,1` and with an empty HOME. The run took 1020 s in all.
+
+| Step | Time (s) |
+|---|---|
+| pytest (899 tests) | 213 |
+| extraction | 7 |
+| characterisation at tt and ss | 520 |
+| block | 5 |
+| `signoff run signoff/ipc.toml` | 200 |
+| `make test` in all | 985 |
+| `make sizes` (its sign-off 16 s) | 23 |
+| `make dfm` | 12 |
+
+Within the sign-off run, the specification's benches took 138 s and the planted faults 59 s. The tune bench alone took 30 s on the same 2 cores in `taskset -c 0,1 signoff sim signoff/ipc.toml tune` on commit 039c5e2.
+
 ## 2. Tools
 
 The project needs the tools below on `PATH`. CI checks for each and fails when one is missing.
