@@ -260,7 +260,8 @@ def check(cell_name: str, schematic, tech=None) -> None:
 # Range corners
 # -----------------------------------------------------------------------------
 
-def _group_kinds(sizing: Sizing, schematic) -> dict[str, str]:
+def group_kinds(sizing: Sizing, schematic) -> dict[str, str]:
+    """nfet or pfet for each width group; a group of both kinds is refused."""
     faults = _membership(sizing, schematic)
     if faults:
         raise SizeError(faults)
@@ -308,7 +309,7 @@ def corners(cell_name: str, schematic, tech=None) -> list[tuple[str, dict[str, f
     tech = _tech(tech)
     sizing = ranges(cell_name, tech)
     step = _setting(tech, "tuning", "width_step")
-    kinds = _group_kinds(sizing, schematic)
+    kinds = group_kinds(sizing, schematic)
 
     result, seen = [], set()
     bounds = [(group.low, group.high) for group in sizing.groups.values()]

@@ -8,6 +8,7 @@ import csv
 import io
 from pathlib import Path
 
+from ipctune import sizes
 from ipctune.tech import ROOT
 
 # Cells of the first release, and why the tuner leaves some alone
@@ -94,7 +95,7 @@ def render(results, commit: str, jobs: int, root: Path = ROOT) -> str:
               "|---|---|---|---|---|---|---|"]
     for tuned in results:
         swept = tuned.sweep
-        clips = "; ".join(text for line in swept.lines if (text := line.describe(_cap(tuned.cell))))
+        clips = "; ".join(text for line in swept.lines if (text := line.describe(sizes.ranges(tuned.cell).cap)))
         if swept.gap is None:
             lines.append(f"| {tuned.cell} | {len(swept.points)} | none | | | MISS ({swept.unjudged}) | "
                          f"{clips or 'nothing'} |")
@@ -139,11 +140,6 @@ def render(results, commit: str, jobs: int, root: Path = ROOT) -> str:
                      f"{tuned.sweep_seconds:.0f} s |")
     lines.append("")
     return "\n".join(lines)
-
-
-def _cap(cell: str):
-    from ipctune import sizes
-    return sizes.ranges(cell).cap
 
 
 def write(path: Path, results, commit: str, jobs: int, root: Path = ROOT) -> Path:

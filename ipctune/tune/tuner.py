@@ -19,8 +19,8 @@ from ipctune.cdl import CdlError, read_cdl
 from ipctune.tech import ROOT
 from ipctune.tune import report, search, sweep
 from ipctune.tune.evaluate import (BINDING, BUILD, START, Context, Evaluation, TuneError,
-                                   extract_kit, group_widths, measure, mutex_references,
-                                   versions)
+                                   device_widths, extract_kit, group_widths, measure,
+                                   mutex_references, versions)
 
 GRID = 0.01
 
@@ -31,19 +31,10 @@ GRID = 0.01
 
 def kinds_of(cell: str, root: Path = ROOT) -> dict[str, str]:
     """nfet or pfet for each width group, from the starting schematic."""
-    sizing = sizes.ranges(cell)
     try:
-        schematic = read_cdl(Path(root) / START / f"{cell}.cdl")
-    except (OSError, CdlError) as error:
+        return sizes.group_kinds(sizes.ranges(cell), read_cdl(Path(root) / START / f"{cell}.cdl"))
+    except (OSError, CdlError, sizes.SizeError) as error:
         raise TuneError(f"{cell}: {error}") from None
-    present = {device.name.lower(): device.kind for device in schematic.devices}
-    found = {}
-    for key, group in sizing.groups.items():
-        kinds = {present.get(device.lower()) for device in group.devices}
-        if len(kinds) != 1 or None in kinds:
-            raise TuneError(f"{cell}: group {key} is not one kind of device in the start")
-        found[key] = kinds.pop()
-    return found
 
 
 def space_of(cell: str, root: Path = ROOT) -> search.Space:
@@ -200,7 +191,6 @@ def commit(root: Path = ROOT) -> str:
 
 def apply(tuned: Tuned, root: Path = ROOT) -> Path:
     """Write the chosen group widths into the cell's own CDL."""
-    from ipctune.tune.evaluate import device_widths
     path = Path(root) / "cells" / f"{tuned.cell}.cdl"
     widths = device_widths(tuned.cell, dict(tuned.chosen.widths))
     try:
