@@ -5,7 +5,7 @@
 PYTHON  ?= python3.11
 VENV    := .venv
 PY      := $(VENV)/bin/python
-CELLS   := tap fill inv_1 c2_1 mutex_1
+CELLS   := tap fill inv_1 inv_4 buf_2 tie c2_1 c2_2 mutex_1
 KIT     := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__nand2_1
 CONFIG  := signoff/ipc.toml
 THREADS ?= 2
@@ -91,7 +91,7 @@ tune: venv
 	$(PY) -m ipctune.tune --apply --jobs $(TUNE_JOBS)
 
 bench-char: extract
-	$(PY) -m ipctune bench-char inv_1 c2_1 mutex_1
+	$(PY) -m ipctune bench-char inv_1 inv_4 buf_2 c2_1 c2_2 mutex_1
 
 bench-block: cells
 	$(PY) -m ipctune.block.flow --threads $(THREADS)

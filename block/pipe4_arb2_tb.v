@@ -82,10 +82,12 @@ module pipe4_arb2_tb;
     localparam real    DRAIN_NS     = 500.0;
     localparam integer DRAIN_TOKENS = 8;
     localparam real    STALL_NS     = 200.0;
+    localparam real    LAG_NS       = 20.0;
     localparam real    SETTLE_NS    = 2.0;
     localparam real    LIMIT_NS     = 100000.0;
 
-    // Random handshakes of a client, besides the lone one and the rounds
+    // Random handshakes of a client, besides the lone one and the rounds of
+    // both kinds
     localparam integer FEWEST = 4;
     localparam integer MOST   = 12;
 
@@ -93,12 +95,16 @@ module pipe4_arb2_tb;
     localparam integer ROUNDS = 3;
     localparam integer LEAD   = 2;
 
-    // Random streams
-    localparam integer POWER   = 1;
-    localparam integer FIRST   = 2;
-    localparam integer SECOND  = 3;
-    localparam integer OUTPUT  = 4;
-    localparam integer ARBITER = 5;
+    // Consumers of the output fork and the identification bits
+    localparam integer   CONSUMERS = 4;
+    localparam reg [1:0] ID        = 2'b01;
+
+    // Random streams, consumer k on CONSUMER + k
+    localparam integer POWER    = 1;
+    localparam integer FIRST    = 2;
+    localparam integer SECOND   = 3;
+    localparam integer ARBITER  = 4;
+    localparam integer CONSUMER = 5;
 
     // Checks, in the order printed
     localparam integer DEPOSIT   = 0;
@@ -107,23 +113,28 @@ module pipe4_arb2_tb;
     localparam integer EXCLUSION = 3;
     localparam integer IN_ACK    = 4;
     localparam integer ORDER     = 5;
-    localparam integer SERVED    = 6;
-    localparam integer PROGRESS  = 7;
-    localparam integer TIE       = 8;
-    localparam integer CHECKS    = 9;
+    localparam integer FORK      = 6;
+    localparam integer SERVED    = 7;
+    localparam integer PROGRESS  = 8;
+    localparam integer TIE       = 9;
+    localparam integer IDENTITY  = 10;
+    localparam integer CHECKS    = 11;
 
-    wire in_req, side_req;
-    reg  out_ack;
-    wire in_ack, side_ack, out_req;
+    wire                 in_req, side_req;
+    wire                 in_ack, side_ack;
+    wire [CONSUMERS-1:0] out_req;
+    reg  [CONSUMERS-1:0] out_ack;
+    wire [1:0]           id;
 
     pipe4_arb2 dut (.in_req (in_req), .in_ack (in_ack), .side_req (side_req),
-                    .side_ack (side_ack), .out_req (out_req), .out_ack (out_ack));
+                    .side_ack (side_ack), .out_req (out_req), .out_ack (out_ack), .id (id));
 
     pipe4_arb2_client #(.STALL_NS (STALL_NS)) first  (.req (in_req),   .ack (in_ack));
     pipe4_arb2_client #(.STALL_NS (STALL_NS)) second (.req (side_req), .ack (side_ack));
 
     integer seed, grant_ps, stage_ps;
     reg     [1:4] stages;
+    reg     [1:3] joins;
     integer mutex;
     integer first_count, second_count;
 
@@ -132,8 +143,10 @@ module pipe4_arb2_tb;
     integer index;
 
     reg     released, draining, checking, counting, reported;
+    reg     [CONSUMERS-1:0] lagging;
     integer drain_tokens, grants, tokens, side_grants;
-    integer output_draws, first_index, second_index, winners [0:ROUNDS-1];
+    integer handshakes [0:CONSUMERS-1];
+    integer first_index, second_index, winners [0:ROUNDS-1];
     integer lone_grant_ps, lone_stage_ps;
     real    last_change, released_at, drain_ns, lone_request, lone_grant;
     reg     ok;
@@ -194,7 +207,7 @@ module pipe4_arb2_tb;
 
             $write("deposit seed=%0d", seed);
             verdict(DEPOSIT);
-            $write(" stages=%b mutex=", stages);
+            $write(" stages=%b joins=%b mutex=", stages, joins);
             if (mutex == 1)
                 $write("g1\n");
             else if (mutex == 2)
@@ -216,6 +229,10 @@ module pipe4_arb2_tb;
             $write("order seed=%0d", seed);
             verdict(ORDER);
             $write(" grants=%0d tokens=%0d side=%0d\n", grants, tokens, side_grants);
+            $write("fork seed=%0d", seed);
+            verdict(FORK);
+            $write(" consumers=%0d,%0d,%0d,%0d\n", handshakes[0], handshakes[1],
+                   handshakes[2], handshakes[3]);
             $write("served seed=%0d", seed);
             verdict(SERVED);
             $write(" first=%0d/%0d second=%0d/%0d\n", first.done, first_count,
@@ -226,6 +243,9 @@ module pipe4_arb2_tb;
             $write("tie seed=%0d", seed);
             verdict(TIE);
             $write(" winners=%0d,%0d,%0d\n", winners[0], winners[1], winners[2]);
+            $write("id seed=%0d", seed);
+            verdict(IDENTITY);
+            $write(" value=%b\n", id);
             $write("end seed=%0d %s\n", seed, any ? "fail" : "pass");
         end
     endtask
@@ -234,8 +254,8 @@ module pipe4_arb2_tb;
     // Monitors
     // -------------------------------------------------------------------------
 
-    always @(dut.grant or side_ack or in_ack or dut.stage2.Y or dut.stage3.Y or out_req
-             or out_ack)
+    always @(dut.grant or side_ack or in_ack or dut.token2 or dut.token3 or dut.token4
+             or out_req or out_ack or dut.joined01 or dut.joined23 or dut.joined)
         last_change = $realtime;
 
     always @(dut.grant or side_ack)
@@ -246,7 +266,7 @@ module pipe4_arb2_tb;
         if (checking && side_ack === 1'b1)
             fail(IN_ACK);
 
-    always @(posedge out_ack)
+    always @(posedge out_ack[0])
         if (draining)
             drain_tokens = drain_tokens + 1;
 
@@ -259,28 +279,58 @@ module pipe4_arb2_tb;
             side_grants = side_grants + 1;
 
     // A token leaves ahead of its grant
-    always @(posedge out_req)
+    always @(posedge dut.token4)
         if (counting) begin
             tokens = tokens + 1;
             if (tokens > grants)
                 fail(ORDER);
         end
 
-    // Output channel, four-phase with random delays
-    initial begin
-        output_draws = 0;
-        wait (released);
-        forever begin
-            wait (out_req === 1'b1);
-            #(pick(OUTPUT, output_draws, 0, 3000) * 0.001);
-            out_ack = 1'b1;
-            output_draws = output_draws + 1;
-            wait (out_req === 1'b0);
-            #(pick(OUTPUT, output_draws, 0, 3000) * 0.001);
-            out_ack = 1'b0;
-            output_draws = output_draws + 1;
+    always @(id)
+        if (released)
+            fail(IDENTITY);
+
+    // Delay of a consumer's answer
+    function real answer_ns(input integer consumer, input integer draw);
+        if (lagging[consumer])
+            answer_ns = LAG_NS;
+        else
+            answer_ns = pick(CONSUMER + consumer, draw, 0, 3000) * 0.001;
+    endfunction
+
+    // Consumers of the output fork, four-phase with random delays. The
+    // deposit forces free3, which also feeds the fork, so the consumers start
+    // FORCE_NS after the release, once out_req follows the last stage again.
+    genvar consumer;
+    generate
+        for (consumer = 0; consumer < CONSUMERS; consumer = consumer + 1) begin : consumers
+            integer draws;
+
+            initial begin
+                draws = 0;
+                wait (released);
+                #(FORCE_NS);
+                forever begin
+                    wait (out_req[consumer] === 1'b1);
+                    #(answer_ns(consumer, draws));
+                    out_ack[consumer] = 1'b1;
+                    draws = draws + 1;
+                    wait (out_req[consumer] === 1'b0);
+                    #(answer_ns(consumer, draws));
+                    out_ack[consumer] = 1'b0;
+                    draws = draws + 1;
+                    if (counting)
+                        handshakes[consumer] = handshakes[consumer] + 1;
+                end
+            end
+
+            // A request may rise only while its acknowledge is low and fall
+            // only while it is high.
+            always @(out_req[consumer])
+                if (counting && out_req[consumer] !== ~out_ack[consumer])
+                    fail(FORK);
         end
-    end
+    endgenerate
 
     initial begin
         #(LIMIT_NS);
@@ -297,8 +347,10 @@ module pipe4_arb2_tb;
 
     function quiet(input dummy);
         quiet = dut.grant === 1'b0 && side_ack === 1'b0 && in_ack === 1'b0
-                && dut.stage2.Y === 1'b0 && dut.stage3.Y === 1'b0 && out_req === 1'b0
-                && out_ack === 1'b0 && $realtime - last_change >= QUIET_NS;
+                && dut.token2 === 1'b0 && dut.token3 === 1'b0 && dut.token4 === 1'b0
+                && out_req === 0 && out_ack === 0 && dut.joined01 === 1'b0
+                && dut.joined23 === 1'b0 && dut.joined === 1'b0
+                && $realtime - last_change >= QUIET_NS;
     endfunction
 
     // Waits up to DRAIN_NS for every net to stay low for QUIET_NS
@@ -312,25 +364,32 @@ module pipe4_arb2_tb;
         end
     endtask
 
-    // Forces follow held1 to held4, which are scalars because Icarus
+    // Forces follow held1 to held7, which are scalars because Icarus
     // evaluates a force from a bit select only once.
-    reg held1, held2, held3, held4;
+    reg held1, held2, held3, held4, held5, held6, held7;
 
-    task hold_stages(input [1:4] values);
+    // Stages, then joins
+    task hold_cells(input [1:7] values);
         begin
-            {held1, held2, held3, held4} = values;
-            force dut.stage1.A = held1;
-            force dut.stage1.B = held1;
-            force dut.stage2.A = held2;
-            force dut.stage2.B = held2;
-            force dut.stage3.A = held3;
-            force dut.stage3.B = held3;
-            force dut.stage4.A = held4;
-            force dut.stage4.B = held4;
+            {held1, held2, held3, held4, held5, held6, held7} = values;
+            force dut.stage1.A   = held1;
+            force dut.stage1.B   = held1;
+            force dut.stage2.A   = held2;
+            force dut.stage2.B   = held2;
+            force dut.stage3.A   = held3;
+            force dut.stage3.B   = held3;
+            force dut.stage4.A   = held4;
+            force dut.stage4.B   = held4;
+            force dut.join01.A   = held5;
+            force dut.join01.B   = held5;
+            force dut.join23.A   = held6;
+            force dut.join23.B   = held6;
+            force dut.join0123.A = held7;
+            force dut.join0123.B = held7;
         end
     endtask
 
-    task release_stages;
+    task release_cells;
         begin
             release dut.stage1.A;
             release dut.stage1.B;
@@ -340,41 +399,54 @@ module pipe4_arb2_tb;
             release dut.stage3.B;
             release dut.stage4.A;
             release dut.stage4.B;
+            release dut.join01.A;
+            release dut.join01.B;
+            release dut.join23.A;
+            release dut.join23.B;
+            release dut.join0123.A;
+            release dut.join0123.B;
         end
     endtask
 
-    // A c2_1 keeps its state in a UDP, which no statement can write. The input
-    // pins of every stage are forced low for FORCE_NS, then to the stage's
-    // state for FORCE_NS, and all are released in one step. Forcing a pin
-    // forces its whole net, so where a netlist joins two stage pins the
-    // clearing step still keeps X out. A stage holds while one of its pins is
-    // forced, so the release order does not matter. The mutex regs are written
-    // while the requests are still X, and the requests fall in the release
-    // step, so a deposited grant falls after its own path delay.
+    // A C-element keeps its state in a UDP, which no statement can write. The
+    // input pins of every stage and join are forced low for FORCE_NS, then to
+    // the cell's state for FORCE_NS, and all are released in one step.
+    // Forcing a pin forces its whole net, so where a netlist joins two pins
+    // the clearing step still keeps X out. A C-element holds while one of its
+    // pins is forced, so the release order does not matter. The mutex regs
+    // are written while the requests are still X, and the requests fall in
+    // the release step, so a deposited grant falls after its own path delay.
+    // The acknowledges of the consumers are nets forced through the leaf
+    // joins, so they are assigned again once released.
     task power_up;
         begin
             stages = pick(POWER, 0, 0, 15);
             mutex  = pick(POWER, 1, 0, 2);
+            joins  = pick(POWER, 2, 0, 7);
 
-            out_ack = 1'b0;
+            out_ack = 0;
             dut.arbiter.IQ1 = mutex == 1;
             dut.arbiter.IQ2 = mutex == 2;
-            hold_stages(4'b0000);
+            hold_cells(7'b0000000);
             #(FORCE_NS);
-            hold_stages(stages);
+            hold_cells({stages, joins});
             #(FORCE_NS);
 
             first.drop;
             second.drop;
-            release_stages;
+            release_cells;
+            out_ack     = 0;
             released    = 1'b1;
             released_at = $realtime;
 
             // Read back before the first cell delay
             #0.001;
             if ({dut.stage1.Y, dut.stage2.Y, dut.stage3.Y, dut.stage4.Y} !== stages
+                || {dut.join01.Y, dut.join23.Y, dut.join0123.Y} !== joins
                 || dut.grant !== (mutex == 1) || side_ack !== (mutex == 2))
                 fail(DEPOSIT);
+            if (id !== ID)
+                fail(IDENTITY);
         end
     endtask
 
@@ -432,7 +504,8 @@ module pipe4_arb2_tb;
 
     task traffic;
         fork
-            for (first_index = 0; first_index < first_count - 1 - ROUNDS && !first.stalled;
+            for (first_index = 0;
+                 first_index < first_count - 1 - ROUNDS - CONSUMERS && !first.stalled;
                  first_index = first_index + 1)
                 first.handshake(pick(FIRST, 2 * first_index, 0, 3000),
                                 pick(FIRST, 2 * first_index + 1, 0, 3000));
@@ -531,6 +604,20 @@ module pipe4_arb2_tb;
         end
     endtask
 
+    // Client 1 sends one token while the consumer answers LAG_NS late in both
+    // phases and the others answer at their random delays, so the last stage
+    // must wait for that consumer alone.
+    task lag(input integer consumer);
+        begin
+            lagging = 1 << consumer;
+            first.handshake(0, 0);
+            settle(ok);
+            lagging = 0;
+            if (!ok)
+                fail(FORK);
+        end
+    endtask
+
     // -------------------------------------------------------------------------
     // Run
     // -------------------------------------------------------------------------
@@ -541,10 +628,13 @@ module pipe4_arb2_tb;
             failed_at[index] = 0.0;
         end
         {released, draining, checking, counting, reported} = 5'b0;
+        lagging = 0;
         {drain_tokens, grants, tokens, side_grants} = {4{32'sd0}};
         {lone_grant_ps, lone_stage_ps} = {2{32'sd0}};
         for (index = 0; index < ROUNDS; index = index + 1)
             winners[index] = 0;
+        for (index = 0; index < CONSUMERS; index = index + 1)
+            handshakes[index] = 0;
         drain_ns    = 0.0;
         released_at = 0.0;
         last_change = 0.0;
@@ -555,7 +645,7 @@ module pipe4_arb2_tb;
             $display("pipe4_arb2_tb: +seed, +grant_ps and +stage_ps are all needed");
             $finish(0);
         end
-        first_count  = 1 + pick(FIRST, -1, FEWEST, MOST) + ROUNDS;
+        first_count  = 1 + pick(FIRST, -1, FEWEST, MOST) + ROUNDS + CONSUMERS;
         second_count = pick(SECOND, -1, FEWEST, MOST) + ROUNDS;
 
         power_up;
@@ -572,15 +662,25 @@ module pipe4_arb2_tb;
                 fail(TIE);
             else
                 arbitrate(index);
+        for (index = 0; index < CONSUMERS; index = index + 1)
+            if (first.stalled || second.stalled)
+                fail(FORK);
+            else
+                lag(index);
 
         settle(ok);
         if (!ok || first.stalled || second.stalled)
             fail(PROGRESS);
         if (tokens != grants || grants != first.done || side_grants != second.done)
             fail(ORDER);
+        for (index = 0; index < CONSUMERS; index = index + 1)
+            if (handshakes[index] != tokens)
+                fail(FORK);
         if (first.done != first_count || second.done != second_count
             || first.done == 0 || second.done == 0)
             fail(SERVED);
+        if (id !== ID)
+            fail(IDENTITY);
 
         report;
         $finish(0);

@@ -1,7 +1,7 @@
 # =============================================================================
 # pnr.tcl  OpenROAD place and route of pipe4_arb2
 # =============================================================================
-# Inputs come from the environment: BLOCK_OUT, TECH_LEF and THREADS.
+# Inputs come from the environment: BLOCK_OUT, TECH_LEF, CELL_LEFS and THREADS.
 
 set design   pipe4_arb2
 set out      $::env(BLOCK_OUT)
@@ -30,9 +30,8 @@ set_thread_count $threads
 
 step read {
     read_lef $::env(TECH_LEF)
-    read_lef lef/ipc12t_site.lef
-    foreach cell {tap fill inv_1 c2_1 mutex_1} {
-        read_lef lef/$cell.lef
+    foreach lef $::env(CELL_LEFS) {
+        read_lef $lef
     }
     read_verilog block/$design.v
     link_design $design
@@ -42,12 +41,12 @@ step read {
 # Floorplan
 # -----------------------------------------------------------------------------
 
-# Three rows of 46 sites. The core sits on whole sites and whole met1
+# Five rows of 48 sites. The core sits on whole sites and whole met1
 # tracks of the die, so every cell keeps its pins on the library's tracks.
 step floorplan {
     initialize_floorplan -site ipc12t \
-        -die_area  {0 0 30.36 20.40} \
-        -core_area {4.60 4.08 25.76 16.32}
+        -die_area  {0 0 31.28 28.56} \
+        -core_area {4.60 4.08 26.68 24.48}
     source tech/ipc12t.tracks
 }
 

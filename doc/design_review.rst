@@ -464,10 +464,14 @@ each now.
      - With every stage a c2r_1, the block no longer uses c2_1 or c2_2, and
        signoff's routed check requires every row cell.
      - high
-     - The block's output forks to two consumers, and C-elements without a
-       reset join their acknowledges.
-     - Not built yet: it comes with the drive cells and c2r_1
-       (``cell:c2_2``, ``cell:c2r_1``, ``block:power_up_token``).
+     - The block's output forks to four consumers, and a tree of
+       C-elements without a reset (two c2_1 and one c2_2) joins their
+       acknowledges into the acknowledge of the last stage.
+     - Built for the drive cells: ``tests/test_block_sim.py`` runs every
+       consumer as a four-phase client on 20 seeds, fails a planted join
+       that ignores one consumer on every seed, and checks the ``id`` bits
+       of the tie. The stages become c2r_1 with issue 23
+       (``cell:c2r_1``, ``block:power_up_token``).
    * - R23
      - With the pfets held at 0.84 um, the first sweep point n = 0.44 um
        breaks the 1.275 um cap, and the generator refuses it.

@@ -114,10 +114,12 @@ FRAME_TEMPLATE = UserDefinedTemplate(
     generate_func=_frame_generate)
 
 
-def _contact_stack(y0, y1):
+def _contact_stack(y0, y1, most=None):
     """Cut centres that fit in a diffusion span, centred, at the kit's pitch."""
     inner = (y1 - y0) - 2 * 40
     count = max(1, (inner + 170) // 340)
+    if most:
+        count = min(count, most)
     middle = (y0 + y1) // 2 // GRID * GRID
     first = middle - (count - 1) * 170
     return [first + 340 * index for index in range(count)]
@@ -128,7 +130,8 @@ def _strip_elements(params):
 
     params: kind ('n' or 'p'), first (index of the first contact boundary),
     nodes (one per boundary, None where the node takes no contact), widths
-    (one per gate site, None for a spacer site without a gate). The li1 over
+    (one per gate site, None for a spacer site without a gate) and, where
+    given, cuts (the most cuts in one diffusion contact). The li1 over
     each contact is a pin of the template named by its node, and the node's
     diffusion area goes in the instance's params.
     """
@@ -171,7 +174,7 @@ def _strip_elements(params):
         sides = [w for w in (widths[index - 1] if index > 0 else None,
                              widths[index] if index < len(widths) else None) if w]
         y0, y1 = span(nm(min(sides)))
-        centres = _contact_stack(y0, y1)
+        centres = _contact_stack(y0, y1, params.get("cuts"))
         for number, centre in enumerate(centres):
             add(f"licon{index}_{number}", "licon", x - HALF_CUT, centre - HALF_CUT, x + HALF_CUT, centre + HALF_CUT)
         low = centres[0] - HALF_CUT - 80
@@ -259,7 +262,7 @@ class Cell:
 
     # devices
 
-    def strip(self, kind, first, nodes, widths):
+    def strip(self, kind, first, nodes, widths, cuts=None):
         limit = TECH["derived"]["nfet_width_max" if kind == "n" else "pfet_width_max"]
         for index, width in enumerate(widths):
             if width and width > limit + 1e-9:
@@ -274,7 +277,10 @@ class Cell:
             if left and right and abs(left - right) > 1e-9:
                 raise GenerateError(f"{self.name}: {kind}fets in sites {first + index} and {first + index + 1} "
                                     f"share a diffusion node but are {left} and {right} um wide")
-        strip = self.place(STRIP_TEMPLATE, {"kind": kind, "first": first, "nodes": nodes, "widths": widths})
+        params = {"kind": kind, "first": first, "nodes": nodes, "widths": widths}
+        if cuts:
+            params["cuts"] = cuts
+        strip = self.place(STRIP_TEMPLATE, params)
         tallest = nm(max(width for width in widths if width))
         span = (NDIFF_BOTTOM, NDIFF_BOTTOM + tallest) if kind == "n" else (PDIFF_TOP - tallest, PDIFF_TOP)
         self.strips.append((kind, span))

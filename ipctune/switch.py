@@ -58,6 +58,22 @@ def _inverter(values: Mapping[str, int]) -> dict[str, int]:
     return {"Y": 1 - values["A"]}
 
 
+def _buffer(values: Mapping[str, int]) -> dict[str, int]:
+    return {"X": values["A"]}
+
+
+def _tie(values: Mapping[str, int]) -> dict[str, int]:
+    return {"HI": 1, "LO": 0}
+
+
+def _tie_defined(values: Mapping[str, int]) -> bool:
+    # With HI low and LO high both devices are off, so no channel decides the
+    # outputs. In silicon the leakage of both devices and of both drains pulls
+    # the pair back to HI = 1 and LO = 0, which the tie's supply-ramp bench
+    # measures from the power-up state instead.
+    return not (values["HI"] == 0 and values["LO"] == 1)
+
+
 def _c_element(values: Mapping[str, int]) -> dict[str, int]:
     a, b, y = values["A"], values["B"], values["Y"]
     return {"Y": a & b | y & (a | b)}
@@ -80,7 +96,11 @@ NO_LOGIC = Function((), (), None)
 
 FUNCTIONS: dict[str, Function] = {
     "inv_1": Function(("A",),     ("Y",), _inverter),
+    "inv_4": Function(("A",),     ("Y",), _inverter),
+    "buf_2": Function(("A",),     ("X",), _buffer),
+    "tie":   Function((),         ("HI", "LO"), _tie, defined=_tie_defined),
     "c2_1":  Function(("A", "B"), ("Y",), _c_element),
+    "c2_2":  Function(("A", "B"), ("Y",), _c_element),
     "mutex_1": Function(("R1", "R2"), ("G1", "G2"), _mutex, held=("g1b", "g2b"), defined=_mutex_defined),
     "tap":   NO_LOGIC,
     "fill":  NO_LOGIC,

@@ -2,6 +2,9 @@
 # test_block.py  placement figures, taps and disabled arcs of pipe4_arb2
 # =============================================================================
 
+import re
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as kdb
@@ -13,7 +16,7 @@ from ipctune.block.placement import Component, Placement, Row
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "block"
-LEFS  = {cell: ROOT / "lef" / f"{cell}.lef" for cell in flow.CELLS}
+LEFS  = {cell: ROOT / "lef" / f"{cell}.lef" for cell in ("tap", "fill", "inv_1", "c2_1")}
 SDC   = ROOT / "block" / "pipe4_arb2.sdc"
 LIB   = ROOT / "lib" / "ipc12t_tt_025C_1v80.lib"
 SITE  = 0.46
@@ -26,10 +29,28 @@ def sizes():
 
 
 @pytest.fixture(scope="module")
-def routed(tmp_path_factory):
+def views(tmp_path_factory):
+    """The LEF and GDS of make cells, or of every cell generated here when
+    build/ lacks one, as on a fresh clone."""
+    built = [*flow.lef_files(flow.VIEWS)[1:],
+             *(flow.VIEWS / "gds" / f"{cell}.gds" for cell in flow.CELLS)]
+    if all(path.is_file() for path in built):
+        return flow.VIEWS
+    folder = tmp_path_factory.mktemp("views")
+    for command in (["cells", *flow.CELLS], ["tech"]):
+        result = subprocess.run([sys.executable, "-m", "ipctune", *command, "--out", str(folder)],
+                                capture_output=True, text=True, cwd=ROOT)
+        if result.returncode != 0:
+            pytest.fail(f"ipctune {command[0]} exited with {result.returncode}\n"
+                        f"{result.stderr[-2000:]}")
+    return folder
+
+
+@pytest.fixture(scope="module")
+def routed(tmp_path_factory, views):
     """pipe4_arb2 placed and routed by OpenROAD in a folder of its own."""
     out = tmp_path_factory.mktemp("block")
-    steps = flow.place_and_route(out, threads=1)
+    steps = flow.place_and_route(out, threads=1, views=views)
     return out, steps
 
 
@@ -188,10 +209,55 @@ def test_edge_disabled_for_another_reason_fails():
         timing.check(edges, arcs)
 
 
+def test_wire_edge_of_a_constant_is_read():
+    text = (f"{timing.BEGIN}\nstage1 B Y when: !A constraint, loop\n"
+            f"ident/HI id[0] constant id[0]=1 HI=1\n{timing.END}\n")
+    assert timing.parse_edges(text) == {("stage1", "B", "Y"): {"constraint", "loop"},
+                                        ("ident/HI", "id[0]"): {"constant"}}
+
+
+def test_constant_wires_of_a_tie_pass():
+    arcs = {("stage1", "B", "Y")}
+    edges = {("stage1", "B", "Y"): {"constraint", "loop"}, ("ident/HI", "id[0]"): {"constant"},
+             ("ident/LO", "id[1]"): {"constant"}}
+    timing.check(edges, arcs, {"ident"})
+
+
+@pytest.mark.parametrize("edge, reasons", [
+    (("send0/X", "out_req[0]"), {"constant"}),
+    (("ident/HI", "id[0]"),     {"constant", "loop"}),
+    (("ident", "HI", "id"),     {"constant"}),
+])
+def test_other_constant_edges_fail(edge, reasons):
+    edges = {("stage1", "B", "Y"): {"constraint", "loop"}, edge: reasons}
+    message = f"{' '.join(edge)}: disabled ({', '.join(sorted(reasons))}) but not in the SDC"
+    with pytest.raises(BlockError, match=re.escape(message)):
+        timing.check(edges, {("stage1", "B", "Y")}, {"ident"})
+
+
+def test_cell_missing_from_the_liberty_fails(tmp_path):
+    netlist = tmp_path / "pipe4_arb2.v"
+    netlist.write_text("module pipe4_arb2 (a, y);\n  input a;\n  output y;\n"
+                       "  nocell u (.A (a), .Y (y));\nendmodule\n")
+    sdc = tmp_path / "empty.sdc"
+    sdc.write_text("# nothing\n")
+    with pytest.raises(BlockError, match=f"{LIB.name} has no cell nocell"):
+        timing.run_sta(netlist, sdc, LIB, tmp_path / "sta")
+
+
+def test_missing_tie_list_fails():
+    with pytest.raises(BlockError, match="the list of tie cells did not complete"):
+        timing.parse_ties(f"{timing.BEGIN}\n{timing.END}\n{timing.TIES_BEGIN}\nident\n")
+
+
 def test_routed_netlist_shows_exactly_the_sdc_arcs(routed, tmp_path):
     out, _ = routed
     arcs = timing.check_block(out / "pipe4_arb2_routed.v", SDC, LIB, tmp_path)
     assert len(arcs) == 3
+    text = (tmp_path / "disabled_edges.log").read_text()
+    assert timing.parse_ties(text) == {"ident"}
+    assert {edge for edge in timing.parse_edges(text) if len(edge) == 2} == \
+        {("ident/HI", "id[0]"), ("ident/LO", "id[1]")}
 
 
 def test_routed_netlist_with_one_arc_left_out_fails(routed, tmp_path):
@@ -211,31 +277,39 @@ def test_missing_liberty_fails(routed, tmp_path):
 # Flow
 # -----------------------------------------------------------------------------
 
-def test_routed_block_figures(routed, sizes):
+def test_routed_block_uses_every_row_cell(routed, views):
     out, steps = routed
     assert [name for name, _ in steps][-1] == "write"
-    figures = placement.figures(placement.read_def(out / "pipe4_arb2.def"), sizes)
-    assert figures["cells"]["c2_1"] == 4
-    assert figures["cells"]["inv_1"] == 4
-    assert figures["cells"]["mutex_1"] == 1
-    assert figures["cells"]["tap"] >= 3
-    placement.check_taps(placement.tap_distances(placement.read_def(out / "pipe4_arb2.def"), sizes))
+    sizes = placement.macro_sizes(flow.cell_lefs(views))
+    placed = placement.read_def(out / "pipe4_arb2.def")
+    cells = placement.figures(placed, sizes)["cells"]
+    assert set(cells) == set(flow.CELLS)
+    assert {cell: count for cell, count in cells.items() if cell not in ("tap", "fill")} == {
+        "c2_1": 6, "c2_2": 1, "inv_1": 4, "inv_4": 1, "buf_2": 4, "tie": 1, "mutex_1": 1}
+    assert cells["tap"] >= 5
+    placement.check_taps(placement.tap_distances(placed, sizes))
 
 
-def test_failed_openroad_step_is_named(tmp_path):
+def test_failed_openroad_step_is_named(views, tmp_path):
     script = patched_copy(flow.SCRIPT, CASES / "pnr_die_too_small.patch", tmp_path / "script")
     with pytest.raises(BlockError, match="step [a-z_]+ failed"):
-        flow.place_and_route(tmp_path / "out", threads=1, script=script)
+        flow.place_and_route(tmp_path / "out", threads=1, script=script, views=views)
 
 
-def test_stream_without_cell_gds_fails(routed, tmp_path):
+def test_missing_cell_lef_is_named(tmp_path):
+    site = re.escape(str(tmp_path / "lef" / "ipc12t_site.lef"))
+    with pytest.raises(BlockError, match=f"LEF is missing .*{site}"):
+        flow.place_and_route(tmp_path / "out", threads=1, views=tmp_path)
+
+
+def test_stream_without_cell_gds_fails(routed, views, tmp_path):
     out, _ = routed
     gds = [tmp_path / f"{cell}.gds" for cell in flow.CELLS]
     with pytest.raises(BlockError, match="cell GDS is missing"):
-        stream.stream(out / "pipe4_arb2.def", flow.lef_files(), gds, tmp_path / "block.gds")
+        stream.stream(out / "pipe4_arb2.def", flow.lef_files(views), gds, tmp_path / "block.gds")
 
 
-def test_stream_without_one_cell_fails(routed, tmp_path):
+def test_stream_without_one_cell_fails(routed, views, tmp_path):
     out, _ = routed
     gds = []
     for cell in flow.CELLS:
@@ -246,4 +320,4 @@ def test_stream_without_one_cell_fails(routed, tmp_path):
         gds.append(tmp_path / f"{cell}.gds")
         layout.write(str(gds[-1]))
     with pytest.raises(BlockError, match="no GDS for mutex_1"):
-        stream.stream(out / "pipe4_arb2.def", flow.lef_files(), gds, tmp_path / "block.gds")
+        stream.stream(out / "pipe4_arb2.def", flow.lef_files(views), gds, tmp_path / "block.gds")

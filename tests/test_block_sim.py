@@ -41,6 +41,7 @@ def test_every_seed_passes(runs):
 def test_seeds_cover_every_power_up_state(runs):
     deposits = [run.check("deposit").fields for run in runs]
     assert {fields["stages"] for fields in deposits} == {f"{state:04b}" for state in range(16)}
+    assert {fields["joins"] for fields in deposits} == {f"{state:03b}" for state in range(8)}
     assert {fields["mutex"] for fields in deposits} == {"none", "g1", "g2"}
 
 
@@ -49,6 +50,16 @@ def test_only_an_empty_pipeline_without_a_grant_sends_no_token(runs):
         deposit = run.check("deposit").fields
         empty = deposit["stages"] == "0000" and deposit["mutex"] != "g1"
         assert (run.tokens == 0) == empty, (run.seed, deposit, run.tokens)
+
+
+def test_every_consumer_takes_every_token(runs):
+    for run in runs:
+        tokens = run.check("order").fields["tokens"]
+        assert run.check("fork").fields["consumers"] == ",".join([tokens] * 4), run.seed
+
+
+def test_identification_reads_01(runs):
+    assert {run.check("id").fields["value"] for run in runs} == {"01"}
 
 
 def test_lone_handshake_shows_the_specify_delays(runs):
@@ -85,14 +96,23 @@ def test_mutex_that_gives_ties_to_client_2_passes(tmp_path):
 # -----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("run, case, check", [
-    (run_mutex,   "mutex_1_both_granted",    "exclusion"),
-    (run_netlist, "side_req_unconnected",    "served"),
-    (run_netlist, "stage2_ack_not_inverted", "progress"),
-    (run_netlist, "stage1_ungranted",        "in_ack"),
+    (run_mutex,   "mutex_1_both_granted",     "exclusion"),
+    (run_netlist, "side_req_unconnected",     "served"),
+    (run_netlist, "stage2_ack_not_inverted",  "progress"),
+    (run_netlist, "stage1_ungranted",         "in_ack"),
+    (run_netlist, "join23_ignores_consumer3", "fork"),
+    (run_netlist, "id_bits_swapped",          "id"),
+    (run_netlist, "id_bit_unconnected",       "id"),
 ])
 def test_planted_bug_fails_every_seed(tmp_path, run, case, check):
     results = run(case, tmp_path)
     assert [result.seed for result in results if check not in result.failed] == []
+
+
+@pytest.mark.parametrize("case, value", [("id_bits_swapped", "10"), ("id_bit_unconnected", "z1")])
+def test_wrong_identification_shows_in_the_id_line(tmp_path, case, value):
+    results = run_netlist(case, tmp_path)
+    assert {result.check("id").fields["value"] for result in results} == {value}
 
 
 def test_both_grants_show_in_the_tie_line(tmp_path):
@@ -135,8 +155,8 @@ def test_good_output_parses():
 
 @pytest.mark.parametrize("text, message", [
     ("",                                    r"after 0 lines, without the deposit line"),
-    ("\n".join(GOOD.splitlines()[:-1]),     r"after 9 lines, without the end line"),
-    (GOOD + "VCD info: dumpfile opened\n",  r"line 11: unexpected 'VCD info"),
+    ("\n".join(GOOD.splitlines()[:-1]),     r"after 11 lines, without the end line"),
+    (GOOD + "VCD info: dumpfile opened\n",  r"line 13: unexpected 'VCD info"),
 ])
 def test_short_or_long_output_raises_with_the_seed(text, message):
     with pytest.raises(SimulationError, match=f"^seed 1[,:] .*{message}"):
@@ -149,8 +169,10 @@ def test_short_or_long_output_raises_with_the_seed(text, message):
     ("in_ack seed=1",             "in_ack seed=2",      "line 5: the in_ack line is of seed 2"),
     ("exclusion seed=1 pass\n",   "",                   "line 4: expected the exclusion line"),
     (r" side=\d+",                "",                   "line 6: the order line has fields"),
+    (r"consumers=(\d+,){3}\d+",  "consumers=1,2,3",    "line 7: consumers=1,2,3 in the fork line"),
+    ("value=01",                  "value=1",            "line 11: value=1 in the id line"),
     ("progress seed=1 pass",      "progress seed=1 fail",
-                                                        "line 8: the progress line has fields"),
+                                                        "line 9: the progress line has fields"),
     ("progress seed=1 pass",      "progress seed=1 fail at=9.000",
                                                         "the end line says pass"),
 ])
@@ -172,6 +194,6 @@ def test_command_line_prints_a_line_a_seed(capsys):
 def test_command_line_fails_on_a_failing_seed(monkeypatch, capsys):
     monkeypatch.setattr(sim, "FLAGS", ())
     assert sim.main([]) == 1
-    out = capsys.readouterr().out
-    assert "fail in specify" in out
-    assert out.splitlines()[-1].startswith(f"FAIL: {len(sim.SEEDS)} of {len(sim.SEEDS)} seeds")
+    lines = capsys.readouterr().out.splitlines()
+    assert all(re.search(r"fail in .*\bspecify\b", line) for line in lines[:-1])
+    assert lines[-1].startswith(f"FAIL: {len(sim.SEEDS)} of {len(sim.SEEDS)} seeds")

@@ -17,6 +17,7 @@ CASES = Path(__file__).resolve().parent / "cases" / "cdl"
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 FIRST_CELLS = {"inv_1", "c2_1", "mutex_1", "tap", "fill"}
+DRIVE_CELLS = {"inv_4", "buf_2", "tie", "c2_2"}
 
 
 # -----------------------------------------------------------------------------
@@ -25,7 +26,7 @@ FIRST_CELLS = {"inv_1", "c2_1", "mutex_1", "tap", "fill"}
 
 def test_committed_cells_present():
     names = {path.stem for path in CELLS.glob("*.cdl")}
-    assert FIRST_CELLS <= names
+    assert FIRST_CELLS | DRIVE_CELLS <= names
 
 
 @pytest.mark.parametrize("path", sorted(CELLS.glob("*.cdl")), ids=lambda path: path.stem)
@@ -71,8 +72,9 @@ def test_stack_reversed_fails():
     assert any("A=1 B=0, previous Y=0" in line for line in failures)
 
 
-def test_c2_1_holds_both_states():
-    cell = read_cdl(CELLS / "c2_1.cdl")
+@pytest.mark.parametrize("name", ["c2_1", "c2_2"])
+def test_c_element_holds_both_states(name):
+    cell = read_cdl(CELLS / f"{name}.cdl")
     for stored in (0, 1):
         for inputs in ({"A": 1, "B": 0}, {"A": 0, "B": 1}):
             settled = settle(cell, inputs, {"Y": stored})
@@ -106,7 +108,55 @@ def test_cell_without_reference_is_an_error():
 
 
 def test_reference_table():
-    assert set(FUNCTIONS) == FIRST_CELLS
+    assert set(FUNCTIONS) == FIRST_CELLS | DRIVE_CELLS
+
+
+# -----------------------------------------------------------------------------
+# Drive cells and tie
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, output, inverts", [("inv_4", "Y", True), ("buf_2", "X", False)])
+def test_drive_cell_follows_input_from_every_state(name, output, inverts):
+    cell = read_cdl(CELLS / f"{name}.cdl")
+    for level, stored in product((0, 1), repeat=2):
+        settled = settle(cell, {"A": level}, {output: stored})
+        assert settled.values[output] == (1 - level if inverts else level)
+        assert output in settled.driven
+
+
+def test_inv_4_fingers_in_parallel():
+    cell = read_cdl(CELLS / "inv_4.cdl")
+    for kind, supply in (("nfet", "VGND"), ("pfet", "VPWR")):
+        fingers = [device for device in cell.devices if device.kind == kind]
+        assert len(fingers) == 4
+        assert {(device.gate, frozenset((device.drain, device.source))) for device in fingers} == \
+            {("A", frozenset(("Y", supply)))}
+
+
+def test_c2_2_output_has_two_fingers():
+    cell = read_cdl(CELLS / "c2_2.cdl")
+    output = [device for device in cell.devices if device.gate == "xb"]
+    assert sorted(device.kind for device in output) == ["nfet", "nfet", "pfet", "pfet"]
+
+
+def test_tie_recovers_from_every_driven_state():
+    cell = read_cdl(CELLS / "tie.cdl")
+    for high, low in ((0, 0), (1, 0), (1, 1)):
+        settled = settle(cell, {}, {"HI": high, "LO": low})
+        assert (settled.values["HI"], settled.values["LO"]) == (1, 0)
+        assert {"HI", "LO"} <= settled.driven
+
+
+def test_tie_both_wrong_is_not_driven_at_switch_level():
+    settled = settle(read_cdl(CELLS / "tie.cdl"), {}, {"HI": 0, "LO": 1})
+    assert (settled.values["HI"], settled.values["LO"]) == (0, 1)
+    assert not {"HI", "LO"} & settled.driven
+    assert not FUNCTIONS["tie"].holds({"HI": 0, "LO": 1})
+
+
+def test_tie_gated_by_its_own_output_fails():
+    failures = check_cell(read_cdl(CASES / "tie_hi_self_gated.cdl"))
+    assert failures
 
 
 def test_passes_end_at_fixed_point():

@@ -2,16 +2,19 @@
 # test_cost.py  cost bench against hand calculations and the handshake bench
 # =============================================================================
 
+import copy
 import math
 import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
+import yaml
 
 from ipctune.benches import cost, handshake
 from ipctune.benches.cost import Terms
-from ipctune.benches.deck import BenchError, Setup
+from ipctune.benches.deck import BenchError, Setup, cell_load
+from ipctune.tech import TECH_FILE, load_tech
 
 CASES     = Path(__file__).resolve().parent / "cases" / "bench" / "cost"
 HANDSHAKE = Path(__file__).resolve().parent / "cases" / "bench" / "handshake"
@@ -42,6 +45,21 @@ def inverter(tmp_path_factory):
 def arbiter(tmp_path_factory):
     return cost.run("mutex_1", standin("mutex_1"), tmp_path_factory.mktemp("mutex_1"),
                     fine("mutex_1"))
+
+
+@pytest.fixture(scope="module")
+def inverter_4(tmp_path_factory):
+    return cost.run("inv_4", standin("inv_4"), tmp_path_factory.mktemp("inv_4"), fine("inv_4"))
+
+
+@pytest.fixture(scope="module")
+def buffer(tmp_path_factory):
+    return cost.run("buf_2", standin("buf_2"), tmp_path_factory.mktemp("buf_2"), fine("buf_2"))
+
+
+@pytest.fixture(scope="module")
+def c_element(tmp_path_factory):
+    return cost.run("c2_2", standin("c2_2"), tmp_path_factory.mktemp("c2_2"), fine("c2_2"))
 
 
 # -----------------------------------------------------------------------------
@@ -76,6 +94,37 @@ for number, request in enumerate(MUTEX_R, 1):
 INV_ENERGY = VDD ** 2 * (INV_A + INV_Y + LOAD)
 MUTEX_ENERGY = VDD ** 2 * (sum(MUTEX_R) / 2 + MUTEX_G + LOAD)
 
+# Drive cells carry the tuning load times their drive.
+INV4_LOAD  = 4 * LOAD
+INV4_UP    = 10e3 / 4
+INV4_DOWN  = 5e3 / 4
+INV4_A     = 20e-15
+INV4_Y     = 5e-15
+INV4_EDGES = {"y_fall": LN2 * (DRIVER_UP * INV4_A + INV4_DOWN * (INV4_Y + INV4_LOAD)),
+              "y_rise": LN2 * (DRIVER_DOWN * INV4_A + INV4_UP * (INV4_Y + INV4_LOAD))}
+
+# Energy drawn from both supplies over one rise and fall of A: the driver
+# charges A once and the cell charges Y and its load once. The energy stored,
+# which is half of this, or the unit load would each miss by far more than 2%.
+INV4_ENERGY = VDD ** 2 * (INV4_A + INV4_Y + INV4_LOAD)
+
+# buf_2 switches xb first, then X.
+BUF_LOAD  = 2 * LOAD
+BUF_A     = 5e-15
+BUF_XB    = 2e-15
+BUF_X     = 2.5e-15
+BUF_EDGES = {"x_rise": LN2 * (DRIVER_UP * BUF_A + 5e3 * BUF_XB + 5e3 * (BUF_X + BUF_LOAD)),
+             "x_fall": LN2 * (DRIVER_DOWN * BUF_A + 10e3 * BUF_XB + 2.5e3 * (BUF_X + BUF_LOAD))}
+BUF_ENERGY = VDD ** 2 * (BUF_A + BUF_XB + BUF_X + BUF_LOAD)
+
+# c2_2's completing input through the driver, then two 2.5k switches in series
+C2_LOAD   = 2 * LOAD
+C2_INPUT  = 10e-15
+C2_Y      = 2e-15
+C2_RISE   = LN2 * (DRIVER_UP * C2_INPUT + 5e3 * (C2_Y + C2_LOAD))
+C2_FALL   = LN2 * (DRIVER_DOWN * C2_INPUT + 5e3 * (C2_Y + C2_LOAD))
+C2_ENERGY = VDD ** 2 * (2 * C2_INPUT + C2_Y + C2_LOAD)
+
 
 def test_inv_1_delays_are_ln2_rc(inverter):
     assert [name for name, _ in inverter.edges] == ["y_fall", "y_rise"]
@@ -97,6 +146,35 @@ def test_mutex_1_delays_are_ln2_rc(arbiter):
 
 def test_mutex_1_energy_is_cv2(arbiter):
     assert arbiter.energy == pytest.approx(MUTEX_ENERGY, rel=0.02)
+
+
+def test_inv_4_delays_are_ln2_rc_on_four_times_the_load(inverter_4):
+    assert [name for name, _ in inverter_4.edges] == ["y_fall", "y_rise"]
+    for name, delay in inverter_4.edges:
+        assert delay == pytest.approx(INV4_EDGES[name], rel=0.02)
+
+
+def test_inv_4_energy_is_cv2_of_its_load_and_the_driver(inverter_4):
+    assert inverter_4.energy == pytest.approx(INV4_ENERGY, rel=0.02)
+
+
+def test_buf_2_delays_are_ln2_rc_of_both_stages(buffer):
+    assert [name for name, _ in buffer.edges] == ["x_rise", "x_fall"]
+    for name, delay in buffer.edges:
+        assert delay == pytest.approx(BUF_EDGES[name], rel=0.02)
+
+
+def test_buf_2_energy_is_cv2(buffer):
+    assert buffer.energy == pytest.approx(BUF_ENERGY, rel=0.02)
+
+
+def test_c2_2_handshakes_are_ln2_rc_and_cv2(c_element):
+    edges = dict(c_element.edges)
+    assert list(edges) == ["y_rise_a_first", "y_fall_a_first", "y_rise_b_first", "y_fall_b_first"]
+    for order, _ in handshake.ORDERS:
+        assert edges[f"y_rise_{order}"] == pytest.approx(C2_RISE, rel=0.02)
+        assert edges[f"y_fall_{order}"] == pytest.approx(C2_FALL, rel=0.02)
+    assert c_element.energy == pytest.approx(C2_ENERGY, rel=0.02)
 
 
 def test_c2_1_agrees_with_the_handshake_bench(tmp_path):
@@ -134,6 +212,16 @@ def test_output_short_of_its_rail_fails(tmp_path):
         cost.run("inv_1", standin("inv_1", CASES / "inv_1_weak_pull_up.spice"), tmp_path)
 
 
+def test_buf_2_of_the_opposite_sense_fails_the_delay(tmp_path):
+    with pytest.raises(BenchError, match=r"^buf_2 delay, x rise: no rise"):
+        cost.run("buf_2", standin("buf_2", CASES / "buf_2_inverting.spice"), tmp_path)
+
+
+def test_c2_2_short_of_its_rail_fails(tmp_path):
+    with pytest.raises(BenchError, match=r"^c2_2 rail, a_first: level 1.35 at .* expected 1.8"):
+        cost.run("c2_2", standin("c2_2", CASES / "c2_2_weak_pull_up.spice"), tmp_path, fine("c2_2"))
+
+
 def test_shared_grant_fails_the_other_rail(tmp_path):
     with pytest.raises(BenchError, match=r"^mutex_1 rail, g2 in the g1 handshake: level"):
         cost.run("mutex_1", standin("mutex_1", CASES / "mutex_1_shared_grant.spice"), tmp_path)
@@ -148,6 +236,18 @@ def test_unknown_cell_fails(tmp_path):
         cost.run("maj3_1", standin("inv_1"), tmp_path)
     with pytest.raises(BenchError, match=r"^maj3_1 cost: no cost deck"):
         cost.parameters("maj3_1")
+
+
+def test_c2_2_run_without_its_netlist_fails(tmp_path):
+    with pytest.raises(BenchError, match=r"^c2_2 cost: no c2_2 netlist in the run stand-in"):
+        cost.run("c2_2", standin("c2_1", HANDSHAKE / "c2_1.spice"), tmp_path)
+
+
+def test_c2_2_netlist_of_c2_1_fails(tmp_path):
+    setup = Setup("stand-in", VDD, "", (("c2_2", HANDSHAKE / "c2_1.spice"),
+                                        (cost.DRIVER, CASES / "sky130_fd_sc_hd__inv_1.spice")))
+    with pytest.raises(BenchError, match=r"^c2_2 cost: no .subckt c2_2 "):
+        cost.run("c2_2", setup, tmp_path)
 
 
 def test_missing_netlist_names_the_cell(tmp_path):
@@ -234,7 +334,7 @@ def synthetic(cell, delay=100e-12, high=1.0, quiet=0.0, last=None):
     return time, waves, params
 
 
-@pytest.mark.parametrize("cell", ["inv_1", "mutex_1"])
+@pytest.mark.parametrize("cell", ["inv_1", "inv_4", "buf_2", "mutex_1"])
 def test_synthetic_delays_are_recovered(cell):
     time, waves, params = synthetic(cell, delay=100e-12)
     terms = cost.measure_cell(cell, time, waves, params, VDD)
@@ -243,21 +343,22 @@ def test_synthetic_delays_are_recovered(cell):
     assert terms.delay == pytest.approx(100e-12, abs=0.1e-12)
 
 
-@pytest.mark.parametrize("cell", ["inv_1", "mutex_1"])
+@pytest.mark.parametrize("cell", ["inv_1", "inv_4", "buf_2", "mutex_1"])
 def test_energy_spans_two_periods_of_each_handshake(cell):
     time, waves, params = synthetic(cell)
     terms = cost.measure_cell(cell, time, waves, params, VDD)
     assert terms.energy == pytest.approx(VDD * SUPPLY_A * 2 * cost.PERIOD, rel=1e-6)
 
 
+@pytest.mark.parametrize("cell, output", [("inv_1", "y"), ("inv_4", "y"), ("buf_2", "x")])
 @pytest.mark.parametrize("high, passes", [(0.981, True), (0.979, False)])
-def test_output_must_reach_its_rail(high, passes):
-    time, waves, params = synthetic("inv_1", high=high)
+def test_output_must_reach_its_rail(cell, output, high, passes):
+    time, waves, params = synthetic(cell, high=high)
     if passes:
-        cost.measure_cell("inv_1", time, waves, params, VDD)
+        cost.measure_cell(cell, time, waves, params, VDD)
     else:
-        with pytest.raises(BenchError, match=r"^inv_1 rail, y: level"):
-            cost.measure_cell("inv_1", time, waves, params, VDD)
+        with pytest.raises(BenchError, match=rf"^{cell} rail, {output}: level"):
+            cost.measure_cell(cell, time, waves, params, VDD)
 
 
 @pytest.mark.parametrize("quiet, passes", [(0.019, True), (0.021, False)])
@@ -320,3 +421,65 @@ def test_missing_macro_fails():
 def test_missing_lef_fails(tmp_path):
     with pytest.raises(BenchError, match=r"^inv_1 sites: "):
         cost.sites(tmp_path / "absent.lef", "inv_1")
+
+
+# -----------------------------------------------------------------------------
+# Load
+# -----------------------------------------------------------------------------
+
+def tech_with(change):
+    tech = copy.deepcopy(load_tech())
+    change(tech["tuning"])
+    return tech
+
+
+@pytest.mark.parametrize("cell, drive", [("inv_1", 1), ("inv_4", 4), ("buf_2", 2), ("c2_1", 1),
+                                         ("c2_2", 2), ("mutex_1", 1)])
+def test_load_is_the_tuning_load_times_the_drive(cell, drive):
+    assert cost.parameters(cell)["load"] == pytest.approx(drive * LOAD)
+
+
+def test_load_is_read_from_the_technology_file(tmp_path):
+    data = yaml.safe_load(TECH_FILE.read_text())
+    data["tuning"]["load_ff"] = 10.0
+    data["tuning"]["drive"]["inv_4"] = 3
+    path = tmp_path / "ipc12t.yaml"
+    path.write_text(yaml.safe_dump(data))
+    tech = load_tech(path)
+    assert cost.parameters("inv_4", tech)["load"] == pytest.approx(30e-15)
+    assert cost.parameters("buf_2", tech)["load"] == pytest.approx(20e-15)
+    assert cost.parameters("inv_1", tech)["load"] == pytest.approx(10e-15)
+
+
+def test_missing_drive_entry_fails():
+    tech = tech_with(lambda tuning: tuning["drive"].pop("c2_2"))
+    with pytest.raises(BenchError, match=r"^c2_2 load: no tuning.drive entry for c2_2"):
+        cost.parameters("c2_2", tech)
+    assert cost.parameters("c2_1", tech)["load"] == pytest.approx(LOAD)
+
+
+@pytest.mark.parametrize("cell", ["inv_4", "buf_2", "c2_2"])
+def test_missing_drive_table_fails_every_drive_cell(cell):
+    tech = tech_with(lambda tuning: tuning.pop("drive"))
+    with pytest.raises(BenchError, match=rf"^{cell} load: no tuning.drive entry for {cell}"):
+        cost.parameters(cell, tech)
+
+
+@pytest.mark.parametrize("drive", ["four", 0, -4, True, None, float("nan"), float("inf")])
+def test_garbled_drive_fails(drive):
+    tech = tech_with(lambda tuning: tuning["drive"].update(inv_4=drive))
+    with pytest.raises(BenchError, match=r"^inv_4 load: tuning.drive of inv_4 is .*, not a positive"):
+        cost.parameters("inv_4", tech)
+
+
+def test_drive_table_that_is_not_a_mapping_fails():
+    tech = tech_with(lambda tuning: tuning.update(drive=["inv_4", 4]))
+    with pytest.raises(BenchError, match=r"^inv_1 load: tuning.drive .* is not a mapping"):
+        cell_load("inv_1", tech)
+
+
+@pytest.mark.parametrize("value", [None, "heavy"])
+def test_missing_or_garbled_tuning_load_fails(value):
+    tech = tech_with(lambda tuning: tuning.update(load_ff=value))
+    with pytest.raises(BenchError, match=r"^inv_4 load: tuning.load_ff .* missing or not a number"):
+        cell_load("inv_4", tech)

@@ -12,7 +12,7 @@ import yaml
 
 from ipctune import dfm, layout
 from ipctune.cdl import read_cdl, widths
-from ipctune.cells import GENERATORS
+from ipctune.cells import GENERATORS, inv
 from ipctune.dfm import (DfmError, Report, check_gds, check_shapes, corner_cells, judge,
                          load_rules, read_rows)
 from ipctune.sizes import cells as sized_cells, corners
@@ -271,6 +271,26 @@ def test_real_cell_clean(name, rules, tmp_path, pending, capsys):
     assert check_gds(path).findings == []
     code, last, _ = run_main(capsys, path, "--pending", pending)
     assert (code, last) == (0, "DFM PASS")
+
+
+def test_real_cells_cover_library():
+    assert list(GENERATORS) == ["tap", "fill", "inv_1", "inv_4", "buf_2", "tie", "c2_1", "c2_2", "mutex_1"]
+
+
+# inv_4 caps its pfet contacts at two cuts to keep pin A's second met1 track.
+# A 1.00 um node has room for three, so two must pass, and the single cut left
+# once the upper cuts are removed from a copy of the shapes must be reported.
+def test_inv_4_two_cut_pfet_contacts(rules):
+    sizing = {device: 0.55 if device.startswith("MN") else 1.00 for device in inv.DEVICES_4}
+    rects = rects_of(generate("inv_4", sizing))
+    report = check_shapes("inv_4", rects, rules)
+    assert report.findings == [], report.summary()
+
+    upper = [rect for rect in rects if rect[0] == "licon" and 2.875 < (rect[2] + rect[4]) / 2 < 3.375]
+    assert len(upper) == 5
+    found = check_shapes("inv_4", [rect for rect in rects if rect not in upper], rules).findings
+    assert [(finding.rule, finding.x, finding.y) for finding in found] == [
+        ("licon_single", pytest.approx(x), pytest.approx(2.705)) for x in (0.46, 0.92, 1.38, 1.84, 2.30)]
 
 
 @pytest.mark.parametrize("base, name, sizing", [

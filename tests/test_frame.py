@@ -19,7 +19,9 @@ from ipctune.frame import FrameError, check_gds, check_shapes, read_gds
 REPO = Path(__file__).resolve().parents[1]
 CASES = sorted((REPO / "tests" / "cases" / "frame").glob("*.yaml"))
 CELLS = ("tap", "fill", "inv_1", "c2_1")
-GENERATED = CELLS + ("mutex_1",)
+GENERATED = CELLS + ("mutex_1", "inv_4", "buf_2", "tie", "c2_2")
+SITES = {"tap": 1, "fill": 1, "inv_1": 3, "inv_4": 6, "buf_2": 6, "tie": 3,
+         "c2_1": 9, "c2_2": 10, "mutex_1": 13}
 SITE = 0.46
 HEIGHT = 4.08
 
@@ -587,6 +589,29 @@ def test_generated_cell_clean(name, tech, generated):
     assert findings == [], "\n".join(map(str, findings))
 
 
+@pytest.mark.parametrize("name", GENERATED)
+def test_generated_sites(name, tech, generated):
+    rects, _ = read_gds(generated() / f"{name}.gds", tech=tech)
+    outline = [rect[1:] for rect in rects if rect[0] == "boundary"]
+    assert outline == [pytest.approx((0, 0, SITES[name] * SITE, HEIGHT))]
+
+
+def test_inv_4_cut_cap_keeps_pin_access(tmp_path, tech, monkeypatch):
+    from ipctune import layout
+    from ipctune.cells import inv
+    sizing = {device: 0.55 if device.startswith("MN") else 1.00 for device in inv.DEVICES_4}
+    path = layout.write_gds(inv.inv_4(sizing), tmp_path / "inv_4.gds")
+    assert check_gds(path, tech) == []
+
+    # Deliberate test bug, in memory only: without the cap the 1.00 um pfet
+    # contacts take three cuts, which lowers the middle VPWR contact and
+    # shortens pin A below it.
+    monkeypatch.setattr(inv, "PFET_CUTS", None)
+    path = layout.write_gds(inv.inv_4(sizing), tmp_path / "bug" / "inv_4.gds")
+    assert [(finding.rule, finding.detail) for finding in check_gds(path, tech)] == [
+        ("pin_access", "net A reaches 1 free met1 track (y = 1.870 um), needs 2")]
+
+
 @pytest.mark.parametrize("path", CASES, ids=lambda p: p.stem)
 def test_case_generated(path, tech, generated):
     case = load_case(path)
@@ -612,6 +637,14 @@ def corner_names():
     from ipctune.cdl import read_cdl
     from ipctune.sizes import cells, names
     return [name for cell in cells() for name in names(cell, read_cdl(REPO / "cells" / f"{cell}.cdl"))]
+
+
+def test_corner_names_cover_sized_cells():
+    counts = {}
+    for name in corner_names():
+        base = "_".join(name.split("_")[:2])
+        counts[base] = counts.get(base, 0) + 1
+    assert counts == {"inv_1": 4, "inv_4": 4, "buf_2": 16, "c2_1": 16, "c2_2": 16, "mutex_1": 4}
 
 
 @pytest.fixture(scope="module")

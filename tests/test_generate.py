@@ -10,6 +10,8 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from ipctune.tech import load_tech
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
@@ -27,11 +29,12 @@ def generate_case(tmp_path, cell, case):
     return generate(cell, cdl_folder, tmp_path / "build")
 
 
-def test_committed_cells_generate(tmp_path):
-    result = generate("c2_1", ROOT / "cells", tmp_path)
+@pytest.mark.parametrize("cell", ["c2_1", "inv_4", "buf_2", "tie", "c2_2"])
+def test_committed_cells_generate(tmp_path, cell):
+    result = generate(cell, ROOT / "cells", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert (tmp_path / "gds" / "c2_1.gds").is_file()
-    assert (tmp_path / "lef" / "c2_1.lef").read_text().startswith("# c2_1.lef written by ipctune.views")
+    assert (tmp_path / "gds" / f"{cell}.gds").is_file()
+    assert (tmp_path / "lef" / f"{cell}.lef").read_text().startswith(f"# {cell}.lef written by ipctune.views")
 
 
 @pytest.mark.parametrize("cell, case", [
@@ -45,8 +48,13 @@ def test_committed_cells_generate(tmp_path):
     ("mutex_1", "generate/mutex_1_wide_pfets.cdl"),
     ("mutex_1", "generate/mutex_1_unequal_strips.cdl"),
     ("inv_1", None),
+    ("inv_4", "generate/inv_4_wide_pfets.cdl"),
+    ("inv_4", "generate/inv_4_unequal_fingers.cdl"),
+    ("buf_2", "generate/buf_2_wide_input.cdl"),
+    ("tie", "generate/tie_wide_nfet.cdl"),
 ], ids=["width under bound", "unknown model", "garbled width", "garbled card", "unknown device",
-        "over the template", "unequal neighbours", "mutex rows", "mutex strips", "missing CDL"])
+        "over the template", "unequal neighbours", "mutex rows", "mutex strips", "missing CDL",
+        "inv_4 wide pfets", "inv_4 unequal fingers", "buf_2 wide input", "tie gate pads"])
 def test_bad_input_writes_nothing(tmp_path, cell, case):
     result = generate_case(tmp_path, cell, case)
     assert result.returncode == 1
@@ -74,6 +82,50 @@ def test_mutex_refusal_names_the_bound(tmp_path, case, message):
     assert message in result.stderr
 
 
+@pytest.mark.parametrize("cell, case, message", [
+    ("inv_4", "generate/inv_4_wide_pfets.cdl", "MP1 is 1.01 um, over the p range 0.42 to 1.00 um"),
+    ("inv_4", "generate/inv_4_unequal_fingers.cdl",
+     "MN1 is 0.42 um and MN3 0.425 um, but group n keeps one width"),
+    ("buf_2", "generate/buf_2_wide_input.cdl", "MN_A is 0.56 um, over the an range 0.42 to 0.55 um"),
+    ("tie", "generate/tie_wide_nfet.cdl",
+     "the strips leave 0.575 um between the gate contacts, which need 0.580 um"),
+], ids=["inv_4 wide pfets", "inv_4 unequal fingers", "buf_2 wide input", "tie gate pads"])
+def test_refusal_names_the_bound(tmp_path, cell, case, message):
+    result = generate_case(tmp_path, cell, case)
+    assert result.returncode == 1
+    assert message in result.stderr
+
+
+@pytest.mark.parametrize("cell, case", [
+    ("inv_4", "generate/inv_4_widest.cdl"),
+    ("buf_2", "generate/buf_2_widest_input.cdl"),
+    ("tie", "generate/tie_widest_nfet.cdl"),
+], ids=["inv_4 widest", "buf_2 widest input", "tie widest nfet"])
+def test_sizing_at_bound_draws(tmp_path, cell, case):
+    result = generate_case(tmp_path, cell, case)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "build" / "gds" / f"{cell}.gds").is_file()
+
+
+def channel_heights(path):
+    layers = load_tech()["layers"]
+    top = gdstk.read_gds(str(path)).top_level()[0]
+    poly = [p for p in top.polygons if [p.layer, p.datatype] == list(layers["poly"])]
+    diff = [p for p in top.polygons if [p.layer, p.datatype] == list(layers["diff"])]
+    heights = {}
+    for channel in gdstk.boolean(poly, diff, "and"):
+        (x0, y0), (x1, y1) = channel.bounding_box()
+        heights.setdefault(round((x0 + x1) / 2, 3), set()).add(round(y1 - y0, 3))
+    return heights
+
+
+def test_buf_2_input_narrower_than_output(tmp_path):
+    result = generate_case(tmp_path, "buf_2", "generate/buf_2_narrow_input.cdl")
+    assert result.returncode == 0, result.stderr
+    heights = channel_heights(tmp_path / "build" / "gds" / "buf_2.gds")
+    assert heights == {0.69: {0.42}, 1.61: {0.55, 1.0}, 2.07: {0.55, 1.0}}
+
+
 def test_width_follows_cdl(tmp_path):
     result = generate_case(tmp_path, "c2_1", "generate/c2_1_narrow_inverter.cdl")
     assert result.returncode == 0, result.stderr
@@ -93,6 +145,7 @@ def test_width_follows_cdl(tmp_path):
 
 
 # The generators keep their own limits behind the technology file's ranges.
+# The tie has no range, so the room for its two gate pads is its only limit.
 @pytest.mark.parametrize("cell, width, message", [
     ("inv_1", {"MN": 0.83, "MP": 0.84}, None),
     ("inv_1", {"MN": 0.835, "MP": 0.84}, "over the template's 0.83 um"),
@@ -100,6 +153,19 @@ def test_width_follows_cdl(tmp_path):
     ("mutex_1", {"n": 0.42, "p": 0.86}, "which need 0.800 um"),
     ("c2_1", {"n": 0.42, "p": 0.855}, None),
     ("c2_1", {"n": 0.42, "p": 0.86}, "which need 0.800 um"),
+    ("inv_4", {"n": 0.55, "p": 1.145}, None),
+    ("inv_4", {"n": 0.55, "p": 1.15}, "no row for the gate contact"),
+    ("inv_4", {"n": 0.42, "p": 0.84, "MN2": 0.425}, "share a diffusion node"),
+    ("inv_4", {"n": 0.42, "p": 0.84, "MP4": 0.835}, "share a diffusion node"),
+    ("tie", {"MP_HI": 0.84, "MN_LO": 0.595}, None),
+    ("tie", {"MP_HI": 0.84, "MN_LO": 0.60}, "leave 0.575 um between the gate contacts, which need 0.580 um"),
+    ("tie", {"MP_HI": 1.075, "MN_LO": 0.42}, None),
+    ("tie", {"MP_HI": 1.08, "MN_LO": 0.42}, "leave 0.575 um between the gate contacts, which need 0.580 um"),
+    ("c2_2", {"n": 0.42, "p": 0.855}, None),
+    ("c2_2", {"n": 0.42, "p": 0.86}, "which need 0.800 um"),
+    ("c2_2", {"n": 0.425, "p": 0.84}, None),
+    ("c2_2", {"n": 0.42, "p": 0.84, "MN_X2": 0.425}, "share a diffusion node"),
+    ("c2_2", {"n": 0.42, "p": 0.84, "MN_X1": 0.425}, "share a diffusion node"),
 ])
 def test_generator_limits(cell, width, message):
     from ipctune.cells import GENERATORS
@@ -154,7 +220,7 @@ def test_mutex_pins_by_hand(tmp_path):
 # Gate lines
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["inv_1", "c2_1", "mutex_1"])
+@pytest.mark.parametrize("name", ["inv_1", "c2_1", "mutex_1", "inv_4", "buf_2", "tie", "c2_2"])
 def test_gate_length_over_diffusion(name):
     from ipctune.cdl import widths
     from ipctune.cells import GENERATORS
@@ -180,3 +246,33 @@ def test_line_between_pads_refused(monkeypatch):
                                               "ct 5M2", "ct 9M2", "po 5N 5P", "po 9N 9P"))
     with pytest.raises(GenerateError, match="x = 1.61 um has gate pads on both sides"):
         mutex.mutex_1(widths(ROOT / "cells" / "mutex_1.cdl"))
+
+
+# ----------------------------------------------------------------------------
+# Diffusion contact cuts
+# ----------------------------------------------------------------------------
+
+def contact_cuts(cell, kind):
+    (low, high), = [span for strip_kind, span in cell.strips if strip_kind == kind]
+    counts = {}
+    for layer, x0, y0, x1, y1 in cell.shapes():
+        if layer == "licon" and low <= y0 and y1 <= high:
+            x = (x0 + x1) // 2
+            counts[x] = counts.get(x, 0) + 1
+    return counts
+
+
+@pytest.mark.parametrize("cuts, count", [(None, 3), (3, 3), (2, 2), (1, 1)])
+def test_contact_cuts_capped(cuts, count):
+    from ipctune.layout import Cell, boundary
+    cell = Cell("probe", 3)
+    cell.strip("p", 1, ["VPWR", "Y"], [1.00], cuts=cuts)
+    assert contact_cuts(cell, "p") == {boundary(1): count, boundary(2): count}
+
+
+def test_inv_4_pfet_contacts_keep_two_cuts():
+    from ipctune.cells import inv
+    from ipctune.layout import boundary
+    cell = inv.inv_4({device: 0.55 if device.startswith("MN") else 1.00 for device in inv.DEVICES_4})
+    assert contact_cuts(cell, "p") == {boundary(k): 2 for k in range(1, 6)}
+    assert contact_cuts(cell, "n") == {boundary(k): 1 for k in range(1, 6)}

@@ -230,3 +230,22 @@ def test_mean_over_orders_takes_both(orders):
     assert found["c2_delay_a_first_ps"] == pytest.approx(first.delay * 1e12)
     assert found["c2_delay_b_first_ps"] == pytest.approx(second.delay * 1e12)
     assert found["c2_energy_ratio_a_first"] == pytest.approx(first.energy / KIT.energy)
+
+
+# -----------------------------------------------------------------------------
+# c2_2 beside maj3_2
+# -----------------------------------------------------------------------------
+
+def test_c2_2_names_leave_the_c2_1_rows_alone():
+    c2_1 = handshake.figures([FAST, SLOW], [KIT, KIT], AREAS)
+    c2_2 = handshake.figures([FAST, SLOW], [KIT, KIT], AREAS, handshake.C2_2.names)
+    assert {"c2_delay_ratio", "c2_energy_ratio", "c2_ade_ratio"} <= set(c2_1)
+    assert not set(c2_1) & set(c2_2)
+    assert c2_2["c2_2_delay_ratio"] == c2_1["c2_delay_ratio"]
+    assert c2_2["maj3_2_energy_fj"] == c2_1["maj_energy_fj"]
+
+
+def test_pair_without_its_netlist_is_named(tmp_path):
+    with pytest.raises(BenchError, match=r"^c2_2 and sky130_fd_sc_hd__maj3_2 handshake: "
+                                         r"no c2_2 netlist in the run stand-in"):
+        handshake.run(standin(), tmp_path, AREAS, pair=handshake.C2_2)

@@ -1,17 +1,25 @@
 # =============================================================================
-# test_liberty.py  Liberty reader: the kit's Liberty, hand cases, garbled files
+# test_liberty.py  Liberty reader and the new cells as written
 # =============================================================================
 
 import os
+import shutil
+import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
+from ipctune import arcs as arclib
+from ipctune import characterise as ch
+from ipctune import library
 from ipctune.liberty import Group, LibertyError, parse_liberty, read_liberty, table
+from ipctune.switch import FUNCTIONS
 
 CASES = Path(__file__).resolve().parent / "cases" / "liberty"
 KIT_LIB = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "lib"
 CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
+TT = ch.Corner("tt", "tt", 1.8, 25.0)
 
 
 def kit_liberty(corner: str) -> Path:
@@ -198,3 +206,139 @@ def test_garbled_text(text, message):
     with pytest.raises(LibertyError, match=message) as caught:
         parse_liberty(text, "inline.lib")
     assert str(caught.value).startswith("inline.lib:")
+
+
+# -----------------------------------------------------------------------------
+# Written by the characteriser: drive cells and the tie
+# -----------------------------------------------------------------------------
+
+NEW_CELLS = ["inv_4", "buf_2", "tie", "c2_2"]
+AREAS = {"inv_4": 8.4456, "buf_2": 7.0080, "tie": 5.6304, "c2_2": 18.7680}
+
+
+def synthetic(name):
+    """A model of the cell whose arcs carry distinct tables and 2 fF pins."""
+    function = FUNCTIONS[name]
+    model = ch.CellModel(name, function)
+    base = np.add.outer(np.arange(7) * 0.01, np.arange(7) * 0.1) + 0.05
+    for index, arc in enumerate(arclib.find_arcs(function)):
+        model.arcs.append(ch.ArcTables(arc, base + index, base + 0.5 * index,
+                                       np.full((7, 7), 0.001), 0.002))
+    model.leakage = {node: 0.1 * (index + 1)
+                     for index, node in enumerate(arclib.reachable(function))}
+    return model
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    path = tmp_path_factory.mktemp("lib") / "ipc12t_tt_025C_1v80.lib"
+    models = {name: synthetic(name) for name in NEW_CELLS}
+    return library.write(path, TT, ch.grid(), models, AREAS, [])
+
+
+def opensta(path, *cells):
+    """OpenSTA's exit code and output after reading the file."""
+    sta = shutil.which("sta")
+    assert sta, "sta is not on PATH"
+    script = f"read_liberty {path}\n" + "".join(f"report_lib_cell {cell}\n" for cell in cells)
+    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit"], input=script,
+                            capture_output=True, text=True, timeout=120)
+    return result.returncode, result.stdout + result.stderr
+
+
+def garbled(path, tmp_path, old, new):
+    text = path.read_text()
+    assert old in text
+    copy = tmp_path / path.name
+    copy.write_text(f"/* deliberate test bug: {old} written as {new} */\n"
+                    + text.replace(old, new))
+    return copy
+
+
+def test_tie_holds_two_constants_and_nothing_else(written):
+    cell = read_liberty(written).find("cell", "tie")
+    pins = {pin.names[0]: pin for pin in cell.find_all("pin")}
+    assert sorted(pins) == ["HI", "LO"]
+    assert {name: (pin.attributes["direction"], pin.attributes["function"])
+            for name, pin in pins.items()} == {"HI": ("output", "1"), "LO": ("output", "0")}
+    assert all(pin.groups == [] for pin in pins.values())
+    assert cell.find("statetable") is None
+
+
+def test_tie_has_one_leakage_state(written):
+    cell = read_liberty(written).find("cell", "tie")
+    states = cell.find_all("leakage_power")
+    assert [group.attributes["when"] for group in states] == ["HI&!LO"]
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(0.1)
+
+
+def test_buffer_output_is_x(written):
+    cell = read_liberty(written).find("cell", "buf_2")
+    assert [pin.names[0] for pin in cell.find_all("pin")] == ["A", "X"]
+    output = cell.find("pin", "X")
+    assert output.attributes["function"] == "(A)"
+    timings = output.find_all("timing")
+    assert {(timing.attributes["related_pin"], timing.attributes["timing_sense"])
+            for timing in timings} == {("A", "positive_unate")}
+    assert sorted(group.kind for timing in timings for group in timing.groups) == [
+        "cell_fall", "cell_rise", "fall_transition", "rise_transition"]
+    assert float(cell.find("pin", "A").attributes["capacitance"]) == pytest.approx(0.002)
+
+
+def test_inverter_four_is_negative_unate(written):
+    output = read_liberty(written).find("cell", "inv_4").find("pin", "Y")
+    assert output.attributes["function"] == "(!A)"
+    assert {timing.attributes["timing_sense"] for timing in output.find_all("timing")} == {
+        "negative_unate"}
+
+
+def test_c2_2_statetable_is_that_of_c2_1(written):
+    cell = read_liberty(written).find("cell", "c2_2")
+    statetable = cell.find("statetable")
+    assert statetable.names == ["A B", "IQ"]
+    assert statetable.attributes["table"] == arclib.statetable(FUNCTIONS["c2_1"], "Y")[1]
+    assert statetable.attributes["table"] == "L L : - : L, L H : - : N, H L : - : N, H H : - : H"
+    assert cell.find("pin", "Y").attributes["function"] == "IQ"
+    assert [timing.attributes["when"] for timing in cell.find("pin", "Y").find_all("timing")] == [
+        "!B", "B", "!A", "A"]
+
+
+def test_opensta_and_yosys_read_the_new_cells(written):
+    code, text = opensta(written, *NEW_CELLS)
+    assert code == 0, text
+    assert "Warning" not in text and "Error" not in text, text
+    for line in ("HI output function=1", "LO output function=0", "X output function=A",
+                 "Y output function=IQ"):
+        assert line in text
+    yosys = shutil.which("yosys")
+    assert yosys, "yosys is not on PATH"
+    result = subprocess.run([yosys, "-p", f"read_liberty -lib {written}"], capture_output=True,
+                            text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "warning" not in result.stdout.lower()
+    assert "Imported 4 cell types from liberty file." in result.stdout
+
+
+def test_opensta_warns_of_a_garbled_tie_constant(written, tmp_path):
+    # OpenSTA 3.1.0 can stop with a segmentation fault after this warning, which
+    # fails the read too.
+    path = garbled(written, tmp_path, 'function : "1";', 'function : "l";')
+    assert "function references unknown port l" in opensta(path)[1]
+
+
+def test_opensta_warns_of_a_garbled_c2_2_statetable(written, tmp_path):
+    path = garbled(written, tmp_path, "H L : - : N, H H", "H L : - : Q, H H")
+    assert "table internal value 'Q' not recognized" in opensta(path)[1]
+
+
+def test_unterminated_c2_2_statetable_fails(written, tmp_path):
+    path = garbled(written, tmp_path, ': - : H";', ": - : H;")
+    with pytest.raises(LibertyError, match="unterminated string"):
+        read_liberty(path)
+
+
+def test_buffer_without_a_falling_arc_fails(tmp_path):
+    model = synthetic("buf_2")
+    model.arcs = [tables for tables in model.arcs if tables.arc.in_edge == "rise"]
+    with pytest.raises(ValueError, match="buf_2: pin A has no rising or no falling arc"):
+        library.write(tmp_path / "buf_2.lib", TT, ch.grid(), {"buf_2": model}, AREAS, [])

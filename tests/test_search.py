@@ -4,7 +4,8 @@
 
 import pytest
 
-from ipctune.tune.search import STEPS, Outcome, SearchError, Space, neighbours, search
+from ipctune.tune import evaluate, tuner
+from ipctune.tune.search import BUDGETS, STEPS, Outcome, SearchError, Space, neighbours, search
 
 # Two groups, one nfet and one pfet, in 0.01 um units
 PAIR = Space(("n", "p"), ("nfet", "pfet"), (42, 42), (55, 100))
@@ -160,3 +161,41 @@ def test_cap_counts_the_widest_of_each_kind():
     assert C2.holds((42, 85, 42, 42))
     assert not C2.holds((43, 85, 42, 42))
     assert not C2.holds((42, 42, 43, 85))
+
+
+# -----------------------------------------------------------------------------
+# Budgets
+# -----------------------------------------------------------------------------
+
+def test_every_tunable_cell_has_a_budget():
+    assert set(BUDGETS) == set(evaluate.BINDING)
+
+
+def start_of(cell, space):
+    widths = evaluate.group_widths(cell, evaluate.ROOT / evaluate.START / f"{cell}.cdl")
+    return tuple(tuner.units(widths[name]) for name in space.groups)
+
+
+def groups_of(count):
+    return [cell for cell in ("inv_4", "buf_2", "c2_2") if len(tuner.space_of(cell).groups) == count]
+
+
+@pytest.mark.parametrize("cell", groups_of(2))
+def test_two_group_budget_reaches_a_bowl_anywhere_in_the_ranges(cell):
+    space = tuner.space_of(cell)
+    start = start_of(cell, space)
+    for n in range(space.low[0], space.high[0] + 1):
+        for p in range(space.low[1], space.high[1] + 1):
+            result = search(space, start, Landscape(bowl((n, p))), BUDGETS[cell])
+            assert result.converged and result.chosen == (n, p)
+
+
+# The slowest bowl of a search over centres three grid units apart, and the
+# point that c2_1's own search chose
+@pytest.mark.parametrize("cell", groups_of(4))
+@pytest.mark.parametrize("centre, used", [((47, 63, 47, 45), 117), ((42, 57, 46, 72), 64)])
+def test_four_group_budget_reaches_the_slowest_bowl(cell, centre, used):
+    space = tuner.space_of(cell)
+    result = search(space, start_of(cell, space), Landscape(bowl(centre)), BUDGETS[cell])
+    assert result.converged and result.chosen == centre
+    assert result.used == used

@@ -42,6 +42,44 @@ C2_1_CORNERS = [
     "c2_1_n055_p072_xn055_xp072",
 ]
 
+BUF_2_CORNERS = [
+    "buf_2_an042_ap042_xn042_xp042",
+    "buf_2_an042_ap042_xn042_xp100",
+    "buf_2_an042_ap042_xn055_xp042",
+    "buf_2_an042_ap042_xn055_xp100",
+    "buf_2_an042_ap100_xn042_xp042",
+    "buf_2_an042_ap100_xn042_xp100",
+    "buf_2_an042_ap100_xn055_xp042",
+    "buf_2_an042_ap100_xn055_xp100",
+    "buf_2_an055_ap042_xn042_xp042",
+    "buf_2_an055_ap042_xn042_xp100",
+    "buf_2_an055_ap042_xn055_xp042",
+    "buf_2_an055_ap042_xn055_xp100",
+    "buf_2_an055_ap100_xn042_xp042",
+    "buf_2_an055_ap100_xn042_xp100",
+    "buf_2_an055_ap100_xn055_xp042",
+    "buf_2_an055_ap100_xn055_xp100",
+]
+
+C2_2_CORNERS = [
+    "c2_2_n042_p042_xn042_xp042",
+    "c2_2_n042_p042_xn042_xp085",
+    "c2_2_n042_p042_xn055_xp042",
+    "c2_2_n042_p042_xn055_xp072",
+    "c2_2_n042_p085_xn042_xp042",
+    "c2_2_n042_p085_xn042_xp085",
+    "c2_2_n042_p072_xn055_xp042",
+    "c2_2_n042_p072_xn055_xp072",
+    "c2_2_n055_p042_xn042_xp042",
+    "c2_2_n055_p042_xn042_xp072",
+    "c2_2_n055_p042_xn055_xp042",
+    "c2_2_n055_p042_xn055_xp072",
+    "c2_2_n055_p072_xn042_xp042",
+    "c2_2_n055_p072_xn042_xp072",
+    "c2_2_n055_p072_xn055_xp042",
+    "c2_2_n055_p072_xn055_xp072",
+]
+
 
 def resized(cell, widths):
     devices = tuple(replace(device, w=widths.get(device.name, device.w)) for device in cell.devices)
@@ -70,7 +108,7 @@ def tech():
 # -----------------------------------------------------------------------------
 
 def test_cells_in_order():
-    assert cells() == ["inv_1", "c2_1", "mutex_1"]
+    assert cells() == ["inv_1", "inv_4", "buf_2", "c2_1", "c2_2", "mutex_1"]
 
 
 def test_ranges_of_c2_1():
@@ -79,6 +117,34 @@ def test_ranges_of_c2_1():
     assert list(sizing.groups) == ["n", "p", "xn", "xp"]
     assert sizing.groups["xn"] == (("MN_X",), 0.42, 0.55)
     assert ranges("inv_1").cap is None
+
+
+N_FINGERS = ("MN1", "MN2", "MN3", "MN4")
+P_FINGERS = ("MP1", "MP2", "MP3", "MP4")
+STACK_N = ("MN_A", "MN_B", "MN_YH", "MN_A2", "MN_B2")
+STACK_P = ("MP_A", "MP_B", "MP_YH", "MP_A2", "MP_B2")
+
+
+@pytest.mark.parametrize("name, arrangement, cap, groups", [
+    ("inv_4", "six_sites", None, {
+        "n":  (N_FINGERS, 0.42, 0.55),
+        "p":  (P_FINGERS, 0.42, 1.00)}),
+    ("buf_2", "six_sites", None, {
+        "an": (("MN_A",), 0.42, 0.55),
+        "ap": (("MP_A",), 0.42, 1.00),
+        "xn": (("MN_X1", "MN_X2"), 0.42, 0.55),
+        "xp": (("MP_X1", "MP_X2"), 0.42, 1.00)}),
+    ("c2_2", "ten_sites", 1.275, {
+        "n":  (STACK_N, 0.42, 0.55),
+        "p":  (STACK_P, 0.42, 0.85),
+        "xn": (("MN_X1", "MN_X2"), 0.42, 0.55),
+        "xp": (("MP_X1", "MP_X2"), 0.42, 0.85)}),
+])
+def test_ranges_of_drive_cells(name, arrangement, cap, groups):
+    sizing = ranges(name)
+    assert (sizing.arrangement, sizing.cap) == (arrangement, cap)
+    assert list(sizing.groups) == list(groups)
+    assert {key: tuple(group) for key, group in sizing.groups.items()} == groups
 
 
 def edit(path, value):
@@ -141,7 +207,7 @@ def test_missing_tech_file_fails(tmp_path):
 # Width checks
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["inv_1", "c2_1", "mutex_1"])
+@pytest.mark.parametrize("name", ["inv_1", "c2_1", "mutex_1", "inv_4", "buf_2", "c2_2"])
 def test_committed_cell_passes(name):
     check(name, read_cdl(CELLS / f"{name}.cdl"))
 
@@ -166,6 +232,22 @@ def test_committed_cell_passes(name):
     ("c2_1",    {"n": 0.555, "p": 0.72, "xp": 0.72},  "c2_1: MN_A is 0.555 um, over the n range 0.42 to 0.55 um"),
     ("c2_1",    {"xp": 0.415},                     "c2_1: MP_X is 0.415 um, under the xp range 0.42 to 0.85 um"),
     ("mutex_1", {"n": 0.555, "p": 0.72},           "mutex_1: MN_R1 is 0.555 um, over the n range 0.42 to 0.55 um"),
+    ("inv_4",   {"n": 0.55, "p": 1.00},            None),
+    ("inv_4",   {"p": 1.005},                      "inv_4: MP1 is 1.005 um, over the p range 0.42 to 1.00 um"),
+    ("inv_4",   {"n": 0.555},                      "inv_4: MN1 is 0.555 um, over the n range 0.42 to 0.55 um"),
+    ("inv_4",   {"n": 0.415},                      "inv_4: MN1 is 0.415 um, under the n range 0.42 to 0.55 um"),
+    ("buf_2",   {"an": 0.55, "ap": 1.00},          None),
+    ("buf_2",   {"an": 0.555},                     "buf_2: MN_A is 0.555 um, over the an range 0.42 to 0.55 um"),
+    ("buf_2",   {"ap": 1.005},                     "buf_2: MP_A is 1.005 um, over the ap range 0.42 to 1.00 um"),
+    ("buf_2",   {"xn": 0.55, "xp": 1.00},          None),
+    ("buf_2",   {"xn": 0.555},                     "buf_2: MN_X1 is 0.555 um, over the xn range 0.42 to 0.55 um"),
+    ("buf_2",   {"xp": 1.005},                     "buf_2: MP_X1 is 1.005 um, over the xp range 0.42 to 1.00 um"),
+    ("buf_2",   {"xp": 0.415},                     "buf_2: MP_X1 is 0.415 um, under the xp range 0.42 to 1.00 um"),
+    ("c2_2",    {"xn": 0.55, "p": 0.72, "xp": 0.72},  None),
+    ("c2_2",    {"xn": 0.555, "p": 0.72, "xp": 0.72}, "c2_2: MN_X1 is 0.555 um, over the xn range 0.42 to 0.55 um"),
+    ("c2_2",    {"xp": 0.85},                      None),
+    ("c2_2",    {"xp": 0.855},                     "c2_2: MP_X1 is 0.855 um, over the xp range 0.42 to 0.85 um"),
+    ("c2_2",    {"xn": 0.415},                     "c2_2: MN_X1 is 0.415 um, under the xn range 0.42 to 0.55 um"),
 ])
 def test_range_bounds(name, widths, fault):
     schematic = sized(name, **widths)
@@ -199,6 +281,34 @@ def test_nfet_plus_pfet_cap(widths, fault):
     else:
         assert faults("c2_1", schematic) == [
             f"c2_1: {fault}, over the cell's nfet_plus_pfet of 1.275 um"]
+
+
+@pytest.mark.parametrize("name, first, second, fault", [
+    ("inv_4", "MN1", "MN2", "group n keeps one width"),
+    ("inv_4", "MP1", "MP2", "group p keeps one width"),
+    ("buf_2", "MN_X1", "MN_X2", "group xn keeps one width"),
+    ("c2_2", "MN_X1", "MN_X2", "group xn keeps one width"),
+    ("c2_2", "MP_X1", "MP_X2", "group xp keeps one width"),
+])
+@pytest.mark.parametrize("widths", [(0.43, 0.42), (0.42, 0.43)], ids=["larger first", "smaller first"])
+def test_unequal_fingers_fail(name, first, second, fault, widths):
+    schematic = resized(read_cdl(START / f"{name}.cdl"), dict(zip((first, second), widths)))
+    assert faults(name, schematic) == [
+        f"{name}: {first} is {widths[0]:.2f} um and {second} {widths[1]:.2f} um, but {fault}"]
+
+
+@pytest.mark.parametrize("widths, fault", [
+    ({"n": 0.55, "p": 0.725, "xp": 0.42},  None),
+    ({"n": 0.55, "p": 0.73,  "xp": 0.42},  "widest nfet 0.55 um plus widest pfet 0.73 um is 1.28 um"),
+    ({"xn": 0.55, "p": 0.42, "xp": 0.725}, None),
+    ({"xn": 0.55, "p": 0.42, "xp": 0.73},  "widest nfet 0.55 um plus widest pfet 0.73 um is 1.28 um"),
+], ids=["n at cap", "n over cap", "xn at cap", "xn over cap"])
+def test_c2_2_cap(widths, fault):
+    schematic = sized("c2_2", **widths)
+    if fault is None:
+        check("c2_2", schematic)
+    else:
+        assert faults("c2_2", schematic) == [f"c2_2: {fault}, over the cell's nfet_plus_pfet of 1.275 um"]
 
 
 def test_mutex_1_cap():
@@ -255,8 +365,30 @@ def test_c2_1_corners():
     assert len(widths) == 12
 
 
+# The cap of c2_2 lowers p and xp to 0.72 um beside a 0.55 um nfet, as in c2_1.
+@pytest.mark.parametrize("name, expected, groups, seen", [
+    ("buf_2", BUF_2_CORNERS, {"an": "MN_A", "ap": "MP_A", "xn": "MN_X1", "xp": "MP_X1"},
+     {"an": {0.42, 0.55}, "ap": {0.42, 1.00}, "xn": {0.42, 0.55}, "xp": {0.42, 1.00}}),
+    ("c2_2", C2_2_CORNERS, {"n": "MN_A", "p": "MP_A", "xn": "MN_X1", "xp": "MP_X1"},
+     {"n": {0.42, 0.55}, "p": {0.42, 0.72, 0.85}, "xn": {0.42, 0.55}, "xp": {0.42, 0.72, 0.85}}),
+])
+def test_two_finger_corners(name, expected, groups, seen):
+    schematic = read_cdl(CELLS / f"{name}.cdl")
+    found = corners(name, schematic)
+    assert [corner for corner, _ in found] == expected
+    assert names(name, schematic) == expected
+    assert len({tuple(widths.items()) for _, widths in found}) == 16
+
+    for _, widths in found:
+        check(name, resized(schematic, widths))
+        assert widths["MN_X1"] == widths["MN_X2"] and widths["MP_X1"] == widths["MP_X2"]
+        assert len(widths) == len(schematic.devices)
+    assert {key: {widths[device] for _, widths in found} for key, device in groups.items()} == seen
+
+
 @pytest.mark.parametrize("name, expected", [
     ("inv_1",   ["inv_1_n042_p042", "inv_1_n042_p100", "inv_1_n055_p042", "inv_1_n055_p100"]),
+    ("inv_4",   ["inv_4_n042_p042", "inv_4_n042_p100", "inv_4_n055_p042", "inv_4_n055_p100"]),
     ("mutex_1", ["mutex_1_n042_p042", "mutex_1_n042_p085", "mutex_1_n055_p042", "mutex_1_n055_p072"]),
 ])
 def test_other_corners(name, expected):
@@ -362,4 +494,4 @@ def test_sizes_config_lists_every_corner():
     config = tomllib.loads((REPOSITORY / "signoff" / "sizes.toml").read_text())
     expected = [name for cell in cells() for name in names(cell, read_cdl(CELLS / f"{cell}.cdl"))]
     assert config["library"]["cells"] == expected
-    assert len(expected) == 24
+    assert len(expected) == 60

@@ -27,6 +27,29 @@ def test_c2_1_start_sweeps_n_at_two_widths_and_names_the_cap():
     assert found["p"].clipped is None
 
 
+def test_c2_2_start_is_clipped_by_its_cap_as_c2_1_is():
+    groups = tuner.sweep_groups("c2_2")
+    assert [(group.name, group.kind) for group in groups] == [
+        ("n", "nfet"), ("p", "pfet"), ("xn", "nfet"), ("xp", "pfet")]
+    found = {line.group: line for line in lines(groups, C2_START, 1.275)}
+    assert found["n"].widths == (0.42, 0.43) and found["n"].clipped == 0.43
+    assert found["xn"].clipped == 0.43
+    assert found["p"].clipped is None and found["xp"].clipped is None
+
+
+@pytest.mark.parametrize("cell", ["inv_4", "buf_2"])
+def test_drive_cell_sweeps_every_range_whole_without_a_cap(cell):
+    groups = tuner.sweep_groups(cell)
+    start = {group.name: 0.42 if group.kind == "nfet" else 0.84 for group in groups}
+    for group, line in zip(groups, lines(groups, start, None)):
+        assert line.widths[0] == group.low and line.widths[-1] == group.high
+        assert line.clipped is None
+        steps = [round(high - low, 2) for low, high in zip(line.widths, line.widths[1:])]
+        assert set(steps[:-1]) == {0.02} and 0 < steps[-1] <= 0.02
+    assert len(points(groups, start, None)) == 1 + sum(
+        len(line.widths) - (start[line.group] in line.widths) for line in lines(groups, start, None))
+
+
 def test_sweep_steps_and_both_bounds():
     line, = lines([Group("n", "nfet", 0.42, 0.55)], {"n": 0.48}, None)
     assert line.widths == (0.42, 0.44, 0.46, 0.48, 0.5, 0.52, 0.54, 0.55)

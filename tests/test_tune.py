@@ -4,10 +4,12 @@
 
 import re
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
 
+from ipctune.benches import cost
 from ipctune.benches import tune as tune_bench
 from ipctune.benches.deck import BenchError
 from ipctune.benches.cost import Terms
@@ -20,6 +22,11 @@ from ipctune.views import build_cell
 
 TOOLS = {"signoff": "signoff 1", "magic": "8.3", "ngspice": "ngspice-45"}
 C2_START = {"n": 0.42, "p": 0.84, "xn": 0.42, "xp": 0.84}
+PAIR_START = {"n": 0.42, "p": 0.84}
+
+
+def start_widths(cell):
+    return evaluate.group_widths(cell, ROOT / evaluate.START / f"{cell}.cdl")
 
 
 @pytest.fixture
@@ -84,7 +91,8 @@ def test_every_other_input_misses_the_cache(project, change):
     elif change == "tools":
         tools["magic"] = "8.4"
     elif change == "deck":
-        (root / "benches" / "keeper.sp").write_text((root / "benches" / "keeper.sp").read_text() + "*\n")
+        deck = root / "benches" / "keeper_c2_2.sp"
+        deck.write_text(deck.read_text() + "*\n")
     else:
         (root / "signoff" / "ipc.limits.toml").write_text(
             (root / "signoff" / "ipc.limits.toml").read_text() + "\n")
@@ -199,6 +207,16 @@ def test_limits_without_a_binding_row_fail(tmp_path):
         evaluate.bounds("c2_1", limits=limits)
 
 
+def test_limits_without_a_c2_2_keeper_row_fail(tmp_path):
+    limits = tmp_path / "ipc.limits.toml"
+    text = (ROOT / evaluate.LIMITS).read_text()
+    assert text.count('"keeper.c2_2_flips"') == 2
+    limits.write_text(text.replace('"keeper.c2_2_flips"', '"keeper.other"'))
+    with pytest.raises(TuneError, match="c2_2: no binding row of bench keeper"):
+        evaluate.bounds("c2_2", limits=limits)
+    assert evaluate.bounds("c2_1", limits=limits)
+
+
 # -----------------------------------------------------------------------------
 # Binding rows
 # -----------------------------------------------------------------------------
@@ -209,6 +227,26 @@ def test_c2_1_binds_handshake_and_keeper_at_both_corners():
                      ("c2_energy_ratio", "tt", 1.8), ("c2_energy_ratio", "ss", 1.6),
                      ("c2_1_keeper_flips", "tt", 1.44), ("c2_1_keeper_flips", "ss", 1.44)}
     assert evaluate.bounds("inv_1") == []
+
+
+def test_c2_2_binds_its_own_keeper_row_at_both_corners():
+    found = {(bound.row, bound.bench, bound.quantity, bound.corner, bound.vdd)
+             for bound in evaluate.bounds("c2_2")}
+    assert found == {("c2_2_keeper_flips", "keeper", "c2_2_flips", "tt", 1.44),
+                     ("c2_2_keeper_flips", "keeper", "c2_2_flips", "ss", 1.44)}
+
+
+def test_mismatch_rows_are_left_to_sign_off():
+    data = tomllib.loads((ROOT / evaluate.LIMITS).read_text())
+    sampled = {entry["name"] for entry in data["spec"] if entry.get("samples")}
+    assert {"c2_1_keeper_flips_mismatch", "c2_2_keeper_flips_mismatch"} <= sampled
+    bound = {check.row for cell in evaluate.BINDING for check in evaluate.bounds(cell)}
+    assert not bound & sampled
+
+
+@pytest.mark.parametrize("cell", ["inv_4", "buf_2"])
+def test_drive_cells_have_no_binding_row(cell):
+    assert evaluate.bounds(cell) == []
     assert {bound.row for bound in evaluate.bounds("mutex_1")} == {
         "mutex_tau_ratio", "mutex_fit_error", "mutex_exclusion", "mutex_glitch"}
 
@@ -278,6 +316,33 @@ def test_c2_1_space_holds_the_start_and_the_cap():
     assert space.holds((42, 84, 42, 84)) and not space.holds((44, 84, 42, 84))
 
 
+def test_c2_2_space_holds_its_start_under_a_cap():
+    space = tuner.space_of("c2_2")
+    assert space.groups == ("n", "p", "xn", "xp")
+    assert space.kinds == ("nfet", "pfet", "nfet", "pfet")
+    assert space.cap is not None
+    start = start_widths("c2_2")
+    assert space.holds(tuple(tuner.units(start[name]) for name in space.groups))
+
+
+@pytest.mark.parametrize("cell", ["inv_4", "buf_2"])
+def test_drive_cell_space_holds_the_rule_of_thumb_start(cell):
+    space = tuner.space_of(cell)
+    assert space.cap is None
+    start = start_widths(cell)
+    assert set(start.values()) == {0.42, 0.84}
+    point = tuple(tuner.units(start[name]) for name in space.groups)
+    assert [width == 42 for width in point] == [kind == "nfet" for kind in space.kinds]
+    assert space.holds(point)
+    assert not space.holds(tuple(width - 1 if width == 42 else width for width in point))
+
+
+def test_every_tunable_cell_has_a_cost_deck_and_a_budget():
+    assert set(evaluate.BINDING) == set(cost.CELLS) == set(search.BUDGETS)
+    for cell in evaluate.BINDING:
+        assert cost.deck_path(cell).is_file()
+
+
 def test_outcome_names_the_failing_row():
     bound = Bound("c2_energy_ratio", "handshake", "c2_energy_ratio", "ss", 1.6, 1.0, "max")
     start = evaluation(checks=[Check(bound, 1.076)])
@@ -286,12 +351,12 @@ def test_outcome_names_the_failing_row():
     assert "c2_energy_ratio at ss, 1.6 V" in found.failing
 
 
-def tuned(cell, widths, chosen_widths, cost_ratio, converged=True):
+def tuned(cell, widths, chosen_widths, cost_ratio, converged=True, clipped=0.43):
     start = evaluation(cell, widths)
     chosen = evaluation(cell, chosen_widths, delay=100e-12 * cost_ratio)
     result = search.Result((0,), (1,), True, converged, 12, 40, "stop")
     gap = sweep.Gap(1.0, cost_ratio, cost_ratio - 0.001)
-    swept = sweep.Result((sweep.Line("n", (0.42, 0.43), 0.43),), (), gap)
+    swept = sweep.Result((sweep.Line("n", (0.42, 0.43), clipped),), (), gap)
     return tuner.Tuned(cell, start, chosen, result, swept, {(0,): start, (1,): chosen}, 10.0, 5.0)
 
 
@@ -299,11 +364,27 @@ def test_report_lists_tuned_misses_and_undrawn_cells():
     results = [tuned("c2_1", C2_START, C2_START | {"p": 0.52}, 0.97, converged=False)]
     text = report.render(results, "abc1234", 6)
     assert "abc1234" in text and "did not converge" in text
-    assert "| tap | miss of the tuner" in text
-    assert "| inv_4 | not drawn yet |" in text
+    for cell in ("tap", "fill", "tie"):
+        assert f"| {cell} | miss of the tuner" in text
+    assert "| inv_4 | not tuned in this run |" in text
+    assert "| c2r_1 | not drawn yet |" in text
     assert "n clipped to 0.43 um by the 1.275 um nfet-plus-pfet cap" in text
     csv = report.chosen_csv(results)
     assert "c2_1,c2_1_n042_p084_xn042_xp084,c2_1_n042_p052_xn042_xp084,0.970000" in csv
+
+
+def test_report_gives_every_tuned_cell_its_load_and_both_costs():
+    buffer = start_widths("buf_2")
+    results = [tuned("inv_4", PAIR_START, PAIR_START | {"n": 0.50}, 0.95, clipped=None),
+               tuned("buf_2", buffer, buffer, 1.0, clipped=None),
+               tuned("c2_2", C2_START, C2_START | {"p": 0.60}, 0.98)]
+    text = report.render(results, "abc1234", 2)
+    assert "| inv_4 | 35 | 100.00 | 20.000 | 95.00 | 20.000 | 1.0000 | 0.9500 |" in text
+    assert "| buf_2 | 17.5 | 100.00 | 20.000 | 100.00 | 20.000 | 1.0000 | 1.0000 |" in text
+    assert "| c2_2 | 17.5 | 100.00 | 20.000 | 98.00 | 20.000 | 1.0000 | 0.9800 |" in text
+    assert "| inv_1 | not tuned in this run |" in text
+    rows = report.chosen_csv(results).splitlines()[2:]
+    assert [row.split(",")[0] for row in rows] == ["inv_4", "buf_2", "c2_2"]
 
 
 # -----------------------------------------------------------------------------
@@ -365,3 +446,74 @@ def test_cost_bench_must_agree_with_the_handshake_bench(project, monkeypatch, tm
         found = evaluate.measure("c2_1", C2_START, context, tmp_path / "runs")
         assert found.agreement == pytest.approx(abs(1 / (1 + off) - 1) * 100)
         assert found.feasible
+
+
+# -----------------------------------------------------------------------------
+# Drive cells and c2_2 in an evaluation
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell, load", [("inv_1", 8.75e-15), ("inv_4", 35e-15), ("buf_2", 17.5e-15),
+                                        ("c2_1", 8.75e-15), ("c2_2", 17.5e-15)])
+def test_tuner_costs_each_cell_on_its_own_load(tmp_path, monkeypatch, cell, load):
+    netlist, driver = tmp_path / f"{cell}.spice", tmp_path / "driver.spice"
+    netlist.write_text(f".subckt {cell} A Y VGND VPWR\n.ends\n")
+    driver.write_text(f".subckt {evaluate.DRIVER} A VGND VNB VPB VPWR Y\n.ends\n")
+    seen = {}
+
+    def simulate(deck, setup, params, folder, what):
+        seen.update(params, deck=Path(deck).name)
+        raise BenchError(f"{what}: stopped before ngspice")
+
+    monkeypatch.setattr(cost, "simulate", simulate)
+    with pytest.raises(TuneError, match=f"{cell}: {cell}_x: {cell} cost: stopped"):
+        evaluate.cost_terms(cell, netlist, driver, tmp_path / "x.lef", f"{cell}_x", tmp_path / "run")
+    assert seen["deck"] == f"cost_{cell}.sp"
+    assert seen["load"] == pytest.approx(load)
+
+
+def measure_c2_2(project, monkeypatch, folder, flips):
+    """An evaluation of c2_2's start whose keeper bench prints `flips` by corner."""
+    root, kit = project
+    drawn = evaluate.Drawn("c2_2_x", folder / "c2_2.spice", folder / "c2_2.lef")
+    monkeypatch.setattr(evaluate, "draw_and_extract", lambda *args: drawn)
+    monkeypatch.setattr(evaluate.cost, "run", lambda *args, **kw: Terms(250e-12, 120e-15, ()))
+    monkeypatch.setattr(evaluate.cost, "sites", lambda *args: 10)
+    calls = []
+
+    def run(cell, setup, run_folder):
+        corner = setup.name.split(",")[0]
+        calls.append((cell, corner, setup.vdd, tuple(name for name, _ in setup.netlists)))
+        figures = {"c2_1_flips": 1}
+        if corner in flips:
+            figures[f"{cell}_flips"] = flips[corner]
+        return figures
+
+    monkeypatch.setattr(evaluate.keeper, "run", run)
+    context = evaluate.Context(root, kit, TOOLS)
+    return evaluate.measure("c2_2", C2_START, context, folder / "runs"), calls
+
+
+def test_c2_2_is_judged_on_its_own_keeper_figure(project, monkeypatch, tmp_path):
+    found, calls = measure_c2_2(project, monkeypatch, tmp_path, {"tt": 1, "ss": 1})
+    assert found.feasible and found.agreement is None
+    assert (found.delay, found.energy, found.sites) == (250e-12, 120e-15, 10)
+    assert calls == [("c2_2", "tt", 1.44, ("c2_2", evaluate.DRIVER)),
+                     ("c2_2", "ss", 1.44, ("c2_2", evaluate.DRIVER))]
+
+
+@pytest.mark.parametrize("flips, corner", [({"tt": 1, "ss": 0}, "ss"), ({"tt": 0, "ss": 1}, "tt")])
+def test_c2_2_that_keeps_its_state_is_infeasible(project, monkeypatch, tmp_path, flips, corner):
+    found, _ = measure_c2_2(project, monkeypatch, tmp_path, flips)
+    assert not found.feasible
+    assert found.worst.bound.where == f"c2_2_keeper_flips at {corner}, 1.44 V"
+
+
+def test_c2_2_keeper_without_its_figure_fails(project, monkeypatch, tmp_path):
+    with pytest.raises(TuneError, match="c2_2: bench keeper at tt, 1.44 V printed no c2_2_flips"):
+        measure_c2_2(project, monkeypatch, tmp_path, {})
+
+
+def test_tune_bench_covers_every_cell_with_a_cost_bench():
+    config = tomllib.loads((ROOT / "signoff" / "ipc.toml").read_text())
+    bench, = [entry for entry in config["bench"] if entry["name"] == "tune"]
+    assert bench["cell"] == [*cost.CELLS, cost.DRIVER]

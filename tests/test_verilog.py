@@ -9,9 +9,14 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
+from ipctune import arcs as arclib
+from ipctune import characterise as ch
+from ipctune import library
 from ipctune.liberty import LibertyError, parse_liberty, read_liberty, table
+from ipctune.switch import FUNCTIONS
 from ipctune.verilog import GENERATOR, VerilogError, verilog_expression, write_all, write_verilog
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -470,3 +475,122 @@ def test_kit_maj3_1(kit, tmp_path):
     for a, b, c, x in lines:
         assert int(x) == (int(a) + int(b) + int(c) >= 2)
     yosys(path, "-lib")
+
+
+# -----------------------------------------------------------------------------
+# Drive cells and the tie, from the characteriser's Liberty
+# -----------------------------------------------------------------------------
+
+NEW_CELLS = ["inv_4", "buf_2", "tie", "c2_2"]
+AREAS = {"inv_4": 8.4456, "buf_2": 7.0080, "tie": 5.6304, "c2_2": 18.7680}
+
+
+def synthetic(name):
+    """A model whose k-th arc has a table point of 0.38 + k ns."""
+    function = FUNCTIONS[name]
+    model = ch.CellModel(name, function)
+    base = np.add.outer(np.arange(7) * 0.01, np.arange(7) * 0.1) + 0.05
+    for index, arc in enumerate(arclib.find_arcs(function)):
+        model.arcs.append(ch.ArcTables(arc, base + index, base, np.full((7, 7), 0.001), 0.002))
+    model.leakage = {node: 0.1 for node in arclib.reachable(function)}
+    return model
+
+
+@pytest.fixture(scope="module")
+def new_liberty(tmp_path_factory):
+    path = tmp_path_factory.mktemp("new_lib") / "ipc12t_tt_025C_1v80.lib"
+    corner = ch.Corner("tt", "tt", 1.8, 25.0)
+    models = {name: synthetic(name) for name in NEW_CELLS}
+    return library.write(path, corner, ch.grid(), models, AREAS, [])
+
+
+@pytest.fixture(scope="module")
+def new_cells(new_liberty, tmp_path_factory):
+    out = tmp_path_factory.mktemp("new_verilog")
+    return {path.stem: path for path in write_all(new_liberty, NEW_CELLS, out)}
+
+
+def garbled_liberty(path, tmp_path, old, new):
+    text = path.read_text()
+    assert old in text
+    copy = tmp_path / path.name
+    copy.write_text(f"/* deliberate test bug: {old} written as {new} */\n"
+                    + text.replace(old, new))
+    return read_liberty(copy)
+
+
+def test_tie_assigns_its_constants(new_cells):
+    text = new_cells["tie"].read_text()
+    body = text.split("`timescale")[1]
+    assert "    assign HI = 1'b1;\n    assign LO = 1'b0;\n" in body
+    for word in ("specify", "input", "primitive", "reg "):
+        assert word not in body
+    assert "tie has no timing arc, so it has no specify delay." in text
+    assert re.search(r"module tie \(\n    HI,\n    LO\n`ifdef USE_POWER_PINS\n    , VPWR\n"
+                     r"    , VGND\n`endif\n\);", text)
+
+
+@pytest.mark.parametrize("defines", POWER, ids=["supplies", "power_pins"])
+def test_tie_simulates(new_cells, tmp_path, defines):
+    lines = simulate(tmp_path, "tb_tie", new_cells["tie"], defines=defines)
+    assert lines == [["1", "0"], ["1", "0"]]
+
+
+def test_buffer_drives_x(new_cells):
+    text = new_cells["buf_2"].read_text()
+    assert re.search(r"output X;\s+input\s+A;", text)
+    assert "    assign X = A;" in text
+    assert "        (A => X) = (1.3800, 0.3800);" in text
+
+
+@pytest.mark.parametrize("defines", POWER, ids=["supplies", "power_pins"])
+def test_buffer_simulates(new_cells, tmp_path, defines):
+    lines = simulate(tmp_path, "tb_buf_2", new_cells["buf_2"], defines=defines)
+    assert [line[:2] for line in lines] == [["0", "0"], ["1", "1"], ["0", "0"]]
+    assert float(lines[1][2]) == pytest.approx(1.38, abs=1e-6)
+    assert float(lines[2][2]) == pytest.approx(0.38, abs=1e-6)
+
+
+def test_inverter_four(new_cells):
+    text = new_cells["inv_4"].read_text()
+    assert "    assign Y = ~A;" in text
+    assert "        (A => Y) = (0.3800, 1.3800);" in text
+
+
+def test_c2_2_has_the_table_of_c2_1(new_cells, generated):
+    def rows(text, cell):
+        start = text.index(f"primitive ipc12t_udp_{cell} (IQ, A, B);")
+        udp = text[start:text.index("endprimitive")]
+        return sorted(udp[udp.index("    table\n"):udp.index("endtable")].splitlines()[2:])
+
+    text = new_cells["c2_2"].read_text()
+    assert rows(text, "c2_2") == rows(generated["c2_1"].read_text(), "c2_1")
+    assert "    ipc12t_udp_c2_2 state0 (Y, A, B);" in text
+    assert "        (A => Y) = (1.3800, 0.3800);" in text
+    assert "        (B => Y) = (3.3800, 2.3800);" in text
+
+
+@pytest.mark.parametrize("cell", NEW_CELLS)
+@pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]], ids=["supplies", "power_pins"])
+def test_yosys_reads_the_new_cells(new_cells, cell, defines):
+    yosys(new_cells[cell], *defines, "-lib")
+    yosys(new_cells[cell], *defines)
+    yosys(new_cells[cell], *defines, "-specify")
+
+
+def test_garbled_tie_constant_fails(new_liberty, tmp_path):
+    parsed = garbled_liberty(new_liberty, tmp_path, 'function : "1";', 'function : "l";')
+    with pytest.raises(VerilogError, match="cell tie pin HI: function 'l' does not parse"):
+        write_verilog(parsed, "tie", GENERATOR)
+
+
+def test_garbled_c2_2_statetable_fails(new_liberty, tmp_path):
+    parsed = garbled_liberty(new_liberty, tmp_path, "H L : - : N, H H", "H L : - : Q, H H")
+    with pytest.raises(VerilogError, match="cell c2_2 statetable: entry 'H L : - : Q' holds 'Q'"):
+        write_verilog(parsed, "c2_2", GENERATOR)
+
+
+def test_buffer_without_a_function_fails(new_liberty, tmp_path):
+    parsed = garbled_liberty(new_liberty, tmp_path, 'function : "(A)";', 'comment : "(A)";')
+    with pytest.raises(VerilogError, match="cell buf_2 pin X: output without a function"):
+        write_verilog(parsed, "buf_2", GENERATOR)

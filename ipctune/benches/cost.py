@@ -10,18 +10,18 @@ from pathlib import Path
 
 from ipctune import measure
 from ipctune.benches import handshake
-from ipctune.benches.deck import (DECKS, BenchError, Setup, check_netlists, read_waves,
-                                  require_sources, simulate, stimulus)
+from ipctune.benches.deck import (DECKS, BenchError, Setup, cell_load, check_netlists,
+                                  read_waves, require_sources, simulate, stimulus)
 from ipctune.tech import load_tech
 from ipctune.views import lef_size
 
 DRIVER = "sky130_fd_sc_hd__inv_1"
-CELLS: tuple[str, ...] = ("inv_1", "c2_1", "mutex_1")
+CELLS: tuple[str, ...] = ("inv_1", "inv_4", "buf_2", "c2_1", "c2_2", "mutex_1")
 
 # Timing of the handshake bench. The first edge waits for the operating
 # point, and every edge has a period to settle before the next one. On the
-# extracted inv_1 and mutex_1 at tt, a largest step of 5 ps moved delay and
-# energy by under 0.03% against 1 ps.
+# extracted inv_1 and mutex_1, and the starting inv_4, buf_2 and c2_2, at tt,
+# a largest step of 5 ps moved delay and energy by under 0.03% against 1 ps.
 T0       = 2e-9
 PERIOD   = 2.5e-9
 STEP     = 5e-12
@@ -57,15 +57,26 @@ class Client:
 
 @dataclass(frozen=True)
 class Bench:
+    """Supplies and clients of a cost deck, or the handshake side that measures it."""
+
     supplies: tuple[str, str]
     clients:  tuple[Client, ...]
+    side:     handshake.Side | None = None
 
 
 # c2_1 runs the c2_1 half of the handshake deck and is measured by the
 # handshake bench's own functions, so the two benches give the same figures.
+# c2_2 has a deck of its own, c2_1's with the cell swapped, measured by the
+# same functions through a side of its own, so both C-elements are costed
+# over the same two handshakes.
+C2_2_SIDE = handshake.Side("c2_2", "c2_y", handshake.SIDES[0].supplies)
+
 BENCHES = {
     "inv_1":   Bench(("vinv", "vdrv"), (Client("y", "a_in", "y", True),)),
-    "c2_1":    Bench(handshake.SIDES[0].supplies, ()),
+    "inv_4":   Bench(("vinv", "vdrv"), (Client("y", "a_in", "y", True),)),
+    "buf_2":   Bench(("vbuf", "vdrv"), (Client("x", "a_in", "x", False),)),
+    "c2_1":    Bench(handshake.SIDES[0].supplies, (), handshake.SIDES[0]),
+    "c2_2":    Bench(C2_2_SIDE.supplies, (), C2_2_SIDE),
     "mutex_1": Bench(("vmutex", "vdrv"), (Client("g1", "r1_in", "g1", False, ("g2",)),
                                           Client("g2", "r2_in", "g2", False, ("g1",)))),
 }
@@ -87,10 +98,14 @@ def output_path(cell: str, folder: Path) -> Path:
 
 
 def parameters(cell: str, tech=None) -> dict[str, float]:
-    bench(cell)
-    if cell == "c2_1":
-        return handshake.parameters(tech)
-    return stimulus(tech) | {"t0": T0, "period": PERIOD, "step": STEP}
+    """Stimulus and timing of a cell's deck, with the load of its drive."""
+    found = bench(cell)
+    tech = tech or load_tech()
+    if found.side:
+        timing = handshake.parameters(tech)
+    else:
+        timing = stimulus(tech) | {"t0": T0, "period": PERIOD, "step": STEP}
+    return timing | {"load": cell_load(cell, tech)}
 
 
 def edge(index: int, step: int, params: dict[str, float]) -> float:
@@ -105,8 +120,8 @@ def window(index: int, params: dict[str, float]) -> tuple[float, float]:
 
 def columns(cell: str) -> list[str]:
     found = bench(cell)
-    if cell == "c2_1":
-        nodes = ["a_in", "b_in", handshake.SIDES[0].output]
+    if found.side:
+        nodes = ["a_in", "b_in", found.side.output]
     else:
         nodes = [client.stimulus for client in found.clients]
         nodes += [client.output for client in found.clients]
@@ -122,8 +137,9 @@ def mean(values) -> float:
     return sum(values) / len(values)
 
 
-def handshakes(time, waves: dict, params: dict[str, float], vdd: float) -> Terms:
-    found = handshake.measure_side(time, waves, handshake.SIDES[0], params, vdd)
+def handshakes(side: handshake.Side, time, waves: dict, params: dict[str, float],
+               vdd: float) -> Terms:
+    found = handshake.measure_side(time, waves, side, params, vdd)
     edges = []
     for (order, _), one in zip(handshake.ORDERS, found):
         edges += [(f"y_rise_{order}", one.rise), (f"y_fall_{order}", one.fall)]
@@ -175,8 +191,8 @@ def client_terms(cell: str, index: int, time, waves: dict, params: dict[str, flo
 def measure_cell(cell: str, time, waves: dict, params: dict[str, float], vdd: float) -> Terms:
     """Terms of one cell from the waveforms of its cost deck."""
     found = bench(cell)
-    if cell == "c2_1":
-        return handshakes(time, waves, params, vdd)
+    if found.side:
+        return handshakes(found.side, time, waves, params, vdd)
     edges, energies = [], []
     for index in range(len(found.clients)):
         delays, energy = client_terms(cell, index, time, waves, params, vdd)

@@ -128,6 +128,36 @@ def stimulus(tech=None) -> dict[str, float]:
     return {"ramp": slew / 0.6, "load": float(tech["tuning"]["load_ff"]) * 1e-15}
 
 
+def cell_load(cell: str, tech=None) -> float:
+    """Output load of `cell` in F, the tuning load times its drive in tuning.drive.
+
+    A cell whose name gives a drive above 1 (inv_4, c2_2) must have an entry,
+    so that a missing one cannot put it on the unit load. Other cells without
+    an entry take the tuning load itself.
+    """
+    tech = tech or load_tech()
+    tuning = tech.get("tuning") or {}
+    try:
+        unit = float(tuning["load_ff"]) * 1e-15
+    except (KeyError, TypeError, ValueError):
+        raise BenchError(f"{cell} load: tuning.load_ff of the technology file is missing or "
+                         f"not a number") from None
+    drives = tuning.get("drive", {})
+    if not isinstance(drives, dict):
+        raise BenchError(f"{cell} load: tuning.drive of the technology file is not a mapping")
+
+    named = re.fullmatch(r".*_(\d+)", cell)
+    if cell not in drives:
+        if named and int(named[1]) > 1:
+            raise BenchError(f"{cell} load: no tuning.drive entry for {cell} in the technology file")
+        return unit
+    drive = drives[cell]
+    number = isinstance(drive, (int, float)) and not isinstance(drive, bool)
+    if not number or not 0 < drive < float("inf"):
+        raise BenchError(f"{cell} load: tuning.drive of {cell} is {drive!r}, not a positive number")
+    return unit * drive
+
+
 def compose(deck: Path, setup: Setup, params: dict[str, float]) -> str:
     """The deck with the run's models, cells and parameters put in after its title."""
     if not deck.is_file():

@@ -1,5 +1,5 @@
 # =============================================================================
-# handshake.py  c2_1 against maj3_1 over four-phase handshakes
+# handshake.py  C-elements against maj3 over four-phase handshakes
 # =============================================================================
 
 from __future__ import annotations
@@ -37,8 +37,29 @@ class Side:
     supplies: tuple[str, str]
 
 
+@dataclass(frozen=True)
+class Pair:
+    """Our C-element and its kit maj3 in one deck, and their figure prefixes."""
+
+    sides:  tuple[Side, Side]
+    names:  tuple[str, str]
+    deck:   Path
+    output: str
+
+    @property
+    def what(self) -> str:
+        return f"{self.sides[0].cell} and {self.sides[1].cell} handshake"
+
+
 SIDES = (Side(CELL, "c2_y", ("vc2", "vc2drv")),
          Side(KIT, "maj_x", ("vmaj", "vmajdrv")))
+
+# c2_2 runs in a deck of its own, so adding it leaves every time step of the
+# c2_1 run, and so its figures, as they were.
+C2_1 = Pair(SIDES, ("c2", "maj"), DECK, "handshake.txt")
+C2_2 = Pair((Side("c2_2", "c2_y", ("vc2", "vc2drv")),
+             Side("sky130_fd_sc_hd__maj3_2", "maj_x", ("vmaj", "vmajdrv"))),
+            ("c2_2", "maj3_2"), DECKS / "handshake_c2_2.sp", "handshake_c2_2.txt")
 
 # Each order names the input whose edge completes the rise and the fall.
 ORDERS = (("a_first", "b"), ("b_first", "a"))
@@ -127,27 +148,29 @@ def mean(values) -> float:
     return sum(values) / len(values)
 
 
-def figures(c2: list[Handshake], kit: list[Handshake], areas: tuple[float, float]) -> dict[str, float]:
+def figures(c2: list[Handshake], kit: list[Handshake], areas: tuple[float, float],
+            names: tuple[str, str] = C2_1.names) -> dict[str, float]:
     """Printed figures: each order, then the mean over both orders."""
-    out = {"c2_area_um2": areas[0], "maj_area_um2": areas[1]}
+    prefix, kit_prefix = names
+    out = {f"{prefix}_area_um2": areas[0], f"{kit_prefix}_area_um2": areas[1]}
     rows = [(name, [c2[index]], [kit[index]]) for index, (name, _) in enumerate(ORDERS)]
     rows.append(("", c2, kit))
-    for name, own, other in rows:
+    for name, ours, other in rows:
         tail = f"_{name}" if name else ""
-        delays = mean(one.delay for one in own), mean(one.delay for one in other)
-        energies = mean(one.energy for one in own), mean(one.energy for one in other)
+        delays = mean(one.delay for one in ours), mean(one.delay for one in other)
+        energies = mean(one.energy for one in ours), mean(one.energy for one in other)
         if name:
-            out[f"c2_rise{tail}_ps"] = own[0].rise * 1e12
-            out[f"c2_fall{tail}_ps"] = own[0].fall * 1e12
-            out[f"maj_rise{tail}_ps"] = other[0].rise * 1e12
-            out[f"maj_fall{tail}_ps"] = other[0].fall * 1e12
-        out[f"c2_delay{tail}_ps"] = delays[0] * 1e12
-        out[f"maj_delay{tail}_ps"] = delays[1] * 1e12
-        out[f"c2_energy{tail}_fj"] = energies[0] * 1e15
-        out[f"maj_energy{tail}_fj"] = energies[1] * 1e15
-        out[f"c2_delay_ratio{tail}"] = delays[0] / delays[1]
-        out[f"c2_energy_ratio{tail}"] = energies[0] / energies[1]
-        out[f"c2_ade_ratio{tail}"] = (areas[0] * delays[0] * energies[0]) / (areas[1] * delays[1] * energies[1])
+            out[f"{prefix}_rise{tail}_ps"] = ours[0].rise * 1e12
+            out[f"{prefix}_fall{tail}_ps"] = ours[0].fall * 1e12
+            out[f"{kit_prefix}_rise{tail}_ps"] = other[0].rise * 1e12
+            out[f"{kit_prefix}_fall{tail}_ps"] = other[0].fall * 1e12
+        out[f"{prefix}_delay{tail}_ps"] = delays[0] * 1e12
+        out[f"{kit_prefix}_delay{tail}_ps"] = delays[1] * 1e12
+        out[f"{prefix}_energy{tail}_fj"] = energies[0] * 1e15
+        out[f"{kit_prefix}_energy{tail}_fj"] = energies[1] * 1e15
+        out[f"{prefix}_delay_ratio{tail}"] = delays[0] / delays[1]
+        out[f"{prefix}_energy_ratio{tail}"] = energies[0] / energies[1]
+        out[f"{prefix}_ade_ratio{tail}"] = (areas[0] * delays[0] * energies[0]) / (areas[1] * delays[1] * energies[1])
     return out
 
 
@@ -155,26 +178,36 @@ def figures(c2: list[Handshake], kit: list[Handshake], areas: tuple[float, float
 # Runs
 # -----------------------------------------------------------------------------
 
-def columns() -> list[str]:
-    return ["v(a_in)", "v(b_in)", *(f"v({side.output})" for side in SIDES),
-            *(f"i({supply})" for side in SIDES for supply in side.supplies)]
+def columns(pair: Pair = C2_1) -> list[str]:
+    return ["v(a_in)", "v(b_in)", *(f"v({side.output})" for side in pair.sides),
+            *(f"i({supply})" for side in pair.sides for supply in side.supplies)]
 
 
 def measure_run(path: Path, params: dict[str, float], vdd: float,
-                areas: tuple[float, float]) -> dict[str, float]:
-    time, waves = read_waves(path, columns(), WHAT)
-    measured = [measure_side(time, waves, side, params, vdd) for side in SIDES]
-    return figures(measured[0], measured[1], areas)
+                areas: tuple[float, float], pair: Pair = C2_1) -> dict[str, float]:
+    time, waves = read_waves(path, columns(pair), pair.what)
+    measured = [measure_side(time, waves, side, params, vdd) for side in pair.sides]
+    return figures(measured[0], measured[1], areas, pair.names)
 
 
-def run(setup: Setup, folder: Path, areas: tuple[float, float], deck: Path = DECK,
-        params: dict[str, float] | None = None) -> dict[str, float]:
+def run(setup: Setup, folder: Path, areas: tuple[float, float], deck: Path | None = None,
+        params: dict[str, float] | None = None, pair: Pair = C2_1) -> dict[str, float]:
+    deck = Path(deck) if deck else pair.deck
     params = params or parameters()
-    check_netlists(setup, WHAT)
-    for side in SIDES:
+    named = {name for name, _ in setup.netlists}
+    for side in pair.sides:
+        if side.cell not in named:
+            raise BenchError(f"{pair.what}: no {side.cell} netlist in the run {setup.name}")
+    check_netlists(setup, pair.what)
+    for side in pair.sides:
         require_sources(deck, side.supplies, f"{side.cell} energy")
-    simulate(deck, setup, params, folder, WHAT)
-    return measure_run(Path(folder) / "handshake.txt", params, setup.vdd, areas)
+
+    # Waveforms of an earlier run would otherwise be measured if the deck
+    # wrote none.
+    output = Path(folder) / pair.output
+    output.unlink(missing_ok=True)
+    simulate(deck, setup, params, folder, pair.what)
+    return measure_run(output, params, setup.vdd, areas, pair)
 
 
 def main(argv=None) -> int:

@@ -15,9 +15,10 @@ from pathlib import Path
 from ipctune.block import BlockError, kit_file, placement, stream, timing
 
 DESIGN   = "pipe4_arb2"
-CELLS    = ("tap", "fill", "inv_1", "c2_1", "mutex_1")
+CELLS    = ("tap", "fill", "inv_1", "inv_4", "buf_2", "tie", "c2_1", "c2_2", "mutex_1")
 KIT_TLEF = "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 ROOT     = Path(__file__).resolve().parents[2]
+VIEWS    = ROOT / "build"
 LIBERTY  = ROOT / "lib" / "ipc12t_tt_025C_1v80.lib"
 SCRIPT   = ROOT / "block" / "pnr.tcl"
 SDC      = ROOT / "block" / f"{DESIGN}.sdc"
@@ -27,17 +28,27 @@ def tech_lef() -> Path:
     return kit_file(KIT_TLEF, "the kit's technology LEF")
 
 
-def lef_files() -> list[Path]:
-    return [tech_lef(), ROOT / "lef" / "ipc12t_site.lef", *(ROOT / "lef" / f"{cell}.lef" for cell in CELLS)]
+def cell_lefs(views: Path = VIEWS) -> dict[str, Path]:
+    return {cell: views / "lef" / f"{cell}.lef" for cell in CELLS}
 
 
-def place_and_route(out: Path, threads: int, script: Path = SCRIPT) -> list[tuple[str, float]]:
+def lef_files(views: Path = VIEWS) -> list[Path]:
+    return [tech_lef(), views / "lef" / "ipc12t_site.lef", *cell_lefs(views).values()]
+
+
+def place_and_route(out: Path, threads: int, script: Path = SCRIPT,
+                    views: Path = VIEWS) -> list[tuple[str, float]]:
     """OpenROAD's own steps and their seconds, from its steps file."""
     if shutil.which("openroad") is None:
         raise BlockError("openroad is not on PATH")
+    lefs = lef_files(views.resolve())
+    missing = [str(path) for path in lefs if not path.is_file()]
+    if missing:
+        raise BlockError(f"LEF is missing (run make cells): {', '.join(missing)}")
     out = out.resolve()
     out.mkdir(parents=True, exist_ok=True)
-    environ = dict(os.environ, BLOCK_OUT=str(out), THREADS=str(threads), TECH_LEF=str(tech_lef()))
+    environ = dict(os.environ, BLOCK_OUT=str(out), THREADS=str(threads), TECH_LEF=str(lefs[0]),
+                   CELL_LEFS=" ".join(map(str, lefs[1:])))
     log = out / "pnr.log"
     with log.open("w") as handle:
         try:
@@ -64,7 +75,8 @@ def place_and_route(out: Path, threads: int, script: Path = SCRIPT) -> list[tupl
     return steps
 
 
-def run(out: Path, threads: int) -> tuple[list[tuple[str, float]], dict, tuple[str, str, float]]:
+def run(out: Path, threads: int,
+        views: Path = VIEWS) -> tuple[list[tuple[str, float]], dict, tuple[str, str, float]]:
     if out.exists():
         shutil.rmtree(out)
     out.mkdir(parents=True)
@@ -79,15 +91,16 @@ def run(out: Path, threads: int) -> tuple[list[tuple[str, float]], dict, tuple[s
         steps.append((name, time.monotonic() - start))
         return value
 
-    inner = timed("openroad", lambda: place_and_route(out, threads))
+    inner = timed("openroad", lambda: place_and_route(out, threads, views=views))
     steps[:0] = [(f"  {name}", seconds) for name, seconds in inner]
 
-    gds = [ROOT / "build" / "gds" / f"{cell}.gds" for cell in CELLS]
-    timed("stream", lambda: stream.stream(out / f"{DESIGN}.def", lef_files(), gds, out / f"{DESIGN}.gds"))
+    gds = [views / "gds" / f"{cell}.gds" for cell in CELLS]
+    timed("stream", lambda: stream.stream(out / f"{DESIGN}.def", lef_files(views), gds,
+                                          out / f"{DESIGN}.gds"))
 
     def taps():
         placed = placement.read_def(out / f"{DESIGN}.def")
-        sizes = placement.macro_sizes({cell: ROOT / "lef" / f"{cell}.lef" for cell in CELLS})
+        sizes = placement.macro_sizes(cell_lefs(views))
         worst = placement.check_taps(placement.tap_distances(placed, sizes))
         return placement.figures(placed, sizes), worst
     figures, worst = timed("taps", taps)
@@ -121,9 +134,11 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m ipctune.block.flow")
     parser.add_argument("--out", type=Path, default=Path("build/block"))
     parser.add_argument("--threads", type=int, default=2)
+    parser.add_argument("--views", type=Path, default=VIEWS,
+                        help="folder holding the lef and gds folders of make cells")
     args = parser.parse_args(argv)
     try:
-        steps, figures, worst = run(args.out, args.threads)
+        steps, figures, worst = run(args.out, args.threads, args.views)
     except BlockError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -19,26 +19,29 @@ from ipctune.tech import ROOT
 
 NETLIST = ROOT / "block" / "pipe4_arb2.v"
 BENCH   = ROOT / "block" / "pipe4_arb2_tb.v"
-MODELS  = {name: ROOT / "verilog" / f"{name}.v" for name in ("inv_1", "c2_1", "mutex_1")}
+CELLS   = ("inv_1", "inv_4", "buf_2", "tie", "c2_1", "c2_2", "mutex_1")
+MODELS  = {name: ROOT / "verilog" / f"{name}.v" for name in CELLS}
 TOP     = "pipe4_arb2_tb"
 FLAGS   = ("-gspecify",)
 TIMEOUT = 60
 
-# Between them the seeds deposit all 16 stage states, and the empty pipeline
-# with each of the three mutex states.
+# Between them the seeds deposit all 16 stage states, all 8 join states, and
+# the empty pipeline with each of the three mutex states.
 SEEDS = (1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 18, 21, 34, 38, 39, 40)
 
 # Lines of the testbench
 FIELDS = {
-    "deposit":   {"stages": r"[01]{4}", "mutex": r"none|g1|g2"},
+    "deposit":   {"stages": r"[01]{4}", "joins": r"[01]{3}", "mutex": r"none|g1|g2"},
     "drain":     {"tokens": r"\d+", "ns": r"\d+\.\d{3}"},
     "specify":   {"grant_ps": r"-?\d+", "stage_ps": r"-?\d+"},
     "exclusion": {},
     "in_ack":    {},
     "order":     {"grants": r"\d+", "tokens": r"\d+", "side": r"\d+"},
+    "fork":      {"consumers": r"\d+,\d+,\d+,\d+"},
     "served":    {"first": r"\d+/\d+", "second": r"\d+/\d+"},
     "progress":  {},
     "tie":       {"winners": r"[0-3],[0-3],[0-3]"},
+    "id":        {"value": r"[01xz]{2}"},
 }
 CHECKS  = tuple(FIELDS)
 AT      = r"\d+\.\d{3}"
@@ -209,8 +212,8 @@ def run(seeds=SEEDS, netlist: Path = NETLIST, models: dict[str, Path] | None = N
 def summary(result: Run) -> str:
     deposit = result.check("deposit").fields
     verdict = "pass" if result.passed else "fail in " + ", ".join(result.failed)
-    return (f"seed {result.seed:<3d}  stages {deposit['stages']}  mutex {deposit['mutex']:<4}  "
-            f"power-up tokens {result.tokens}  {verdict}")
+    return (f"seed {result.seed:<3d}  stages {deposit['stages']}  joins {deposit['joins']}  "
+            f"mutex {deposit['mutex']:<4}  power-up tokens {result.tokens}  {verdict}")
 
 
 def main(argv=None) -> int:

@@ -13,12 +13,20 @@ from pathlib import Path
 
 from ipctune.block import BlockError
 
-DESIGN = "pipe4_arb2"
-BEGIN  = "-- disabled edges begin"
-END    = "-- disabled edges end"
+DESIGN     = "pipe4_arb2"
+TIE        = "tie"
+BEGIN      = "-- disabled edges begin"
+END        = "-- disabled edges end"
+TIES_BEGIN = "-- tie cells begin"
+TIES_END   = "-- tie cells end"
 
 SDC_ARC = re.compile(r"set_disable_timing\s+-from\s+(\w+)\s+-to\s+(\w+)\s+\[get_cells\s+(\w+)\]")
-EDGE    = re.compile(r"(\S+) (\S+) (\S+)(?: when: \S+)? ([a-z_]+(?:, [a-z_]+)*)")
+
+# A cell arc reads "INSTANCE FROM TO [when: COND] REASONS", a wire edge
+# "FROM_PIN TO_PIN REASONS". A constant adds the value of each pin.
+REASON = r"(?:constraint|constant|cond_default|loop)"
+EDGE   = re.compile(rf"(?P<names>\S+ \S+(?: \S+)?)(?: when: \S+)? "
+                    rf"(?P<reasons>{REASON}(?:, {REASON})*)(?: \S+=[01X])*")
 
 
 def sdc_arcs(sdc: Path) -> set[tuple[str, str, str]]:
@@ -50,26 +58,36 @@ def sta_script(netlist: Path, sdc: Path, liberty: Path) -> str:
         f'puts "{BEGIN}"',
         "report_disabled_edges",
         f'puts "{END}"',
+        f'puts "{TIES_BEGIN}"',
+        f'foreach cell [get_cells -filter "ref_name == {TIE}" *] {{ puts [get_full_name $cell] }}',
+        f'puts "{TIES_END}"',
         "",
     ])
 
 
-def parse_edges(text: str, source: str = "sta") -> dict[tuple[str, str, str], set[str]]:
-    """Reasons of each disabled edge between the report's two markers."""
+def between(text: str, begin: str, end: str, what: str, source: str) -> list[str]:
     lines = text.splitlines()
-    if BEGIN not in lines or END not in lines:
-        raise BlockError(f"{source}: report_disabled_edges did not complete")
-    body = lines[lines.index(BEGIN) + 1:lines.index(END)]
-    edges: dict[tuple[str, str, str], set[str]] = {}
-    for line in body:
-        if not line.strip():
-            continue
-        match = EDGE.fullmatch(line.strip())
+    if begin not in lines or end not in lines or lines.index(end) < lines.index(begin):
+        raise BlockError(f"{source}: {what} did not complete")
+    return [line.strip() for line in lines[lines.index(begin) + 1:lines.index(end)]
+            if line.strip()]
+
+
+def parse_edges(text: str, source: str = "sta") -> dict[tuple[str, ...], set[str]]:
+    """Reasons of each disabled edge between the report's two markers, keyed by
+    (instance, from pin, to pin) for a cell arc and (from pin, to pin) for a wire."""
+    edges: dict[tuple[str, ...], set[str]] = {}
+    for line in between(text, BEGIN, END, "report_disabled_edges", source):
+        match = EDGE.fullmatch(line)
         if not match:
             raise BlockError(f"{source}: unparsed line in report_disabled_edges: {line!r}")
-        instance, start, end, reasons = match.groups()
-        edges.setdefault((instance, start, end), set()).update(reasons.split(", "))
+        edges.setdefault(tuple(match["names"].split()), set()).update(match["reasons"].split(", "))
     return edges
+
+
+def parse_ties(text: str, source: str = "sta") -> set[str]:
+    """Instances of the tie cell, listed after the report."""
+    return set(between(text, TIES_BEGIN, TIES_END, "the list of tie cells", source))
 
 
 def run_sta(netlist: Path, sdc: Path, liberty: Path, folder: Path) -> str:
@@ -90,15 +108,29 @@ def run_sta(netlist: Path, sdc: Path, liberty: Path, folder: Path) -> str:
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "Error" in result.stdout + result.stderr:
         raise BlockError(f"{log}: sta failed (exit {result.returncode})")
+    # OpenSTA only warns about a cell that the Liberty lacks, and times the
+    # block around a black box, so that is refused here.
+    boxes = re.findall(r"module (\S+) not found\. Creating black box", result.stdout + result.stderr)
+    if boxes:
+        raise BlockError(f"{log}: {liberty.name} has no cell {', '.join(sorted(set(boxes)))}")
     return result.stdout
 
 
-def check(edges: dict[tuple[str, str, str], set[str]], arcs: set[tuple[str, str, str]]) -> None:
-    """The SDC's arcs must be the only disabled edges, each as a constraint."""
+def tied(edge: tuple[str, ...], reasons: set[str], ties: set[str]) -> bool:
+    """A wire from an output of a tie cell, disabled only because it is constant."""
+    return len(edge) == 2 and reasons == {"constant"} and edge[0].rpartition("/")[0] in ties
+
+
+def check(edges: dict[tuple[str, ...], set[str]], arcs: set[tuple[str, str, str]],
+          ties: set[str] = frozenset()) -> None:
+    """The SDC's arcs must be the only disabled edges, each as a constraint,
+    besides the constant wires that leave the tie cells."""
     problems = []
     for arc in sorted(arcs - set(edges)):
         problems.append(f"{' '.join(arc)}: in the SDC but not disabled")
     for arc in sorted(set(edges) - arcs):
+        if tied(arc, edges[arc], ties):
+            continue
         reasons = ", ".join(sorted(edges[arc]))
         problems.append(f"{' '.join(arc)}: disabled ({reasons}) but not in the SDC")
     for arc in sorted(arcs & set(edges)):
@@ -110,8 +142,9 @@ def check(edges: dict[tuple[str, str, str], set[str]], arcs: set[tuple[str, str,
 
 def check_block(netlist: Path, sdc: Path, liberty: Path, folder: Path) -> set[tuple[str, str, str]]:
     arcs = sdc_arcs(sdc)
-    edges = parse_edges(run_sta(netlist, sdc, liberty, folder), str(folder / "disabled_edges.log"))
-    check(edges, arcs)
+    text = run_sta(netlist, sdc, liberty, folder)
+    log = str(folder / "disabled_edges.log")
+    check(parse_edges(text, log), arcs, parse_ties(text, log))
     return arcs
 
 
@@ -129,7 +162,8 @@ def main(argv: list[str] | None = None) -> int:
         return 1
     for arc in sorted(arcs):
         print(f"disabled  {' '.join(arc)}")
-    print(f"report_disabled_edges shows the {len(arcs)} arcs of {args.sdc} and no other")
+    print(f"report_disabled_edges shows the {len(arcs)} arcs of {args.sdc} and no other "
+          f"besides the constant outputs of tie cells")
     return 0
 
 

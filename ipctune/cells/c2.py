@@ -1,8 +1,13 @@
 # ============================================================================
-# c2.py  static C-element generator
+# c2.py  static C-element generators
 # ============================================================================
 
 from ..layout import Cell, straps, wire
+
+
+# ----------------------------------------------------------------------------
+# Stack and one-finger output
+# ----------------------------------------------------------------------------
 
 # Gates B2, A2, YH, A, B in sites 1 to 5, an empty site, and the output
 # inverter X in site 7, so the inverter's widths are free of the stack's.
@@ -36,11 +41,43 @@ ROUTES = {
 PINS = {"A": (10, "B", "N"), "B": (12, "P", "T"), "Y": (16, "N", "P")}
 
 
-def c2_1(widths, name="c2_1"):
-    cell = Cell(name, SITES)
-    cell.strip("n", 1, N_NODES, [widths[device] if device else None for device in N_GATES])
-    cell.strip("p", 1, P_NODES, [widths[device] if device else None for device in P_GATES])
+# ----------------------------------------------------------------------------
+# Two-finger output
+# ----------------------------------------------------------------------------
+
+# X2 sits in site 8 and shares the Y contact with X1, so both fingers keep
+# one width. Its source is strapped to each rail at boundary 9, and its gate
+# joins X1's on the third row.
+N_NODES_2 = N_NODES + ["VGND"]
+P_NODES_2 = P_NODES + ["VPWR"]
+N_GATES_2 = N_GATES[:-1] + ["MN_X1", "MN_X2"]
+P_GATES_2 = P_GATES[:-1] + ["MP_X1", "MP_X2"]
+DEVICES_2 = tuple(name for name in N_GATES_2 + P_GATES_2 if name)
+SITES_2 = SITES + 1
+VGND_TAPS_2 = VGND_TAPS + (9,)
+VPWR_TAPS_2 = VPWR_TAPS + (9,)
+ROUTES_2 = {**ROUTES, "xb": ROUTES["xb"] + ("po 15M3 17M3", "po 17N 17P")}
+
+
+# ----------------------------------------------------------------------------
+# Generators
+# ----------------------------------------------------------------------------
+
+def _c_element(name, widths, sites, nodes, gates, taps, routes):
+    cell = Cell(name, sites)
+    for kind, strip_nodes, strip_gates in zip("np", nodes, gates):
+        cell.strip(kind, 1, strip_nodes, [widths[device] if device else None for device in strip_gates])
     cell.implants()
-    straps(cell, VGND_TAPS, VPWR_TAPS)
-    wire(cell, ROUTES, PINS, ROWS)
+    straps(cell, *taps)
+    wire(cell, routes, PINS, ROWS)
     return cell
+
+
+def c2_1(widths, name="c2_1"):
+    return _c_element(name, widths, SITES, (N_NODES, P_NODES), (N_GATES, P_GATES),
+                      (VGND_TAPS, VPWR_TAPS), ROUTES)
+
+
+def c2_2(widths, name="c2_2"):
+    return _c_element(name, widths, SITES_2, (N_NODES_2, P_NODES_2), (N_GATES_2, P_GATES_2),
+                      (VGND_TAPS_2, VPWR_TAPS_2), ROUTES_2)

@@ -37,7 +37,8 @@ NAND2  = mutex.KIT
 KIT    = (DRIVER, MAJ3, NAND2)
 
 # Benches whose rows bind each tunable cell, and the kit cells that each needs
-BINDING = {"inv_1": (), "c2_1": ("handshake", "keeper"), "mutex_1": ("mutex",)}
+BINDING = {"inv_1": (), "inv_4": (), "buf_2": (), "c2_1": ("handshake", "keeper"),
+           "c2_2": ("keeper",), "mutex_1": ("mutex",)}
 BENCH_CELLS = {"cost": (DRIVER,), "handshake": (MAJ3, DRIVER), "keeper": (DRIVER,),
                "mutex": (NAND2, DRIVER)}
 
@@ -440,7 +441,7 @@ def run_bench(bench: str, cell: str, drawn: Drawn, corner: Corner, vdd: float,
         areas = (cell_area(drawn.lef, drawn.name), cell_area(Path(KIT_LEF), MAJ3))
         return handshake.run(setup, folder, areas)
     if bench == "keeper":
-        return keeper.run(setup, folder)
+        return keeper.run(cell, setup, folder)
     if bench == "mutex":
         reference = context.references.get((corner.name, vdd))
         if reference is None:

@@ -9,7 +9,9 @@ import io
 from pathlib import Path
 
 from ipctune import sizes
+from ipctune.benches.deck import cell_load
 from ipctune.tech import ROOT
+from ipctune.tune.evaluate import BINDING
 
 # Cells of the first release, and why the tuner leaves some alone
 FIRST_RELEASE = ("tap", "fill", "inv_1", "inv_4", "buf_2", "tie", "c2_1", "c2_2", "c2r_1",
@@ -68,6 +70,20 @@ def render(results, commit: str, jobs: int, root: Path = ROOT) -> str:
                      f"{result.used} of {result.budget} | {ending} ({result.stopped}) |")
     lines.append("")
 
+    # Cost terms
+    lines += ["The terms that the cost bench measured for each start and chosen sizing are given "
+              "below. Each output carries the tuning load times the cell's drive.", "",
+              "| Cell | Load (fF) | Start delay (ps) | Start energy (fJ) | Chosen delay (ps) | "
+              "Chosen energy (fJ) | Start cost | Chosen cost |",
+              "|---|---|---|---|---|---|---|---|"]
+    for tuned in results:
+        start, chosen = tuned.start, tuned.chosen
+        lines.append(f"| {tuned.cell} | {cell_load(tuned.cell) * 1e15:g} | {start.delay * 1e12:.2f} | "
+                     f"{start.energy * 1e15:.3f} | {chosen.delay * 1e12:.2f} | "
+                     f"{chosen.energy * 1e15:.3f} | {start.cost(start):.4f} | "
+                     f"{chosen.cost(start):.4f} |")
+    lines.append("")
+
     # Binding rows
     lines += ["## 2. Binding rows", "",
               "The margin of each binding row is its distance from the limit as a share of the "
@@ -109,6 +125,7 @@ def render(results, commit: str, jobs: int, root: Path = ROOT) -> str:
     # Cells left alone
     drawn = {path.stem for path in (Path(root) / "cells").glob("*.cdl")}
     tuned_cells = {tuned.cell for tuned in results}
+    tunable = set(BINDING)
     lines += ["## 4. Cells not tuned", "",
               "The other cells of the first release are listed below with the reason the tuner "
               "leaves them alone.", "",
@@ -120,10 +137,12 @@ def render(results, commit: str, jobs: int, root: Path = ROOT) -> str:
             reason = f"miss of the tuner: {NOT_SIZED[cell]}"
             if cell not in drawn:
                 reason += ", and not drawn yet"
+        elif cell in tunable:
+            reason = "not tuned in this run"
         elif cell not in drawn:
             reason = "not drawn yet"
         else:
-            reason = "not tuned in this run"
+            reason = "no cost bench yet"
         lines.append(f"| {cell} | {reason} |")
     lines.append("")
 

@@ -10,9 +10,13 @@ from dataclasses import dataclass, field
 # Steps in units of the 0.01 um width grid, halved in turn
 STEPS = (8, 4, 2, 1)
 
-# Evaluations allowed for each cell. c2_1 has four groups and must first walk
-# its stack pfets down from an infeasible start, so it needs the most.
-BUDGETS = {"inv_1": 40, "c2_1": 100, "mutex_1": 50}
+# Evaluations allowed for each cell. From the starting sizing, a search on a
+# bowl anywhere in two groups' ranges converges in at most 35 evaluations,
+# and on the slowest bowl of a 0.03 um grid over four groups in 117, so inv_4
+# gets inv_1's 40 and the four-group buf_2 and c2_2 get 120. c2_1 keeps the
+# 100 of its first tuning, which walked its stack pfets down from an
+# infeasible start and converged after 71.
+BUDGETS = {"inv_1": 40, "inv_4": 40, "buf_2": 120, "c2_1": 100, "c2_2": 120, "mutex_1": 50}
 
 Point = tuple[int, ...]
 

@@ -1,8 +1,8 @@
 * supply_renamed.sp  deliberate test bug: the cell supply is VCELL, not VC2
 * ============================================================================
 
-* A copy of benches/keeper.sp with one source renamed. The bench must refuse
-* it before any run.
+* A copy of benches/keeper_c2_1.sp with one source renamed. The bench must
+* refuse it before any run.
 
 * ipctune.benches.keeper puts in the models, the cells and the parameters vdd,
 * ramp, load, t0, period and step. Each cell input is driven by its own kit
@@ -36,6 +36,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 run
-wrdata keeper.txt v(a_in) v(b_in) v(y)
+wrdata keeper_c2_1.txt v(a_in) v(b_in) v(y)
 .endc
 .end

@@ -1,4 +1,4 @@
-* keeper.sp  c2_1 overwritten from both held states through kit inv_1 drivers
+* keeper_c2_1.sp  c2_1 overwritten from both held states through kit inv_1 drivers
 * ============================================================================
 
 * ipctune.benches.keeper puts in the models, the cells and the parameters vdd,
@@ -33,6 +33,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 run
-wrdata keeper.txt v(a_in) v(b_in) v(y)
+wrdata keeper_c2_1.txt v(a_in) v(b_in) v(y)
 .endc
 .end

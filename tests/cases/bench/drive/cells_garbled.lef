@@ -1,0 +1,15 @@
+# cells_garbled.lef  the width of buf_2 has a letter O in it
+VERSION 5.7 ;
+MACRO inv_4
+  SIZE 2.760 BY 4.080 ;
+END inv_4
+MACRO buf_2
+  SIZE 2.3O0 BY 4.080 ;
+END buf_2
+MACRO tie
+  SIZE 1.380 BY 4.080 ;
+END tie
+MACRO c2_2
+  SIZE 4.600 BY 4.080 ;
+END c2_2
+END LIBRARY

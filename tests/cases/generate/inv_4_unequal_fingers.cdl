@@ -1,0 +1,13 @@
+* DELIBERATE BAD INPUT: XMN3 is 0.425 um wide beside three 0.42 um nfet
+* fingers. Group n keeps one width and the fingers share their diffusion
+* nodes, so the generator must refuse the sizing.
+.SUBCKT inv_4 A Y VGND VPWR
+XMN1 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN2 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN3 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.425 l=0.15
+XMN4 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP1 Y A VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMP2 Y A VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMP3 Y A VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMP4 Y A VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ENDS inv_4
