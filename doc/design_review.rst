@@ -470,7 +470,9 @@ each now.
      - Built for the drive cells: ``tests/test_block_sim.py`` runs every
        consumer as a four-phase client on 20 seeds, fails a planted join
        that ignores one consumer on every seed, and checks the ``id`` bits
-       of the tie. The stages become c2r_1 with issue 23
+       of the tie. On commit 9e00ed7, ``signoff run signoff/ipc.toml``
+       passed the routed check (12 of 12 items) with every row cell of the
+       library in the block. The stages become c2r_1 with issue 23
        (``cell:c2r_1``, ``block:power_up_token``).
    * - R23
      - With the pfets held at 0.84 um, the first sweep point n = 0.44 um

@@ -6,6 +6,16 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
+from ipctune import arcs as arclib
+from ipctune import characterise as ch
+from ipctune.switch import FUNCTIONS
+
+# Drive cells and the tie, with their areas from the LEF of commit 9e00ed7
+DRIVE_CELLS = ["inv_4", "buf_2", "tie", "c2_2"]
+DRIVE_AREAS = {"inv_4": 11.2608, "buf_2": 11.2608, "tie": 5.6304, "c2_2": 18.768}
+
 
 def patched_copy(source: Path, patch: Path, folder: Path) -> Path:
     """A copy of source in folder with a deliberate test change applied."""
@@ -16,3 +26,17 @@ def patched_copy(source: Path, patch: Path, folder: Path) -> Path:
                    check=True)
     assert copy.read_text() != Path(source).read_text()
     return copy
+
+
+def synthetic_model(name: str) -> ch.CellModel:
+    """A model of the cell whose k-th arc has a delay table point of 0.38 + k ns,
+    distinct transition tables and 2 fF pins."""
+    function = FUNCTIONS[name]
+    model = ch.CellModel(name, function)
+    base = np.add.outer(np.arange(7) * 0.01, np.arange(7) * 0.1) + 0.05
+    for index, arc in enumerate(arclib.find_arcs(function)):
+        model.arcs.append(ch.ArcTables(arc, base + index, base + 0.5 * index,
+                                       np.full((7, 7), 0.001), 0.002))
+    model.leakage = {node: 0.1 * (index + 1)
+                     for index, node in enumerate(arclib.reachable(function))}
+    return model

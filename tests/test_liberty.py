@@ -7,7 +7,6 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from ipctune import arcs as arclib
@@ -15,6 +14,8 @@ from ipctune import characterise as ch
 from ipctune import library
 from ipctune.liberty import Group, LibertyError, parse_liberty, read_liberty, table
 from ipctune.switch import FUNCTIONS
+
+from conftest import DRIVE_AREAS, DRIVE_CELLS, synthetic_model
 
 CASES = Path(__file__).resolve().parent / "cases" / "liberty"
 KIT_LIB = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "lib"
@@ -212,27 +213,14 @@ def test_garbled_text(text, message):
 # Written by the characteriser: drive cells and the tie
 # -----------------------------------------------------------------------------
 
-NEW_CELLS = ["inv_4", "buf_2", "tie", "c2_2"]
-AREAS = {"inv_4": 8.4456, "buf_2": 7.0080, "tie": 5.6304, "c2_2": 18.7680}
-
-
-def synthetic(name):
-    """A model of the cell whose arcs carry distinct tables and 2 fF pins."""
-    function = FUNCTIONS[name]
-    model = ch.CellModel(name, function)
-    base = np.add.outer(np.arange(7) * 0.01, np.arange(7) * 0.1) + 0.05
-    for index, arc in enumerate(arclib.find_arcs(function)):
-        model.arcs.append(ch.ArcTables(arc, base + index, base + 0.5 * index,
-                                       np.full((7, 7), 0.001), 0.002))
-    model.leakage = {node: 0.1 * (index + 1)
-                     for index, node in enumerate(arclib.reachable(function))}
-    return model
+NEW_CELLS = DRIVE_CELLS
+AREAS = DRIVE_AREAS
 
 
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
     path = tmp_path_factory.mktemp("lib") / "ipc12t_tt_025C_1v80.lib"
-    models = {name: synthetic(name) for name in NEW_CELLS}
+    models = {name: synthetic_model(name) for name in NEW_CELLS}
     return library.write(path, TT, ch.grid(), models, AREAS, [])
 
 
@@ -338,7 +326,7 @@ def test_unterminated_c2_2_statetable_fails(written, tmp_path):
 
 
 def test_buffer_without_a_falling_arc_fails(tmp_path):
-    model = synthetic("buf_2")
+    model = synthetic_model("buf_2")
     model.arcs = [tables for tables in model.arcs if tables.arc.in_edge == "rise"]
     with pytest.raises(ValueError, match="buf_2: pin A has no rising or no falling arc"):
         library.write(tmp_path / "buf_2.lib", TT, ch.grid(), {"buf_2": model}, AREAS, [])

@@ -9,15 +9,14 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import numpy as np
 import pytest
 
-from ipctune import arcs as arclib
 from ipctune import characterise as ch
 from ipctune import library
 from ipctune.liberty import LibertyError, parse_liberty, read_liberty, table
-from ipctune.switch import FUNCTIONS
 from ipctune.verilog import GENERATOR, VerilogError, verilog_expression, write_all, write_verilog
+
+from conftest import DRIVE_AREAS, DRIVE_CELLS, synthetic_model
 
 CASES = Path(__file__).resolve().parent / "cases"
 LIBERTY = CASES / "liberty"
@@ -481,26 +480,15 @@ def test_kit_maj3_1(kit, tmp_path):
 # Drive cells and the tie, from the characteriser's Liberty
 # -----------------------------------------------------------------------------
 
-NEW_CELLS = ["inv_4", "buf_2", "tie", "c2_2"]
-AREAS = {"inv_4": 8.4456, "buf_2": 7.0080, "tie": 5.6304, "c2_2": 18.7680}
-
-
-def synthetic(name):
-    """A model whose k-th arc has a table point of 0.38 + k ns."""
-    function = FUNCTIONS[name]
-    model = ch.CellModel(name, function)
-    base = np.add.outer(np.arange(7) * 0.01, np.arange(7) * 0.1) + 0.05
-    for index, arc in enumerate(arclib.find_arcs(function)):
-        model.arcs.append(ch.ArcTables(arc, base + index, base, np.full((7, 7), 0.001), 0.002))
-    model.leakage = {node: 0.1 for node in arclib.reachable(function)}
-    return model
+NEW_CELLS = DRIVE_CELLS
+AREAS = DRIVE_AREAS
 
 
 @pytest.fixture(scope="module")
 def new_liberty(tmp_path_factory):
     path = tmp_path_factory.mktemp("new_lib") / "ipc12t_tt_025C_1v80.lib"
     corner = ch.Corner("tt", "tt", 1.8, 25.0)
-    models = {name: synthetic(name) for name in NEW_CELLS}
+    models = {name: synthetic_model(name) for name in NEW_CELLS}
     return library.write(path, corner, ch.grid(), models, AREAS, [])
 
 

@@ -14,7 +14,7 @@ The commands below are all a fresh clone needs, and CI runs `make test`, `make s
 | `make sizes` | draws every corner of the width ranges under its own name, runs the frame check on each and `signoff run signoff/sizes.toml --only drc,lvs,lef` |
 | `make dfm` | checks every cell and every range corner against the yield rule table and for single cuts where two fit (section 4) |
 
-Four targets are run by hand, never by `make`, `make test` or CI. `make tune` sizes inv_1, c2_1 and mutex_1 against their post-layout cost, writes `tune/report.md` and the chosen widths into `cells/` (section 8). `make views` copies the built LEF, site LEF, track file, Liberty and Verilog to their committed paths before a commit, and sign-off compares the committed views with the ones just built. `make bench-char` times the characterisation of inv_1, c2_1 and mutex_1 at each corner. `make bench-block` runs the block flow and prints the seconds of each step with the block's figures.
+Four targets are run by hand, never by `make`, `make test` or CI. `make tune` sizes inv_1, inv_4, buf_2, c2_1, c2_2 and mutex_1 against their post-layout cost, writes `tune/report.md` and the chosen widths into `cells/` (section 8). `make views` copies the built LEF, site LEF, track file, Liberty and Verilog to their committed paths before a commit, and sign-off compares the committed views with the ones just built. `make bench-char` times the characterisation of the same six cells at each corner. `make bench-block` runs the block flow and prints the seconds of each step with the block's figures.
 
 `.ci/run` prints the wall time of each of its steps, and the Makefile prints that of pytest, extraction, characterisation, the block and each sign-off run. The table below gives the times of `.ci/run` on a fresh clone of commit 4414785, limited to 2 cores with `taskset -c 0,1` and with an empty HOME. The run took 1020 s in all.
 
@@ -116,38 +116,55 @@ A connection is the set of cuts that join one source or drain node (diffusion be
 | tap | 4 (2 licon, 2 mcon) | |
 | fill | 0 | |
 | inv_1 | 3 | 3 to 5 |
+| inv_4 | 6 | 6 to 11 |
+| buf_2 | 6 | 6 to 10 |
+| tie | 4 | |
 | c2_1 | 14 | 10 to 16 |
+| c2_2 | 11 | 11 to 18 |
 | mutex_1 | 17 | 17 to 25 |
 
-The counts at the sizing of `cells/CELL.cdl` are those of `make dfm` on commit 039c5e2, with the widths chosen by `make tune` (section 8). The stack pfets of the tuned c2_1 (0.57 um) are narrower than the 0.59 um that two cuts need.
+The counts are those of `taskset -c 2,3 make dfm` on commit 9e00ed7, with the widths chosen by `make tune` (section 8). The counts of tap, fill, inv_1, c2_1 and mutex_1 are the same as on commit 039c5e2. The stack pfets of the tuned c2_1 (0.57 um) are narrower than the 0.59 um that two cuts need, while those of c2_2 (0.69 um) hold two, so c2_2 has fewer single cuts than c2_1. tie has no width range and no range corners.
 
 A finding that cannot be removed yet stands in `signoff/pending` as a row `dfm:CELL:RULE` whose reason starts with its count and worst value, for example `dfm:c2_1:poly_space   2 findings, worst 0.222 um; reason`. A range corner is judged against the rows of its cell. `make dfm` ends with `DFM PASS` when nothing is found, `DFM OPEN` (exit 0) when every finding is covered by its row, and `DFM FAIL` (exit 1) when a finding has no row, when a count or worst value is over its row, or when a row has nothing under it. A missing layer or an unknown rule in the table, an unreadable or empty GDS and a cell that is not in its GDS end `DFM FAIL` with exit 2 and the file named.
 
-On commit 78b4366, `taskset -c 0,1 make dfm` found nothing on the 5 cells and the 24 range corners and ended with `DFM PASS` in 15.5 s of wall time on 2 cores, so `signoff/pending` holds no `dfm:` row. The same checker on the layouts of commit 723c1d9, drawn before this change, found gate lines 0.15 um wide through field (2 pieces in inv_1, 14 in c2_1 and 19 in mutex_1), li1 0.185 um wide (1 in c2_1 and 3 in mutex_1) and poly spaces of 0.222 and 0.227 um (3 each in c2_1 and mutex_1).
+On commit 78b4366, `taskset -c 0,1 make dfm` found nothing on the 5 cells and the 24 range corners and ended with `DFM PASS` in 15.5 s of wall time on 2 cores. On commit 9e00ed7, `taskset -c 2,3 make dfm` found nothing on the 9 cells and the 60 range corners and ended with `DFM PASS` in 28.8 s on 2 cores, so `signoff/pending` holds no `dfm:` row. The same checker on the layouts of commit 723c1d9, drawn before this change, found gate lines 0.15 um wide through field (2 pieces in inv_1, 14 in c2_1 and 19 in mutex_1), li1 0.185 um wide (1 in c2_1 and 3 in mutex_1) and poly spaces of 0.222 and 0.227 um (3 each in c2_1 and mutex_1).
 
 `tests/test_dfm.py` holds cases in `tests/cases/dfm/` at the target and 5 nm under it for the width and the space of each layer, a gate with its endcap, a line past the endcap and a line through field, cuts on nodes that fit two and that do not, and a gate contact on a pad of one cut. It checks unequal findings in both orders, a missing layer, a garbled table, garbled rows, unreadable, empty and absent GDS files, and every verdict with its rows. The space that the checker measures between c2_1's gate pad at x = 2.99 um and the jogged gate line beside it is compared with 0.46 - 0.135 - 0.075 = 0.250 um, worked from the generator's coordinates. `tests/test_generate.py` checks that every channel stays 0.15 um long and that a line between two pads at one height is refused.
 
-Three planted faults in `tests/faults/` test the yield checker and LVS. Sign-off's faults check applies each patch to a copy of the project, runs `make cells` there, and requires the catch below. On commit 78b4366, `taskset -c 0,1 signoff run signoff/ipc.toml --only faults` passed all three in 75 s.
+Four planted faults in `tests/faults/` test the yield checker, LVS and the tie bench. Sign-off's faults check applies each patch to a copy of the project, runs `make cells` there, and requires the catch below. On commit 78b4366, `taskset -c 0,1 signoff run signoff/ipc.toml --only faults` passed the first three in 75 s. On commit 9e00ed7, `signoff run signoff/ipc.toml` passed all four in 136 s.
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | inv_1's lower Y jog in li1 drawn at the kit's 0.17 um | `yield_margin.patch` | `make dfm`, as an li1_width finding of inv_1 |
 | inv_1's VPWR contact cut down to its first of three cuts | `single_contact.patch` | `make dfm`, as licon_single in inv_1 |
 | c2_1's one gate contact from Y to the hold gates removed | `gate_contact.patch` | signoff lvs of c2_1 |
+| tie's HI pfet gated by HI in both schematic and layout | `tie_diode.patch` | the row `tie_hi` of the tie bench (section 7.5) |
 
 ## 5. Cells
 
-The cells below are built. Their device sizes come from `cells/CELL.cdl`, the only source of sizes. The areas and wiring capacitances in the table are those of `signoff run signoff/ipc.toml` on commit 039c5e2, with the widths chosen by `make tune` (section 8).
+The cells below are built. Their device sizes come from `cells/CELL.cdl`, the only source of sizes. The areas and wiring capacitances in the table are those of `signoff run signoff/ipc.toml` on commit 9e00ed7, with the widths chosen by `make tune` (section 8). The five cells that were built first gave the same figures on commit 039c5e2.
 
 | Cell | Function | Sites | Area (um²) | Wiring (fF) |
 |---|---|---|---|---|
 | tap | ties and rails | 1 | 1.8768 | 0.356 |
 | fill | rails and well | 1 | 1.8768 | 0.403 |
 | inv_1 | Y = !A | 3 | 5.6304 | 1.531 |
+| inv_4 | Y = !A | 6 | 11.261 | 3.019 |
+| buf_2 | X = A | 6 | 11.261 | 2.968 |
+| tie | HI = 1, LO = 0 | 3 | 5.6304 | 1.606 |
 | c2_1 | Y' = A·B + Y·(A + B) | 9 | 16.891 | 5.977 |
+| c2_2 | Y' = A·B + Y·(A + B) | 10 | 18.768 | 6.371 |
 | mutex_1 | G1 and G2 never high together | 13 | 24.398 | 9.074 |
 
 c2_1 is the static C-element with twelve devices. The hold devices are gated by Y and sit in series with the inputs, so no device fights another. Its gates run B2, A2, YH, A, B, an empty site and X in sites 1 to 7, over the nfet nodes nh, VGND, nh, xb, ns, VGND and Y, so both hold nodes lie on one side of xb. The empty site frees the output inverter's widths from those of the stack, and the VGND node runs under it with a contact on each side. The tuned stack has nfets of 0.42 um and pfets of 0.57 um, and the output inverter an nfet of 0.46 um and a pfet of 0.72 um. The hold-node straps close the middle of sites 1 and 2, so the A gates are joined by a poly loop under the nfet strip and the B gates by a loop over the pfet strip, and each input takes its contact in its own loop's channel. xb reaches the inverter's gate through a poly line in the empty site, under the row that carries Y to the hold gate. The wiring uses li1 and poly only, in three li1 rows between the strips at the 0.40 um pitch of the yield table. The cell is 1.69 times the area of sky130_fd_sc_hd__maj3_1 (10.0096 um²).
+
+c2_2 is c2_1 with a second output finger. X2 is placed in site 8 and shares the Y contact with X1, so both fingers keep one width. Its source is strapped to each rail at boundary 9, and a poly line on the third row joins its gate to that of X1. The stack, the empty site and the pins are those of c2_1, and the cell takes ten sites against the nine of sky130_fd_sc_hd__maj3_2. The tuned stack has nfets of 0.42 um and pfets of 0.69 um, and each output finger an nfet of 0.42 um and a pfet of 0.68 um.
+
+inv_4 has four fingers over the nfet nodes VGND, Y, VGND, Y, VGND and the pfet nodes VPWR, Y, VPWR, Y, VPWR, so neighbouring fingers share their contacts. The cell takes six sites against the five of sky130_fd_sc_hd__inv_4. Every gate has a Y column (x = 0.92 or 1.84 um) on one side, so the four gates are joined by a poly bar and contacted once, on the middle column (x = 1.38 um). Between the strips that column carries pin A, and an li1 bar under A joins the two Y columns. The gate pad on that site boundary would stand 5 nm from the gate lines on either side, so it is widened to take in both lines. Each pfet contact holds at most two cuts. On a wide pfet a third cut would lower the VPWR contact of the middle column far enough to cost pin A its second met1 track. The tuned fingers have nfets of 0.42 um and pfets of 0.65 um.
+
+buf_2 places its input inverter in site 1, leaves site 2 empty and puts its two output fingers in sites 3 and 4. The source of the input inverter reaches the VGND and VPWR contacts on the far side of the empty site, so the input widths are free of the output's, and the column at the empty site's left edge carries pin A. The gate of A is contacted under the nfets, where neither the xb column nor the pin column holds a strap. xb crosses over pin A to a gate contact in the empty site and joins the output gates through a poly bar. The cell takes six sites against the four of sky130_fd_sc_hd__buf_2. On this template every gate takes a site and every cell has an end site on each side (inv_1 takes three sites for one gate), so three gates and the empty site make six. The empty site costs one of them, and it is kept because a width may step only across an empty site (section 3). The tuned input inverter has an nfet of 0.47 um and a pfet of 0.86 um, and each output finger an nfet of 0.44 um and a pfet of 0.75 um.
+
+tie has one pfet that drives HI and is gated by LO, and one nfet that drives LO and is gated by HI, both in site 1. No gate is tied to a rail, because each gate sits behind the channel of the other device. The nfet gate (HI) is contacted low in the gap between the strips and the pfet gate (LO) high. HI runs around the LO pad through the first site, and LO around the HI pad through the last. As the supply ramps from 0 V, LO starts low and turns the pfet on, and HI follows VPWR and turns the nfet on. A tie whose pfet is gated by HI instead is a diode-connected pfet. Its subthreshold current charges HI to the full supply given microseconds, so an operating point shows both versions at 1.80 V, and a supply ramp judges the cell instead (section 7.5). The pfet is 0.84 um and the nfet 0.42 um, the starting sizes, because the tie has no handshake to tune.
 
 Every pin of every cell reaches at least two met1 tracks clear of the rails, with one pin a column. The pins of c2_1 in `lef/c2_1.lef` of commit 039c5e2, rebuilt by `make views` from the tuned cells, are placed as follows.
 
@@ -156,6 +173,17 @@ Every pin of every cell reaches at least two met1 tracks clear of the rails, wit
 | A | 2.30 | 0.51, 0.85 |
 | B | 2.76 | 2.89, 3.23, 3.57 |
 | Y | 3.68 | 0.85, 1.19, 1.53, 1.87, 2.21, 2.55, 2.89, 3.23 |
+
+The pins of inv_4, buf_2 and tie in the LEF of commit 9e00ed7 are placed as below. c2_2 has the pins of c2_1 at the same places.
+
+| Cell | Pin | Column x (um) | met1 tracks reached, y (um) |
+|---|---|---|---|
+| inv_4 | A | 1.38 | 1.87, 2.21 |
+| inv_4 | Y | 1.84 | 0.85, 1.19, 1.53, 1.87, 2.21, 2.55, 2.89, 3.23 |
+| buf_2 | A | 0.92 | 0.51, 0.85, 1.19 |
+| buf_2 | X | 1.84 | 0.85, 1.19, 1.53, 1.87, 2.21, 2.55, 2.89, 3.23 |
+| tie | HI | 0.46 | 2.89, 3.23, 3.57 |
+| tie | LO | 0.92 | 0.51, 0.85 |
 
 The widths of each cell may be set within the ranges of `tech/ipc12t.yaml`, and the generator refuses others with the device and the bound named. Gates that share a diffusion node form a width group and keep one width. c2_1 has the groups below, and the widest nfet plus the widest pfet may not exceed 1.275 um, which leaves room for the three li1 rows.
 
@@ -166,7 +194,18 @@ The widths of each cell may be set within the ranges of `tech/ipc12t.yaml`, and 
 | xn | MN_X | 0.42 to 0.55 |
 | xp | MP_X | 0.42 to 0.85 |
 
-inv_1 takes nfets of 0.42 to 0.55 um and pfets of 0.42 to 1.00 um (tuned to 0.53 and 0.96 um), and mutex_1 one nfet width of 0.42 to 0.55 um and one pfet width of 0.42 to 0.85 um under the same 1.275 um cap. `make sizes` draws every corner of these ranges (16 of c2_1 and 4 each of inv_1 and mutex_1, with the pfets lowered where the cap binds) and signs them off for drc, lvs and lef. On commit a64d07e all 24 passed, in 13 s on 8 cores.
+c2_2 has the same four groups over its stack and its two output fingers, with the same ranges and the same 1.275 um cap. The groups of the drive cells are given below. They have no cap, because neither cell needs three li1 rows between the strips.
+
+| Cell | Group | Devices | Range (um) | Tuned (um) |
+|---|---|---|---|---|
+| inv_4 | n | MN1, MN2, MN3, MN4 | 0.42 to 0.55 | 0.42 |
+| inv_4 | p | MP1, MP2, MP3, MP4 | 0.42 to 1.00 | 0.65 |
+| buf_2 | an | MN_A | 0.42 to 0.55 | 0.47 |
+| buf_2 | ap | MP_A | 0.42 to 1.00 | 0.86 |
+| buf_2 | xn | MN_X1, MN_X2 | 0.42 to 0.55 | 0.44 |
+| buf_2 | xp | MP_X1, MP_X2 | 0.42 to 1.00 | 0.75 |
+
+inv_1 takes nfets of 0.42 to 0.55 um and pfets of 0.42 to 1.00 um (tuned to 0.53 and 0.96 um), and mutex_1 one nfet width of 0.42 to 0.55 um and one pfet width of 0.42 to 0.85 um under the same 1.275 um cap. tie has no range, and its generator refuses widths whose strips leave less than the 0.58 um that its two gate contacts need. `make sizes` draws every corner of the ranges and signs them off for drc, lvs and lef. There are 60 corners: 4 each of inv_1, inv_4 and mutex_1, and 16 each of buf_2, c2_1 and c2_2, with the pfets lowered where the cap binds. On commit a64d07e the 24 corners of inv_1, c2_1 and mutex_1 passed in 13 s on 8 cores. On commit 9e00ed7, `taskset -c 2,3 make sizes` passed all 60 in 60 s of wall time on 2 cores, of which its sign-off run took 40 s.
 
 An eight-site c2_1, the same gates in one unbroken strip, is not drawn. Boundary 6 then holds the supply contacts of both B and X, and boundary 5 is the only inner boundary without a diffusion contact, which leaves the two inputs short of pin columns. A scratch CP-SAT model of the cell's li1 and poly wiring on half-site positions and rows (not part of the repository), which approximates the spacings of the yield table, found no wiring for eight sites with two or three rows between the strips, and none for nine sites with two rows. The wider range of the plan (pfets to 1.00 um within 1.58 um of nfet plus pfet) would need xb and Y to cross in two rows, so c2_1 stops at the 1.275 um cap. Both items stay on the pending list.
 
@@ -174,9 +213,9 @@ mutex_1 is the mutual exclusion element for two clients, with requests R1 and R2
 
 ## 6. Characterisation
 
-`make lib` characterises every cell with logic on the netlist that `signoff extract` writes, at the two corners of the locked limits. The kit's `libs.tech/combined` models are used. The Liberty files are `lib/ipc12t_tt_025C_1v80.lib` and `lib/ipc12t_ss_100C_1v60.lib`, and `verilog/CELL.v` is written from the tt file. tap and fill appear in the Liberty with their area and supplies only.
+`make lib` characterises every cell with logic on the netlist that `signoff extract` writes, at the two corners of the locked limits. The kit's `libs.tech/combined` models are used. The Liberty files are `lib/ipc12t_tt_025C_1v80.lib` and `lib/ipc12t_ss_100C_1v60.lib`, and `verilog/CELL.v` is written from the tt file. tap and fill appear in the Liberty with their area and supplies only. On the tree of commit 9e00ed7, the characterisation step of `make` took 219 s for the nine cells at both corners on 8 cores.
 
-inv_1, c2_1 and mutex_1 are extracted with wire resistance (`parasitics = "rc"` in `signoff/ipc.toml`), because in each of them poly carries the signal past a gate. When the resistance was added on commit d00d498, it moved the middle-table delays of inv_1 by 4% to 7% and those of c2_1 by 5% to 8% against wire capacitance alone. That comparison is of the starting sizes and was not rerun. tap and fill have no device and are extracted with capacitance only.
+Every cell with devices is extracted with wire resistance (`parasitics = "rc"` in `signoff/ipc.toml`). It was added for inv_1, c2_1 and mutex_1, because in each of them poly carries the signal past a gate, and the four later cells follow them. When the resistance was added on commit d00d498, it moved the middle-table delays of inv_1 by 4% to 7% and those of c2_1 by 5% to 8% against wire capacitance alone. That comparison is of the starting sizes and was not rerun. tap and fill have no device and are extracted with capacitance only.
 
 The measurements follow the table below.
 
@@ -202,7 +241,22 @@ The delays of c2_1 at the middle table point (slew 0.1225 ns, load 8.82 fF) are 
 | B rising to output rising | 230.7 | 231.4 | 212.3 |
 | B falling to output falling | 297.5 | 261.9 | 392.6 |
 
-`make bench-char` gave the figures below on commit 423bdb8, on a machine of 8 cores with 8 workers. They are of the starting sizes and were not rerun for the tuned cells. The extracted netlists of that commit carried 13 wire resistors in inv_1, 148 in c2_1 and 217 in mutex_1, and those of `signoff run signoff/ipc.toml` on commit 039c5e2 carry 13, 105 and 217. With wire capacitance alone, c2_1 took 23.8 to 24.5 s on commit 1814dcc. The figures of one cell vary by about a third between runs on a shared machine (inv_1 at tt took 11.7 s on commit 7e01912). Each cell and corner runs in a fresh process, and the peak is the largest resident set in its process tree.
+The figures of the drive cells and c2_2 at the same table point, read from the Liberty files of commit 9e00ed7, are given below. The conditions of c2_2 are those of c2_1 (the other input high for a rising output and low for a falling one).
+
+| Cell | Arc | tt delay (ps) | tt transition (ps) | ss delay (ps) | ss transition (ps) |
+|---|---|---|---|---|---|
+| inv_4 | A rising, Y falling | 59.3 | 41.6 | 87.5 | 49.1 |
+| inv_4 | A falling, Y rising | 79.9 | 59.6 | 95.2 | 67.2 |
+| buf_2 | A rising, X rising | 136.8 | 66.5 | 186.4 | 86.5 |
+| buf_2 | A falling, X falling | 145.9 | 46.8 | 193.3 | 70.9 |
+| c2_2 | A rising, Y rising | 216.1 | 90.9 | 329.4 | 124.9 |
+| c2_2 | A falling, Y falling | 268.8 | 76.8 | 380.7 | 117.0 |
+| c2_2 | B rising, Y rising | 209.7 | 90.9 | 324.6 | 124.8 |
+| c2_2 | B falling, Y falling | 274.1 | 76.8 | 389.5 | 116.9 |
+
+In the same tt file the input capacitance is 7.06 fF on A of inv_4, 2.47 fF on A of buf_2, and 3.86 and 4.17 fF on A and B of c2_2. tie has the functions 1 on HI and 0 on LO and no timing arc, so sign-off's arcs check has nothing of it to simulate. Both its devices hold source and drain at one rail, and its leakage is a numerical zero (9.4e-9 nW at tt and -1.1e-8 nW at ss).
+
+`make bench-char` gave the figures below on commit 423bdb8, on a machine of 8 cores with 8 workers. They are of the starting sizes and were not rerun for the tuned cells. The extracted netlists of that commit carried 13 wire resistors in inv_1, 148 in c2_1 and 217 in mutex_1, and those of `signoff run signoff/ipc.toml` on commit 9e00ed7 carry 13, 105 and 217, with 86 in inv_4, 49 in buf_2, 13 in tie and 185 in c2_2. The table has no figures of the four later cells, because `make bench-char` was not run for them. With wire capacitance alone, c2_1 took 23.8 to 24.5 s on commit 1814dcc. The figures of one cell vary by about a third between runs on a shared machine (inv_1 at tt took 11.7 s on commit 7e01912). Each cell and corner runs in a fresh process, and the peak is the largest resident set in its process tree.
 
 | Cell | Corner | Seconds | ngspice processes | Peak (MiB) |
 |---|---|---|---|---|
@@ -230,7 +284,9 @@ tap and fill have no logic. The testbench `benches/rails.sp` stands in for them 
 
 The benches measure the rows of the specification that the characterisation does not. Each is a deck in `benches/` that a module of `ipctune/benches/` completes with the models, the cells and its stimulus, runs in ngspice and measures. `signoff run signoff/ipc.toml` calls the modules as its own commands with the netlists that `signoff extract` writes, and a candidate sizing can be run through the same functions with its own netlists.
 
-Every input of a cell under test is driven by its own extracted sky130_fd_sc_hd__inv_1, so the input capacitance of a cell shows in its delay and in the drivers' energy. Each driver input is a straight ramp from rail to rail whose 20% to 80% time is the fourth slew of the characterisation grid (0.1225 ns). Each output carries the tuning load of the technology file (8.75 fF). Delays run from 50% of the driver input to 50% of the cell output.
+Every input of a cell under test is driven by its own extracted sky130_fd_sc_hd__inv_1, so the input capacitance of a cell shows in its delay and in the drivers' energy. Each driver input is a straight ramp from rail to rail whose 20% to 80% time is the fourth slew of the characterisation grid (0.1225 ns). Each output carries the tuning load of the technology file (8.75 fF) times the cell's drive, which gives 35 fF for inv_4 and 17.5 fF for buf_2 and c2_2, and a kit cell run beside one of them carries the same load. The drive is part of the load so that the tuner does not shrink a drive cell back to a unit cell. Delays run from 50% of the driver input to 50% of the cell output.
+
+`signoff run signoff/ipc.toml` on commit 9e00ed7 gave the same figures of c2_1 and mutex_1 as the run on commit 039c5e2 that sections 7.1 and 7.3 quote, to the digits given there.
 
 ### 7.1 Handshake
 
@@ -278,15 +334,18 @@ At the starting sizes, the layouts of section 4, with the gate lines through fie
 
 ### 7.2 Keeper
 
-c2_1 starts in the held state Y = 0 with A = B = 0. Both inputs rise together through their drivers, and 5 ns later both fall. An overwrite counts when Y comes within 10% of the new rail inside 2 ns of the driver inputs' 50% point and stays within that band until the next edge, or until the end of the run after the last one. `c2_1_flips` is 1 only when both overwrites count. The table below gives the figures of `signoff run signoff/ipc.toml` on commit 039c5e2, with the tuned c2_1. The 30 mismatch samples are drawn by signoff with fixed seeds at tt and 1.8 V.
+c2_1 and c2_2 each run in a deck of their own (`benches/keeper_c2_1.sp` and `keeper_c2_2.sp`), with the same stimulus. The cell starts in the held state Y = 0 with A = B = 0. Both inputs rise together through their drivers, and 5 ns later both fall. An overwrite counts when Y comes within 10% of the new rail inside 2 ns of the driver inputs' 50% point and stays within that band until the next edge, or until the end of the run after the last one. `c2_1_flips` and `c2_2_flips` are 1 only when both overwrites of the cell count. c2_2 carries its cost load of 17.5 fF. The table below gives the figures of `signoff run signoff/ipc.toml` on commit 9e00ed7, with the tuned cells. The 30 mismatch samples are drawn by signoff with fixed seeds at tt and 1.8 V.
 
-| Corner | Supply | c2_1_flips | Rising overwrite (ps) | Falling overwrite (ps) |
-|---|---|---|---|---|
-| tt | 1.44 V | 1 | 492.4 | 514.0 |
-| ss | 1.44 V | 1 | 584.5 | 605.6 |
-| tt, 30 samples | 1.80 V | 1 in every sample | 316.5 to 342.1, mean 328.2 | 304.6 to 352.3, mean 328.0 |
+| Cell | Corner | Supply | Flips | Rising overwrite (ps) | Falling overwrite (ps) |
+|---|---|---|---|---|---|
+| c2_1 | tt | 1.44 V | 1 | 492.4 | 514.0 |
+| c2_1 | ss | 1.44 V | 1 | 584.5 | 605.6 |
+| c2_1 | tt, 30 samples | 1.80 V | 1 in every sample | 316.5 to 342.1, mean 328.2 | 304.6 to 352.3, mean 328.0 |
+| c2_2 | tt | 1.44 V | 1 | 530.1 | 531.9 |
+| c2_2 | ss | 1.44 V | 1 | 642.4 | 622.8 |
+| c2_2 | tt, 30 samples | 1.80 V | 1 in every sample | 338.3 to 374.7, mean 353.1 | 325.2 to 358.7, mean 343.8 |
 
-The slowest overwrite, the falling one at ss and 1.44 V, crosses 50% 0.61 ns after the inputs. c2_1 has no ratioed keeper, since its hold devices sit in series with the inputs, so the overwrite takes the plain delay of the cell and its driver.
+The slowest overwrite of c2_1, the falling one at ss and 1.44 V, crosses 50% 0.61 ns after the inputs, and that of c2_2, the rising one at ss and 1.44 V, 0.64 ns after them. Neither cell has a ratioed keeper, since the hold devices sit in series with the inputs, so the overwrite takes the plain delay of the cell and its driver.
 
 At the starting sizes, on commit 78b4366, `signoff sim signoff/ipc.toml keeper` gave `c2_1_flips` of 1 at both corners at 1.44 V and in every sample, with rising and falling overwrites of 507.2 and 448.8 ps at tt and 610.1 and 533.5 ps at ss.
 
@@ -334,47 +393,93 @@ The tolerances were to be chosen so that neighbouring decades of the nand pair a
 
 On commit 9eb7b7a, at the starting sizes, `taskset -c 0,1 signoff sim signoff/ipc.toml mutex` ran the bench at both corners in 26 s of wall time on 2 cores. That time was not measured again for the tuned mutex_1.
 
-### 7.4 Measurement tests
+### 7.4 Drive
+
+The drive bench (`ipctune/benches/drive.py`) sets each drive cell and c2_2 beside its kit counterpart. inv_4 and buf_2 run in their own cost decks (section 8.1), and each kit cell runs in a copy of the same deck through a wrapper with the ports of our cell, so both see the same kit inv_1 driver, the same stimulus and the same load. Delay is the mean of the output's rising and falling delays, and energy the charge drawn from the cell's and the driver's supplies over one rise and fall of A, times the supply. c2_2 runs beside sky130_fd_sc_hd__maj3_2, with X fed back to C, in the handshake bench of section 7.1 (`benches/handshake_c2_2.sp`), on 17.5 fF and with the delay and energy of that bench averaged over both orders. tie has no delay or energy to set beside sky130_fd_sc_hd__conb_1 and is compared by area only. The rows of the bench are stretch rows without a limit, so it gates nothing.
+
+The table below gives the figures at tt of `signoff run signoff/ipc.toml` on commit 9e00ed7. The areas are printed by `.venv/bin/python -m ipctune.benches.drive --areas`, which read the LEF files of commit 9e00ed7 in `lef/` and the kit's `sky130_fd_sc_hd.lef`. The last column gives the area that the kit cell's width takes at the 4.08 um height of this template.
+
+| Cell | Kit cell | Load (fF) | Delay (ps) | Kit delay (ps) | Energy (fJ) | Kit energy (fJ) | Area (um²) | Kit area at 2.72 um (um²) | Kit area at 4.08 um (um²) |
+|---|---|---|---|---|---|---|---|---|---|
+| inv_4 | sky130_fd_sc_hd__inv_4 | 35 | 202.5 | 200.5 | 156.66 | 170.05 | 11.2608 | 6.2560 | 9.3840 |
+| buf_2 | sky130_fd_sc_hd__buf_2 | 17.5 | 210.5 | 217.7 | 95.08 | 98.59 | 11.2608 | 5.0048 | 7.5072 |
+| tie | sky130_fd_sc_hd__conb_1 | | | | | | 5.6304 | 3.7536 | 5.6304 |
+| c2_2 | sky130_fd_sc_hd__maj3_2 | 17.5 | 338.9 | 384.3 | 135.29 | 143.24 | 18.7680 | 11.2608 | 16.8912 |
+
+The ratios of our cells to the kit's are given below at both corners. The area ratios are taken against the kit cell at its own 2.72 um height and at 4.08 um.
+
+| Cell | Delay ratio, tt | Delay ratio, ss | Energy ratio, tt | Energy ratio, ss | Area ratio at 2.72 um | Area ratio at 4.08 um |
+|---|---|---|---|---|---|---|
+| inv_4 | 1.010 | 1.008 | 0.921 | 0.920 | 1.800 | 1.200 |
+| buf_2 | 0.967 | 0.926 | 0.964 | 0.969 | 2.250 | 1.500 |
+| tie | | | | | 1.500 | 1.000 |
+| c2_2 | 0.882 | 0.838 | 0.944 | 0.950 | 1.667 | 1.111 |
+
+inv_4 is 1% slower than sky130_fd_sc_hd__inv_4 and draws 8% less energy. Its input is 7.06 fF against the 9.00 fF of the kit cell in the kit's tt Liberty. buf_2 is 3% faster than sky130_fd_sc_hd__buf_2 at tt and 7% faster at ss. c2_2 takes 12% less delay and 6% less energy than maj3_2 at tt. The output fall of maj3_2 is its slow edge (409.1 and 421.4 ps at tt), as it is for maj3_1. Area times delay times energy of c2_2 against maj3_2 is 1.388 at tt and 1.327 at ss. The kit cells are extracted with wire capacitance only, while our cells carry wire resistance (section 7.1).
+
+### 7.5 Tie
+
+The tie bench (`ipctune/benches/tie.py`) writes its own deck. VPWR ramps from 0 V to the corner's supply in 1 ns, each output carries the tuning load (8.75 fF), and HI and LO are read at 5 ns, 4 ns after the ramp, as a share of the supply. A run whose VPWR stands more than 1% off the corner's supply at that time fails. The row `tie_hi` needs HI at 90% of the supply or more, and `tie_lo` needs LO between -10% and 10% of the supply. An operating point cannot judge the cell (section 5), but a diode-connected pfet still leaves HI far short of the rail 4 ns after the ramp. The table below gives the figures of `signoff run signoff/ipc.toml` on commit 9e00ed7.
+
+| Corner | HI (% of supply) | LO (% of supply) |
+|---|---|---|
+| tt | 100.0 | 9.7e-10 |
+| ss | 100.0 | 4.0e-9 |
+
+The planted fault `tests/faults/tie_diode.patch` gates the HI pfet by HI in both the schematic and the generator, so LVS still matches. In the same run the faults check caught it through `tie_hi`, with HI at 67.5% (tt) and 69.5% (ss) of the supply.
+
+### 7.6 Measurement tests
 
 `tests/test_handshake.py` and `tests/test_keeper.py` run the decks on stand-in cells of ideal switches and known capacitors, in `tests/cases/bench/`. The handshake energy agrees with C V² of every capacitor that the side charges, and each delay with ln 2 R C of the driver into the cell input plus the cell into its output, both within 2%. A stand-in of the opposite sense, a stuck output, a missing netlist, a renamed supply, a garbled waveform file and an ngspice error each fail with the cell and the figure named. Synthetic waveforms put the output just inside and just outside the 2% rail band of the handshake and the 10% band and 2 ns window of the keeper, and the mean over orders is checked with unequal orders both ways round.
+
+`tests/test_keeper.py` runs both keeper decks on stand-ins with the load of each cell (8.75 and 17.5 fF), and a stand-in with a weak pull-up fails to flip in each. A sign-off run without c2_2 and a run of a cell that has no deck fail. `tests/test_drive.py` runs the drive bench on switch stand-ins of every cell and kit cell. Delays agree with ln 2 R C and energies with C V² for inv_4, buf_2 and their kit cells, and c2_2 runs beside maj3_2 on twice the tuning load. The ratios follow which side is ours with unequal figures in both orders. A kit output just inside the rail band passes and one just short of it fails. A deck without waveforms, a missing or garbled c2_2 waveform file, a missing kit netlist, a kit pin without a port, a port that no kit pin reaches and a deck with two instances of the cell each fail. The area table is checked against a small LEF, and cells one grid step apart in height, a garbled LEF and an absent macro fail. `tests/test_tie.py` puts HI at 90.1% and 89.9% of the supply and LO at 9.9%, 10.1%, -9.9% and -10.1%, each passing or failing its row as it should. A stand-in with a resistive pull-up agrees with the hand-calculated RC response within 0.5%, and one ten times weaker fails `tie_hi`. The drawn schematic passes and its diode-connected twin fails at tt. A missing or garbled waveform file, a waveform that ends before the sample, a supply that never reaches its corner's value, an unknown port and a missing netlist each fail.
 
 `tests/test_resolution.py` checks the estimator on synthetic latches and sweeps. A fit recovers a known time constant within 1%, and sweeps with a flat top decade, a floor, two offsets a side, slopes 10.1% apart and a smallest offset of 99 brackets are refused, each with its reason, while slopes 9.9% apart and a smallest offset of exactly 100 brackets pass. The search brackets balance points that are positive, negative, zero and 200 others drawn with a fixed seed, and fails past its budget or where the voltage never moves. The regeneration rate of an exponential comes back within 0.5%. Synthetic waveforms fix the winner, resolution time, glitch and overlap of one run of each latch, and a run without a settled winner, a run won on the wrong side of the balance, a garbled deck in an ngspice session and a missing waveform file each fail. `tests/test_mutex.py` checks the printed figures, the largest fit error and slope difference with unequal values in both orders, the handover timing against a hand calculation and the handover and power-up measures on synthetic waves.
 
 ## 8. Sizing
 
-`make tune` sizes every cell with a handshake against its cost after extraction. The tuner (`ipctune/tune/`) draws each candidate sizing, extracts it as sign-off extracts the cell, measures its cost and the binding rows of the specification, and searches the width groups of section 5 for the cheapest sizing that meets those rows. The chosen widths are written into `cells/CELL.cdl`, and `make views` then rebuilds the LEF, Liberty and Verilog. The range corners of `make sizes` do not move with them.
+`make tune` sizes every cell with a handshake against its cost after extraction. The tuner (`ipctune/tune/`) draws each candidate sizing, extracts it as sign-off extracts the cell, measures its cost and the binding rows of the specification, and searches the width groups of section 5 for the cheapest sizing that meets those rows. The chosen widths are written into `cells/CELL.cdl`, and `make views` then rebuilds the LEF, Liberty and Verilog. The range corners of `make sizes` do not move with them. tie, tap and fill have no handshake, and the tuner's report lists them as misses of the tuner.
 
 ### 8.1 Cost
 
-The cost of a sizing is the product of three ratios to the starting sizing, all at tt, 1.80 V and 25 C: delay, energy per handshake and width in sites. The starting sizings are the rule-of-thumb ones (every nfet 0.42 um, every pfet 0.84 um), copied from `cells/` into `tune/start/` before the first tuning. A cost bench in `ipctune/benches/cost.py` drives every input through its own extracted sky130_fd_sc_hd__inv_1 from the fourth slew and puts the tuning load (8.75 fF) on every output, as the other benches do. Delay is the mean of the output edges' delays from 50% of the driver input, and energy the charge drawn from VPWR and from the drivers' supply over one handshake, times the supply. Width is read from the candidate's LEF.
+The cost of a sizing is the product of three ratios to the starting sizing, all at tt, 1.80 V and 25 C: delay, energy per handshake and width in sites. The starting sizings are the rule-of-thumb ones (every nfet 0.42 um, every pfet 0.84 um), copied from `cells/` into `tune/start/` before the first tuning. A cost bench in `ipctune/benches/cost.py` drives every input through its own extracted sky130_fd_sc_hd__inv_1 from the fourth slew and puts the load of section 7 on every output, the tuning load times the cell's drive. Delay is the mean of the output edges' delays from 50% of the driver input, and energy the charge drawn from VPWR and from the drivers' supply over one handshake, times the supply. Width is read from the candidate's LEF.
 
 | Cell | Deck | Handshake | Delay is the mean of |
 |---|---|---|---|
 | inv_1 | `benches/cost_inv_1.sp` | A rises, then falls | Y falling and Y rising |
+| inv_4 | `benches/cost_inv_4.sp` | A rises, then falls | Y falling and Y rising |
+| buf_2 | `benches/cost_buf_2.sp` | A rises, then falls | X rising and X falling |
 | c2_1 | `benches/cost_c2_1.sp` | the c2_1 half of the handshake bench, both orders | Y rising and falling in each order |
+| c2_2 | `benches/cost_c2_2.sp` | the handshakes of `cost_c2_1.sp` with c2_2 in place of c2_1 | Y rising and falling in each order |
 | mutex_1 | `benches/cost_mutex_1.sp` | R1 rises and falls with R2 low, then R2 with R1 low | G1 and G2, rising and falling |
 
-c2_1's cost deck is measured by the handshake bench's own functions. Every evaluation of c2_1 compares the two benches at tt, and fails when delay or energy differ by more than 0.1%. In `make tune` the largest difference was 0.0008%. `tests/test_cost.py` holds the delays of the inv_1 and mutex_1 decks to ln 2 R C and their energies to C V² on stand-ins of ideal switches, within 2%.
+c2_1's cost deck is measured by the handshake bench's own functions. Every evaluation of c2_1 compares the two benches at tt, and fails when delay or energy differ by more than 0.1%. In `make tune` on commit 3c7a46d the largest difference was 0.0008%. c2_2's deck is measured by the same functions, so both C-elements are costed over the same two handshakes. The drive bench of section 7.4 gave the chosen c2_2 the same delay (338.9 ps) and energy (135.29 fJ) as the tuner. `tests/test_cost.py` holds the delays of the inv_1, inv_4, buf_2, c2_2 and mutex_1 decks to ln 2 R C and their energies to C V² on stand-ins of ideal switches, within 2%, and checks that each cell's load is the tuning load times its drive.
 
-The table below gives the cost bench's terms of the starting and chosen sizings, from the evaluations of `make tune` on commit 3c7a46d.
+The table below gives the cost bench's terms of the starting and chosen sizings, from the evaluations of the `make tune` run of section 8.4.
 
-| Cell | Start delay (ps) | Start energy (fJ) | Chosen delay (ps) | Chosen energy (fJ) | Sites |
-|---|---|---|---|---|---|
-| inv_1 | 152.04 | 46.604 | 144.69 | 48.001 | 3 |
-| c2_1 | 308.02 | 104.145 | 321.10 | 96.941 | 9 |
-| mutex_1 | 356.45 | 83.609 | 356.78 | 83.390 | 13 |
+| Cell | Load (fF) | Start delay (ps) | Start energy (fJ) | Chosen delay (ps) | Chosen energy (fJ) | Sites |
+|---|---|---|---|---|---|---|
+| inv_1 | 8.75 | 152.04 | 46.604 | 144.69 | 48.001 | 3 |
+| inv_4 | 35 | 200.90 | 160.439 | 202.50 | 156.661 | 6 |
+| buf_2 | 17.5 | 211.41 | 95.191 | 210.46 | 95.082 | 6 |
+| c2_1 | 8.75 | 308.02 | 104.145 | 321.10 | 96.941 | 9 |
+| c2_2 | 17.5 | 330.41 | 140.787 | 338.95 | 135.285 | 10 |
+| mutex_1 | 8.75 | 356.45 | 83.609 | 356.78 | 83.390 | 13 |
 
 ### 8.2 Search
 
-The variables are the width groups of `tech/ipc12t.yaml` on a 0.01 um grid, within each group's range and the 1.275 um nfet-plus-pfet cap of c2_1 and mutex_1. A move changes every device of a group, and a CDL whose group does not hold one width is refused by the tuner and by the generator. Each evaluation writes the candidate CDL under `build/tune/runs/`, draws the cell under a name that gives its widths (c2_1_n042_p057_xn046_xp072), and extracts it with `signoff extract signoff/tune.toml`, with the parasitics of the cell's own entry in `signoff/ipc.toml`. It then runs the cost bench at tt and the benches of the cell's binding rows at tt and ss, with the limits read from the locked limits file. The mismatch samples are left to sign-off.
+The variables are the width groups of `tech/ipc12t.yaml` on a 0.01 um grid, within each group's range and the 1.275 um nfet-plus-pfet cap of c2_1, c2_2 and mutex_1. A move changes every device of a group, and a CDL whose group does not hold one width is refused by the tuner and by the generator. Each evaluation writes the candidate CDL under `build/tune/runs/`, draws the cell under a name that gives its widths (c2_1_n042_p057_xn046_xp072), and extracts it with `signoff extract signoff/tune.toml`, with the parasitics of the cell's own entry in `signoff/ipc.toml`. It then runs the cost bench at tt and the benches of the cell's binding rows at tt and ss, with the limits read from the locked limits file. The mismatch samples are left to sign-off.
 
 | Cell | Binding rows | Benches |
 |---|---|---|
 | inv_1 | none | |
+| inv_4 | none | |
+| buf_2 | none | |
 | c2_1 | c2_delay_ratio, c2_energy_ratio, c2_1_keeper_flips at 1.44 V | handshake, keeper |
+| c2_2 | c2_2_keeper_flips at 1.44 V | keeper |
 | mutex_1 | mutex_tau_ratio, mutex_fit_error, mutex_exclusion, mutex_glitch | mutex |
 
-The pattern search starts from the starting sizing and tries a step down and up on each group, first 0.08 um, halving to 0.01 um. A move is clipped to the group's range and the cap. While the current point fails a binding row, the search moves to the neighbour with the smallest worst excess over its limit, the excess being the distance past the limit as a share of it. Once the point is feasible, it moves only to the cheapest feasible neighbour that is cheaper. When no move is left the step halves, and the search ends at 0.01 um. Ties go to the lower widths, so the order in which evaluations finish never changes a move. The budgets are 40 evaluations for inv_1, 100 for c2_1 and 50 for mutex_1, and a search that reaches its budget says that it did not converge. The tuner returns the cheapest feasible point no costlier than the start, and the start itself when there is none. Neighbours of one step go to a pool of workers, each in a run folder of its own, with one ngspice thread a run. The nand pair of the mutex bench does not change with the candidate, so its study is run once a session at each corner and shared.
+The pattern search starts from the starting sizing and tries a step down and up on each group, first 0.08 um, halving to 0.01 um. A move is clipped to the group's range and the cap. While the current point fails a binding row, the search moves to the neighbour with the smallest worst excess over its limit, the excess being the distance past the limit as a share of it. Once the point is feasible, it moves only to the cheapest feasible neighbour that is cheaper. When no move is left the step halves, and the search ends at 0.01 um. Ties go to the lower widths, so the order in which evaluations finish never changes a move. The budgets are 40 evaluations for inv_1 and inv_4, 120 for buf_2 and c2_2, 100 for c2_1 and 50 for mutex_1, and a search that reaches its budget says that it did not converge. From the starting sizing, a search over two groups reaches a bowl anywhere in their ranges within 35 evaluations, and a search over four groups reaches the slowest bowl of a 0.03 um grid in 117. c2_1 keeps the 100 of its first tuning. The tuner returns the cheapest feasible point no costlier than the start, and the start itself when there is none. Neighbours of one step go to a pool of workers, each in a run folder of its own, with one ngspice thread a run. The nand pair of the mutex bench does not change with the candidate, so its study is run once a session at each corner and shared.
 
 Results are cached in `build/tune/cache` under a hash of every input of an evaluation: the candidate CDL, every source file of the package, the decks, the technology file, `signoff/tune.toml`, `signoff/ipc.toml` and the locked limits, the extracted kit netlists and the kit's model library, and the versions of signoff, Magic and ngspice. A change to any of them runs every evaluation again, and a garbled entry stops the tuner with the cell named.
 
@@ -384,60 +489,92 @@ Results are cached in `build/tune/cache` under a hash of every input of an evalu
 
 ### 8.4 Results
 
-The table below gives the result of `make tune` on commit 3c7a46d, from `tune/report.md`, which the tuner writes with its margins, sweep clips and times.
+The table below gives the result of the latest `make tune`, from `tune/report.md`, which the tuner writes with its margins, sweep clips and times. The tuner ran on the working tree that became commit 9e00ed7, before the commit, so its report names commit 6d17dba with uncommitted changes. Every file that it read is unchanged in commit 9e00ed7, other than the CDLs of inv_4, buf_2 and c2_2, into which it wrote the chosen widths.
 
 | Cell | Start (um) | Chosen (um) | Cost | Delay | Energy | Evaluations | Sweep lowest | Gap |
 |---|---|---|---|---|---|---|---|---|
 | inv_1 | n 0.42, p 0.84 | n 0.53, p 0.96 | 0.9802 | 0.9516 | 1.0300 | 27 of 40 | 0.9802 | 0 |
+| inv_4 | n 0.42, p 0.84 | n 0.42, p 0.65 | 0.9842 | 1.0080 | 0.9765 | 20 of 40 | 0.9842 | 0 |
+| buf_2 | an 0.42, ap 0.84, xn 0.42, xp 0.84 | an 0.47, ap 0.86, xn 0.44, xp 0.75 | 0.9944 | 0.9955 | 0.9988 | 87 of 120 | 0.9944 | 0 |
 | c2_1 | n 0.42, p 0.84, xn 0.42, xp 0.84 | n 0.42, p 0.57, xn 0.46, xp 0.72 | 0.9704 | 1.0425 | 0.9308 | 71 of 100 | 0.9704 | 0 |
+| c2_2 | n 0.42, p 0.84, xn 0.42, xp 0.84 | n 0.42, p 0.69, xn 0.42, xp 0.68 | 0.9858 | 1.0258 | 0.9609 | 54 of 120 | 0.9858 | 0 |
 | mutex_1 | n 0.42, p 0.84 | n 0.44, p 0.81 | 0.9983 | 1.0009 | 0.9974 | 19 of 50 | 0.9983 | 0 |
 
-Every search converged, and every chosen point is the lowest feasible cost of its sweep. c2_1's start fails c2_energy_ratio (1.066 at tt, 1.076 at ss). The search walked its stack pfets from 0.84 um down in four 0.08 um steps, and the first sizing that passed at both corners was the 19th, at 0.52 um. The chosen c2_1 draws 0.9922 (tt) and 0.9997 (ss) of the energy of maj3_1 a handshake, with delay ratios of 0.835 and 0.759, so `c2_energy_ratio` is met with 0.03% to spare at ss. The ss ratio stood 0.51% to 1.02% above the tt one over the 120 sizings of c2_1 evaluated, and 18 sizings that passed at tt failed at ss. The chosen point sits on the edge of that row at ss. In the sweep, stack pfets of 0.58 um and more or an output pfet of 0.74 um and more fail it there, and every narrower one costs more. inv_1 gains 2% by trading 3% more energy for 5% less delay. mutex_1's cost moves little with its widths, and its sweep found nothing below 0.9983. In the tuner's runs its chosen point keeps `mutex_tau_ratio` at 0.827 (tt) and 0.733 (ss), and sign-off's own run gave 0.827 and 0.729 (section 7.3).
+Every search converged, and every chosen point is the lowest feasible cost of its sweep. No cell is costlier than its start. inv_1, c2_1 and mutex_1 chose the widths of the run on commit 3c7a46d, at the same cost and after the same number of evaluations.
 
-The `tune` bench of `signoff/ipc.toml` evaluates the committed start and chosen sizings of every cell in one run at tt. Each start is drawn and extracted through `signoff/tune.toml`, and each chosen sizing is the cell that sign-off itself extracted, with sign-off's own kit driver for both. It prints `worse_cells` and `improved_cells` for the rows `tune_never_worse` and `tune_improved`, and `tuner_gap_pct`, the largest difference between its cost and the tuner's in `tune/chosen.csv`, which the row `tune_agrees_with_tuner` holds under 1%. On commit 039c5e2, `signoff run signoff/ipc.toml` gave `worse_cells` 0 and `improved_cells` 3, with costs of 0.9802 (inv_1), 0.9704 (c2_1) and 0.9983 (mutex_1), and `tuner_gap_pct` of 0.00005%. `taskset -c 0,1 signoff sim signoff/ipc.toml tune` took 30 s on 2 cores.
+In the run on commit 3c7a46d, c2_1's start failed c2_energy_ratio (1.066 at tt, 1.076 at ss). The search walked its stack pfets from 0.84 um down in four 0.08 um steps, and the first sizing that passed at both corners was the 19th, at 0.52 um. The chosen c2_1 draws 0.9922 (tt) and 0.9997 (ss) of the energy of maj3_1 a handshake, with delay ratios of 0.835 and 0.759, so `c2_energy_ratio` is met with 0.03% to spare at ss. The ss ratio stood 0.51% to 1.02% above the tt one over the 120 sizings of c2_1 evaluated, and 18 sizings that passed at tt failed at ss. The chosen point sits on the edge of that row at ss. In the sweep, stack pfets of 0.58 um and more or an output pfet of 0.74 um and more fail it there, and every narrower one costs more. inv_1 gains 2% by trading 3% more energy for 5% less delay. mutex_1's cost moves little with its widths, and its sweep found nothing below 0.9983. In the tuner's runs its chosen point keeps `mutex_tau_ratio` at 0.827 (tt) and 0.733 (ss), and sign-off's own run gave 0.827 and 0.729 (section 7.3).
+
+inv_4 gains 1.6% by trading 0.8% more delay for 2.4% less energy, with its pfets narrowed from 0.84 to 0.65 um. buf_2 gains 0.6%, with a slightly wider input inverter and output pfets narrowed to 0.75 um. Neither has a binding row. c2_2 gains 1.4% by trading 2.6% more delay for 3.9% less energy, with its stack pfets at 0.69 um and its output pfets at 0.68 um. Its start and its chosen point both overwrite the held state at 1.44 V at both corners, and the 1.275 um cap clipped none of its sweeps.
+
+The `tune` bench of `signoff/ipc.toml` evaluates the committed start and chosen sizings of every cell with a cost bench in one run at tt. Each start is drawn and extracted through `signoff/tune.toml`, and each chosen sizing is the cell that sign-off itself extracted, with sign-off's own kit driver for both. It prints `worse_cells` and `improved_cells` for the rows `tune_never_worse` and `tune_improved`, and `tuner_gap_pct`, the largest difference between its cost and the tuner's in `tune/chosen.csv`, which the row `tune_agrees_with_tuner` holds under 1%. On commit 9e00ed7, `signoff run signoff/ipc.toml` gave `worse_cells` 0 and `improved_cells` 6, with the costs of the table above to four places, and `tuner_gap_pct` of 0.00005%. `tune_improved` needs 8 improved cells, and it stays on the pending list until c2r_1 and c2p_1 are drawn. On commit 039c5e2, with three cells, `taskset -c 0,1 signoff sim signoff/ipc.toml tune` took 30 s on 2 cores. The bench was not timed again with six cells.
 
 ### 8.5 Time
 
-`make tune` on commit 3c7a46d ran with 7 worker processes on 7 cores (`taskset -c 1-7`), the three cells at once. A c2_1 evaluation took 59.9 s on the mean over its 120 sizings, and a mutex_1 evaluation 125.5 s over its 40. c2_1's search took 1010 s and its sweep 462 s, and mutex_1's search 1799 s and its sweep 375 s, each while sharing the workers. inv_1's 59 sizings had been evaluated just before by `python -m ipctune.tune inv_1 --jobs 6` on cores 2 to 7 with the same inputs, at 13.3 s on the mean, with a search of 158 s and a sweep of 81 s, so `make tune` read them from the cache.
+The `make tune` run of section 8.4 used 7 worker processes, one ngspice thread each, and tuned the six cells at once. Its report gives the wall-clock times below. A search's time includes waits for the other cells' evaluations, and an evaluation read from the cache is not counted in the mean.
+
+| Cell | Evaluations run | Mean evaluation (s) | Search (s) | Sweep (s) |
+|---|---|---|---|---|
+| inv_1 | 53 | 13.0 | 986 | 183 |
+| inv_4 | 38 | 14.5 | 704 | 161 |
+| buf_2 | 152 | 13.5 | 1323 | 206 |
+| c2_1 | 113 | 61.9 | 2051 | 502 |
+| c2_2 | 96 | 38.1 | 1363 | 531 |
+| mutex_1 | 36 | 121.3 | 2139 | 764 |
 
 ### 8.6 Tests
 
 `tests/test_search.py` runs the search on synthetic landscapes. A start whose every neighbour is costlier is returned, a cheaper infeasible neighbour is rejected, two neighbours of unequal cost in both orders give the cheaper move, and equal costs go to the lower widths. A budget one evaluation short of convergence returns the best point so far and says that the search did not converge. An infeasible start with no feasible cheaper point returns the start, and a feasible region three 0.08 um steps from an infeasible start is reached. `tests/test_sweep.py` sweeps n at 0.42 and 0.43 um only from c2_1's start and names the cap, and puts a gap just inside and just past each tolerance. `tests/test_tune.py` misses the cache after one changed byte of `layout.py` or of c2_1's parasitics entry and hits it with the inputs unchanged. A garbled cache entry, a missing bench figure and a candidate that the generator refuses each fail with the cell named, and a cost bench that differs from the handshake bench by just over 0.1% fails.
 
+For the later cells, `tests/test_search.py` gives every tunable cell a budget, and checks that the budget of each two-group cell reaches a bowl anywhere in its ranges and that of each four-group cell the slowest bowl of a 0.03 um grid. `tests/test_sweep.py` sweeps every range of inv_4 and buf_2 whole, with no cap, and clips c2_2's start at its cap as it clips c2_1's. `tests/test_tune.py` costs each cell on its own load, judges c2_2 on its own keeper figure at both corners, finds a c2_2 that keeps its state at either corner infeasible, and fails a keeper run that prints no `c2_2_flips` and a limits file without the c2_2 keeper row. It also checks that the tune bench of `signoff/ipc.toml` covers every cell with a cost bench.
+
 ## 9. Block
 
-pipe4_arb2 is the library's first routed block, a four-stage micropipeline of c2_1 stages whose input stage mutex_1 shares between an input channel and a side channel. Its netlist, SDC, OpenROAD script and testbench are in `block/`, and its datasheet is `doc/block.rst`. `make block` places and routes it with OpenROAD on the ipc12t site, writes `build/block/pipe4_arb2.gds` with KLayout from the routed DEF and the cells' own GDS, and checks taps, antennas and the SDC's disabled arcs. Sign-off's routed check then runs DRC and LVS on that GDS.
+pipe4_arb2 is the library's routed block. It is a four-stage micropipeline of c2_1 stages whose input stage mutex_1 shares between an input channel and a side channel, and whose output forks to four consumers on out_req[3:0] and out_ack[3:0]. It contains every row cell of the library, as sign-off's routed check requires. Its netlist, SDC, OpenROAD script and testbench are in `block/`, and its datasheet is `doc/block.rst`. `make block` places and routes it with OpenROAD on the ipc12t site, writes `build/block/pipe4_arb2.gds` with KLayout from the routed DEF and the cells' own GDS, and checks taps, antennas and the SDC's disabled arcs. Sign-off's routed check then runs DRC and LVS on that GDS.
 
-The figures below were printed by `make bench-block` on commit a53e378, limited to 2 cores with `taskset`, with two OpenROAD threads.
+The table below gives the place of every cell besides the arbiter, the pipeline stages and the acknowledge inverters, with the reason for it.
+
+| Cell | Instances | Place |
+|---|---|---|
+| inv_4 | fanout | drives broadcast, the net of greatest fan-out (four buffer inputs), from free3, the inverse of the last stage that ack3 already makes, so the fork needs no inverter of its own |
+| buf_2 | send0 to send3 | each drives one out_req from broadcast and keeps the consumer's wire off broadcast and the pipeline |
+| c2_1 | join01, join23 | join the four acknowledges in pairs |
+| c2_2 | join0123 | joins the pairs into joined, which ack4 inverts into B of the last stage, so that stage is emptied only after every consumer has acknowledged |
+| tie | ident | drives id[0] from HI and id[1] from LO, so id[1:0] reads 01 from power-up on |
+
+The joins need no reset, because every out_ack is low while its consumer is idle and the joins clear through their inputs. The load of join0123 is one inv_1 input, which does not need the stronger output of c2_2. It is placed at the root of the join tree so that the block contains c2_2. A constant in the routed block comes from the tie cell and never straight from a rail, and the id bits identify the block for test.
+
+The figures below were printed by `taskset -c 2,3 make bench-block` on commit 9e00ed7, with two OpenROAD threads. The whole command, with the `make cells` that it runs first, took 9.6 s of wall time.
 
 | Figure | Value |
 |---|---|
-| die | 30.36 um by 20.40 um, 619.34 um² |
-| core | three rows of 46 sites, 259.00 um² |
-| cells | 4 c2_1, 4 inv_1, 1 mutex_1, 7 tap, 70 fill |
-| cell area without tap and fill | 114.48 um² |
-| utilisation (cells and taps over the core) | 49.3% |
-| routed wire | 169.45 um (met1 81.49 um, met2 87.96 um) |
-| farthest cell from a tap | 3.22 um (limit 15 um) |
-| OpenROAD, all steps | 2.49 s, of which detailed routing 1.99 s |
-| GDS, tap check and OpenSTA | 0.09 s |
+| die | 31.28 um by 28.56 um, 893.36 um² |
+| core | five rows of 48 sites, 450.43 um² |
+| cells | 6 c2_1, 1 c2_2, 4 inv_1, 1 inv_4, 4 buf_2, 1 tie, 1 mutex_1, 10 tap, 108 fill |
+| cell area without tap and fill | 228.97 um² |
+| utilisation (cells and taps over the core) | 55.0% |
+| routed wire | 370.86 um (met1 173.48 um, met2 197.38 um) |
+| farthest cell from a tap | 3.22 um, join01 on the n-well (limit 15 um) |
+| OpenROAD, all steps | 3.21 s, of which detailed routing 2.55 s |
+| GDS, tap check and OpenSTA | 0.12 s |
 
-OpenROAD's own totals agree with the figures read from the DEF: its detailed router gave 81 um of met1 and 87 um of met2, and global placement 127.622 um² of cells and taps in a core of 258.998 um².
+OpenROAD's own totals agree with the figures read from the DEF: its detailed router gave 173 um of met1 and 197 um of met2, and global placement 247.738 um² of cells and taps in a core of 450.432 um².
 
-`tests/test_block.py` checks the DEF figures and the tap distance against a hand calculation on a small DEF in `tests/cases/block/`, and the disabled arcs on a block that OpenROAD routes during the test, with and without one arc of the SDC. `tests/test_block_sim.py` runs the gate-level test of the datasheet on 20 seeds, with four planted bugs that each fail every seed.
+`report_disabled_edges` on the routed block lists the three `set_disable_timing` arcs of the SDC, each under both conditions of its other input, and two wires from ident to id[0] and id[1], which OpenSTA disables as constants because the Liberty functions of HI and LO are 1 and 0. The check of `make block` accepts exactly the SDC's arcs, and besides them only wire edges that leave an output of a tie cell and are disabled as constants for no other reason. A constant edge of any other cell fails the check, and so does a tie wire that is disabled for another reason as well. The tie wires carry no timing path. On commit 9e00ed7, `signoff run signoff/ipc.toml` passed the routed check (12 of 12 items) on the 136 instances of the block, with LVS matching 144 devices.
+
+`tests/test_block.py` checks the DEF figures and the tap distance against a hand calculation on a small DEF in `tests/cases/block/`, and the disabled arcs on a block that OpenROAD routes during the test, with and without one arc of the SDC. It passes the constant wires of a tie and fails a constant wire from buf_2, a tie wire also disabled as a loop and a constant arc inside the tie cell. A cell that the Liberty lacks, which OpenSTA would time as a black box, and a report without the list of tie cells fail. The routed block must use every row cell. `tests/test_block_sim.py` runs the gate-level test of the datasheet on 20 seeds, with every consumer a four-phase client with random delays and the id bits read at the release of the deposited state and at the end. Seven planted bugs each fail every seed, among them a join that ignores one consumer, the tie's outputs swapped and its LO left open. They are listed in the datasheet of pipe4_arb2, section 6.
 
 ## 10. Layout
 
 | Path | Contents |
 |---|---|
 | `ipctune/` | package: technology loader, CDL reader, switch-level evaluator, frame checker, yield checker (`dfm.py`), templates, views, characteriser, Liberty reader and writer, Verilog writer |
-| `ipctune/cells/` | one generator a family |
+| `ipctune/cells/` | one generator a family: `inv.py` (inv_1, inv_4), `buf.py` (buf_2), `tie.py`, `c2.py` (c2_1, c2_2), `mutex.py`, and `wells.py` (tap, fill) |
 | `cells/` | hand-written CDL schematics, with the widths that `make tune` chose |
 | `ipctune/tune/` | the tuner: evaluation and cache, pattern search, width sweep and report |
 | `tune/` | the starting sizings (`tune/start/`), copied from `cells/` before the first tuning, and the generated `report.md` and `chosen.csv` |
 | `lef/`, `lib/`, `verilog/` | committed views, generated |
-| `benches/` | testbench decks: `rails.sp` for tap and fill, the handshake, keeper and mutex decks, and the cost decks of the tuner |
-| `ipctune/benches/` | the modules that complete, run and measure the decks, and the tune bench |
+| `benches/` | testbench decks: `rails.sp` for tap and fill, the handshake decks of c2_1 and c2_2, the keeper decks `keeper_c2_1.sp` and `keeper_c2_2.sp`, the mutex decks, and the cost decks `cost_CELL.sp` of the six tuned cells |
+| `ipctune/benches/` | the modules that complete, run and measure the decks, the drive bench (`drive.py`), the tie bench (`tie.py`), which writes its own deck, and the tune bench |
 | `signoff/` | sign-off configurations (`ipc.toml` for the library, `sizes.toml` for the range corners, `tune.toml` for the tuner's extractions), locked limits and the pending list |
 | `tests/` | unit tests, with own inputs in `tests/cases/` and the planted faults of sign-off in `tests/faults/` |
 | `block/` | pipe4_arb2: netlist, SDC, OpenROAD script and gate-level testbench |
