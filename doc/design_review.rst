@@ -506,5 +506,7 @@ each now.
      - ``.ci/run`` on a fresh clone of commit 4414785 with
        ``taskset -c 0,1`` printed every step: pytest 213 s, characterisation
        520 s, the main sign-off 200 s (benches 138 s, faults 59 s), ``make
-       sizes`` 23 s and ``make dfm`` 12 s, 1020 s in all. The README gives
-       the table.
+       sizes`` 23 s and ``make dfm`` 12 s, 1020 s in all. With the nine
+       cells of commit 09aefd7 the same run on ``taskset -c 4,5`` took
+       1608 s, of which characterisation 784 s and pytest 378 s. The README
+       gives the table.

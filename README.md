@@ -16,20 +16,20 @@ The commands below are all a fresh clone needs, and CI runs `make test`, `make s
 
 Four targets are run by hand, never by `make`, `make test` or CI. `make tune` sizes inv_1, inv_4, buf_2, c2_1, c2_2 and mutex_1 against their post-layout cost, writes `tune/report.md` and the chosen widths into `cells/` (section 8). `make views` copies the built LEF, site LEF, track file, Liberty and Verilog to their committed paths before a commit, and sign-off compares the committed views with the ones just built. `make bench-char` times the characterisation of the same six cells at each corner. `make bench-block` runs the block flow and prints the seconds of each step with the block's figures.
 
-`.ci/run` prints the wall time of each of its steps, and the Makefile prints that of pytest, extraction, characterisation, the block and each sign-off run. The table below gives the times of `.ci/run` on a fresh clone of commit 4414785, limited to 2 cores with `taskset -c 0,1` and with an empty HOME. The run took 1020 s in all.
+`.ci/run` prints the wall time of each of its steps, and the Makefile prints that of pytest, extraction, characterisation, the block and each sign-off run. The table below gives the times of `.ci/run` on a fresh clone of commit 09aefd7, limited to 2 cores with `taskset -c 4,5` and with an empty HOME, while a second `.ci/run` of commit 9e00ed7 ran on two other cores of the same machine. The run took 1608 s in all, and the one of commit 9e00ed7 took 1647 s.
 
 | Step | Time (s) |
 |---|---|
-| pytest (899 tests) | 213 |
-| extraction | 7 |
-| characterisation at tt and ss | 520 |
+| pytest (1258 tests) | 378 |
+| extraction | 13 |
+| characterisation at tt and ss | 784 |
 | block | 5 |
-| `signoff run signoff/ipc.toml` | 200 |
-| `make test` in all | 985 |
-| `make sizes` (its sign-off 16 s) | 23 |
-| `make dfm` | 12 |
+| `signoff run signoff/ipc.toml` | 305 |
+| `make test` in all | 1532 |
+| `make sizes` (its sign-off 34 s) | 52 |
+| `make dfm` | 24 |
 
-Within the sign-off run, the specification's benches took 138 s and the planted faults 59 s. The tune bench alone took 30 s on the same 2 cores in `taskset -c 0,1 signoff sim signoff/ipc.toml tune` on commit 039c5e2.
+Within the sign-off run, the specification's benches took 206 s and the planted faults 96 s. The tune bench alone took 30 s on 2 cores in `taskset -c 0,1 signoff sim signoff/ipc.toml tune` on commit 039c5e2, with three cells, and was not timed alone for six.
 
 ## 2. Tools
 
