@@ -111,11 +111,21 @@ def netlist_path(cell: str, folder=EXTRACTED) -> Path:
 
 
 def ports(netlist: Path, cell: str) -> list[str]:
+    """Ports of the cell's .subckt, across continuation lines and without parameters."""
     pattern = re.compile(rf"^\s*\.subckt\s+{re.escape(cell)}\s+(.*)$", re.IGNORECASE)
-    for line in netlist.read_text().splitlines():
+    lines = Path(netlist).read_text(errors="replace").splitlines()
+    for index, line in enumerate(lines):
         match = pattern.match(line)
-        if match:
-            return match.group(1).split()
+        if not match:
+            continue
+        words = match.group(1).split()
+        for more in lines[index + 1:]:
+            if not more.startswith("+"):
+                break
+            words += more[1:].split()
+        names = [word for word in words if "=" not in word and word.lower() != "params:"]
+        if names:
+            return names
     raise CharacteriseError(f"{cell}: no .subckt in {netlist}")
 
 

@@ -126,12 +126,19 @@ def test_weak_pull_up_fails_the_row(tmp_path):
     assert not meets(figures)
 
 
-def test_ports_are_matched_by_name(tmp_path):
+def test_reordered_ports_are_refused(tmp_path):
     netlist = tmp_path / "tie.spice"
     netlist.write_text((CASES / "tie.spice").read_text().replace(
         ".subckt tie HI LO VGND VPWR", ".subckt tie VPWR VGND LO HI"))
-    setup = Setup("stand-in, 1.8 V", VDD, ".param vdd=1.8\n.temp 25", (("tie", netlist),))
-    assert tie.run(setup, tmp_path / "run") == pytest.approx(tie.run(stand_in(), tmp_path))
+    setup = Setup("stand-in, 1.8 V", VDD, "", (("tie", netlist),))
+    with pytest.raises(BenchError, match="tie levels: tie ports VPWR VGND LO HI .*expected HI LO VGND VPWR"):
+        tie.run(setup, tmp_path / "run")
+
+
+def test_missing_deck_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(tie, "DECK", tmp_path / "absent.sp")
+    with pytest.raises(BenchError, match="absent.sp not found"):
+        tie.run(stand_in(), tmp_path / "run")
 
 
 def test_unknown_port_is_refused(tmp_path):

@@ -13,6 +13,7 @@ from pathlib import Path
 from ipctune.benches import cost, handshake
 from ipctune.benches.deck import (KIT_LEF, BenchError, Setup, cell_area, cell_load, check_netlists,
                                   report, signoff_setup)
+from ipctune.characterise import CharacteriseError, ports
 from ipctune.tech import load_tech
 from ipctune.views import lef_size
 
@@ -44,22 +45,10 @@ CELLS = (*(one.cell for one in DRIVES), C2_2.cell, *(one.kit for one in DRIVES),
 # -----------------------------------------------------------------------------
 
 def subckt_ports(path: Path, cell: str) -> list[str]:
-    """Ports of `.subckt cell` in a netlist, continuation lines included."""
-    lines = Path(path).read_text(errors="replace").splitlines()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) < 2 or words[0].lower() != ".subckt" or words[1].lower() != cell.lower():
-            continue
-        ports = words[2:]
-        for more in lines[index + 1:]:
-            if not more.startswith("+"):
-                break
-            ports += more[1:].split()
-        ports = [port for port in ports if "=" not in port and port.lower() != "params:"]
-        if not ports:
-            break
-        return ports
-    raise BenchError(f"{cell} ports: no .subckt {cell} with ports in {path}")
+    try:
+        return ports(Path(path), cell)
+    except CharacteriseError:
+        raise BenchError(f"{cell} ports: no .subckt {cell} with ports in {path}") from None
 
 
 def wrapper(counterpart: Counterpart, name: str, ours: list[str], kit: list[str]) -> str:

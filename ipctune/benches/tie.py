@@ -8,15 +8,16 @@ import argparse
 import sys
 from pathlib import Path
 
-from ipctune import measure, ngspice
-from ipctune.benches.deck import (BenchError, Setup, check_netlists, read_waves, report,
-                                  signoff_setup, stimulus)
+from ipctune import measure
+from ipctune.benches.deck import (DECKS, BenchError, Setup, check_netlists, read_waves, report,
+                                  signoff_setup, simulate, stimulus)
 from ipctune.characterise import CharacteriseError, ports
 
 CELL   = "tie"
 FIGURE = "tie levels"
 OUTPUT = "tie.txt"
-NODES  = {"HI": "hi", "LO": "lo", "VGND": "vgnd", "VPWR": "vpwr"}
+DECK   = DECKS / "tie.sp"
+PORTS  = ("HI", "LO", "VGND", "VPWR")
 
 # A tie whose HI pfet is gated by HI is a diode-connected pfet. Its
 # subthreshold current charges HI to the full supply given microseconds, and
@@ -39,43 +40,16 @@ def parameters(tech=None) -> dict[str, float]:
 # Deck
 # -----------------------------------------------------------------------------
 
-def deck(setup: Setup, params: dict[str, float]) -> str:
-    """The ramp deck, with the models, cells and parameters of the run."""
+def check_ports(setup: Setup) -> None:
+    """The deck wires the tie by position, so its ports must come in PORTS order."""
     netlist = dict(setup.netlists)[CELL]
     try:
         names = ports(netlist, CELL)
     except CharacteriseError as error:
         raise BenchError(f"{FIGURE}: {error}") from None
-    unknown = [name for name in names if name.upper() not in NODES]
-    if unknown or len(names) != len(NODES):
+    if [name.upper() for name in names] != list(PORTS):
         raise BenchError(f"{FIGURE}: {CELL} ports {' '.join(names)} in {netlist}, "
-                         f"expected {' '.join(NODES)}")
-    files = dict.fromkeys(Path(path).resolve() for _, path in setup.netlists)
-
-    return "\n".join([
-        f"* tie.sp  {CELL} outputs after a supply ramp from 0 V, {setup.name}",
-        setup.header,
-        *(f'.include "{path}"' for path in files),
-        ".param " + " ".join(f"{name}={value:.6g}" for name, value in params.items()),
-        "",
-        "VVPWR vpwr 0 PWL(0 0 {supply_ramp} {vdd})",
-        "VVGND vgnd 0 0",
-        f"XTIE {' '.join(NODES[name.upper()] for name in names)} {CELL}",
-        "CHI hi 0 {load}",
-        "CLO lo 0 {load}",
-        "",
-        ".tran 1p {stop} 0 {step}",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=10",
-        "run",
-        f"wrdata {OUTPUT} v(vpwr) v(hi) v(lo)",
-        ".endc",
-        ".end",
-        ""])
+                         f"expected {' '.join(PORTS)}")
 
 
 # -----------------------------------------------------------------------------
@@ -114,13 +88,10 @@ def measure_run(path: Path, vdd: float) -> dict[str, float]:
 def run(setup: Setup, folder: Path, params: dict[str, float] | None = None) -> dict[str, float]:
     params = params or parameters()
     check_netlists(setup, FIGURE)
-    text = deck(setup, params)
+    check_ports(setup)
     folder = Path(folder)
     (folder / OUTPUT).unlink(missing_ok=True)
-    try:
-        ngspice.run(text, folder, "tie")
-    except ngspice.SimulationError as error:
-        raise BenchError(f"{FIGURE} at {setup.name}: {error}") from None
+    simulate(DECK, setup, params, folder, FIGURE)
     return measure_run(folder / OUTPUT, setup.vdd)
 
 

@@ -419,7 +419,7 @@ inv_4 is 1% slower than sky130_fd_sc_hd__inv_4 and draws 8% less energy. Its inp
 
 ### 7.5 Tie
 
-The tie bench (`ipctune/benches/tie.py`) writes its own deck. VPWR ramps from 0 V to the corner's supply in 1 ns, each output carries the tuning load (8.75 fF), and HI and LO are read at 5 ns, 4 ns after the ramp, as a share of the supply. A run whose VPWR stands more than 1% off the corner's supply at that time fails. The row `tie_hi` needs HI at 90% of the supply or more, and `tie_lo` needs LO between -10% and 10% of the supply. An operating point cannot judge the cell (section 5), but a diode-connected pfet still leaves HI far short of the rail 4 ns after the ramp. The table below gives the figures of `signoff run signoff/ipc.toml` on commit 9e00ed7.
+The tie bench (`ipctune/benches/tie.py`) runs `benches/tie.sp`, which takes the tie's ports in the order HI, LO, VGND, VPWR, and the bench refuses a netlist whose ports come in another order. VPWR ramps from 0 V to the corner's supply in 1 ns, each output carries the tuning load (8.75 fF), and HI and LO are read at 5 ns, 4 ns after the ramp, as a share of the supply. A run whose VPWR stands more than 1% off the corner's supply at that time fails. The row `tie_hi` needs HI at 90% of the supply or more, and `tie_lo` needs LO between -10% and 10% of the supply. An operating point cannot judge the cell (section 5), but a diode-connected pfet still leaves HI far short of the rail 4 ns after the ramp. The table below gives the figures of `signoff run signoff/ipc.toml` on commit 9e00ed7.
 
 | Corner | HI (% of supply) | LO (% of supply) |
 |---|---|---|
@@ -432,7 +432,7 @@ The planted fault `tests/faults/tie_diode.patch` gates the HI pfet by HI in both
 
 `tests/test_handshake.py` and `tests/test_keeper.py` run the decks on stand-in cells of ideal switches and known capacitors, in `tests/cases/bench/`. The handshake energy agrees with C V² of every capacitor that the side charges, and each delay with ln 2 R C of the driver into the cell input plus the cell into its output, both within 2%. A stand-in of the opposite sense, a stuck output, a missing netlist, a renamed supply, a garbled waveform file and an ngspice error each fail with the cell and the figure named. Synthetic waveforms put the output just inside and just outside the 2% rail band of the handshake and the 10% band and 2 ns window of the keeper, and the mean over orders is checked with unequal orders both ways round.
 
-`tests/test_keeper.py` runs both keeper decks on stand-ins with the load of each cell (8.75 and 17.5 fF), and a stand-in with a weak pull-up fails to flip in each. A sign-off run without c2_2 and a run of a cell that has no deck fail. `tests/test_drive.py` runs the drive bench on switch stand-ins of every cell and kit cell. Delays agree with ln 2 R C and energies with C V² for inv_4, buf_2 and their kit cells, and c2_2 runs beside maj3_2 on twice the tuning load. The ratios follow which side is ours with unequal figures in both orders. A kit output just inside the rail band passes and one just short of it fails. A deck without waveforms, a missing or garbled c2_2 waveform file, a missing kit netlist, a kit pin without a port, a port that no kit pin reaches and a deck with two instances of the cell each fail. The area table is checked against a small LEF, and cells one grid step apart in height, a garbled LEF and an absent macro fail. `tests/test_tie.py` puts HI at 90.1% and 89.9% of the supply and LO at 9.9%, 10.1%, -9.9% and -10.1%, each passing or failing its row as it should. A stand-in with a resistive pull-up agrees with the hand-calculated RC response within 0.5%, and one ten times weaker fails `tie_hi`. The drawn schematic passes and its diode-connected twin fails at tt. A missing or garbled waveform file, a waveform that ends before the sample, a supply that never reaches its corner's value, an unknown port and a missing netlist each fail.
+`tests/test_keeper.py` runs both keeper decks on stand-ins with the load of each cell (8.75 and 17.5 fF), and a stand-in with a weak pull-up fails to flip in each. A sign-off run without c2_2 and a run of a cell that has no deck fail. `tests/test_drive.py` runs the drive bench on switch stand-ins of every cell and kit cell. Delays agree with ln 2 R C and energies with C V² for inv_4, buf_2 and their kit cells, and c2_2 runs beside maj3_2 on twice the tuning load. The ratios follow which side is ours with unequal figures in both orders. A kit output just inside the rail band passes and one just short of it fails. A deck without waveforms, a missing or garbled c2_2 waveform file, a missing kit netlist, a kit pin without a port, a port that no kit pin reaches and a deck with two instances of the cell each fail. The area table is checked against a small LEF, and cells one grid step apart in height, a garbled LEF and an absent macro fail. `tests/test_tie.py` puts HI at 90.1% and 89.9% of the supply and LO at 9.9%, 10.1%, -9.9% and -10.1%, each passing or failing its row as it should. A stand-in with a resistive pull-up agrees with the hand-calculated RC response within 0.5%, and one ten times weaker fails `tie_hi`. The drawn schematic passes and its diode-connected twin fails at tt. A missing or garbled waveform file, a waveform that ends before the sample, a supply that never reaches its corner's value, an unknown port, ports in another order, a missing deck and a missing netlist each fail.
 
 `tests/test_resolution.py` checks the estimator on synthetic latches and sweeps. A fit recovers a known time constant within 1%, and sweeps with a flat top decade, a floor, two offsets a side, slopes 10.1% apart and a smallest offset of 99 brackets are refused, each with its reason, while slopes 9.9% apart and a smallest offset of exactly 100 brackets pass. The search brackets balance points that are positive, negative, zero and 200 others drawn with a fixed seed, and fails past its budget or where the voltage never moves. The regeneration rate of an exponential comes back within 0.5%. Synthetic waveforms fix the winner, resolution time, glitch and overlap of one run of each latch, and a run without a settled winner, a run won on the wrong side of the balance, a garbled deck in an ngspice session and a missing waveform file each fail. `tests/test_mutex.py` checks the printed figures, the largest fit error and slope difference with unequal values in both orders, the handover timing against a hand calculation and the handover and power-up measures on synthetic waves.
 
@@ -573,7 +573,7 @@ OpenROAD's own totals agree with the figures read from the DEF: its detailed rou
 | `ipctune/tune/` | the tuner: evaluation and cache, pattern search, width sweep and report |
 | `tune/` | the starting sizings (`tune/start/`), copied from `cells/` before the first tuning, and the generated `report.md` and `chosen.csv` |
 | `lef/`, `lib/`, `verilog/` | committed views, generated |
-| `benches/` | testbench decks: `rails.sp` for tap and fill, the handshake decks of c2_1 and c2_2, the keeper decks `keeper_c2_1.sp` and `keeper_c2_2.sp`, the mutex decks, and the cost decks `cost_CELL.sp` of the six tuned cells |
+| `benches/` | testbench decks: `rails.sp` for tap and fill, the handshake decks of c2_1 and c2_2, the keeper decks `keeper_c2_1.sp` and `keeper_c2_2.sp`, the mutex decks, the tie's supply-ramp deck `tie.sp`, and the cost decks `cost_CELL.sp` of the six tuned cells |
 | `ipctune/benches/` | the modules that complete, run and measure the decks, the drive bench (`drive.py`), the tie bench (`tie.py`), which writes its own deck, and the tune bench |
 | `signoff/` | sign-off configurations (`ipc.toml` for the library, `sizes.toml` for the range corners, `tune.toml` for the tuner's extractions), locked limits and the pending list |
 | `tests/` | unit tests, with own inputs in `tests/cases/` and the planted faults of sign-off in `tests/faults/` |
