@@ -17,6 +17,10 @@ from ipctune.errors import SourceError
 # Reader
 # -----------------------------------------------------------------------------
 
+TIME_NS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0, "us": 1e3}
+CAP_PF  = {"ff": 1e-3, "pf": 1.0, "nf": 1e3}
+
+
 class LibertyError(SourceError):
     """A Liberty file that cannot be read, or a table that does not fit."""
 
@@ -283,3 +287,23 @@ def table(group: Group) -> tuple[list[float], list[float] | None, list[list[floa
     index_1 = indices[0] if indices else []
     index_2 = indices[1] if len(indices) > 1 else None
     return index_1, index_2, values
+
+
+def units(library: Group) -> tuple[float, float]:
+    """Factors from the library's time and capacitance units to ns and pF."""
+    unit = library.attributes.get("time_unit", "1ns")
+    match = re.fullmatch(r"\s*([\d.eE+-]*)\s*([a-z]+)\s*", unit.lower())
+    if match is None or match.group(2) not in TIME_NS:
+        raise library.error(f"time_unit {unit!r} is not understood", "time_unit")
+    try:
+        time = float(match.group(1) or 1) * TIME_NS[match.group(2)]
+    except ValueError:
+        raise library.error(f"time_unit {unit!r} is not understood", "time_unit") from None
+    load = library.complex_attribute("capacitive_load_unit") or ["1", "pf"]
+    try:
+        if len(load) != 2 or load[1].lower() not in CAP_PF:
+            raise ValueError
+        return time, float(load[0]) * CAP_PF[load[1].lower()]
+    except ValueError:
+        raise library.error(f"capacitive_load_unit {load} is not understood",
+                            "capacitive_load_unit") from None

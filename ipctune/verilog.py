@@ -12,14 +12,12 @@ from itertools import product
 from pathlib import Path
 
 from ipctune.liberty import Group, LibertyError, read_liberty, table, template
+from ipctune.liberty import units as library_units
 
 GENERATOR  = "python -m ipctune verilog"
 UDP_PREFIX = "ipc12t_udp_"
 SIZE       = 7   # the table point is defined on 7 slews by 7 loads
 POINT      = 3   # the 4th of 7
-
-TIME_NS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0, "us": 1e3}
-CAP_PF  = {"ff": 1e-3, "pf": 1.0, "nf": 1e3}
 
 
 class VerilogError(Exception):
@@ -224,19 +222,6 @@ def _arbiter(cell: Group, statetable: Group) -> tuple[list[str], list[str], list
 # Timing
 # -----------------------------------------------------------------------------
 
-def _units(library: Group) -> tuple[float, float]:
-    """Factors from the library's time and capacitance units to ns and pF."""
-    unit = library.attributes.get("time_unit", "1ns")
-    match = re.fullmatch(r"\s*([\d.eE+-]*)\s*([a-z]+)\s*", unit.lower())
-    if match is None or match.group(2) not in TIME_NS:
-        raise _fail(library, f"time_unit {unit!r} is not understood")
-    time = float(match.group(1) or 1) * TIME_NS[match.group(2)]
-    load = library.complex_attribute("capacitive_load_unit") or ["1", "pf"]
-    if len(load) != 2 or load[1].lower() not in CAP_PF:
-        raise _fail(library, f"capacitive_load_unit {load} is not understood")
-    return time, float(load[0]) * CAP_PF[load[1].lower()]
-
-
 def _point(delay: Group, where: str, units: tuple[float, float]) -> tuple[float, float, float]:
     """Delay in ns, slew in ns and load in pF at the 4th slew and 4th load."""
     index_1, index_2, values = table(delay)
@@ -390,7 +375,10 @@ def write_verilog(liberty: Group, cell: str, generator_line: str = GENERATOR) ->
     if group is None:
         raise VerilogError(f"{liberty.source}: cell {cell} is not in the Liberty "
                            f"library {' '.join(liberty.names)}")
-    units = _units(liberty)
+    try:
+        units = library_units(liberty)
+    except LibertyError as error:
+        raise VerilogError(str(error)) from None
     pins = [pin for pin in group.find_all("pin")
             if pin.attributes.get("direction") in ("input", "output", "inout")]
     outputs = [pin for pin in pins if pin.attributes["direction"] == "output"]
