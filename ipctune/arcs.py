@@ -146,6 +146,16 @@ def find_arcs(function: Function) -> list[Arc]:
     return sorted(arcs.values(), key=lambda arc: (arc.output, arc.pin, arc.in_edge, arc.side))
 
 
+def other_outputs(function: Function, arc: Arc) -> tuple[tuple[str, int, int], ...]:
+    """Every output but the arc's own, with its level before and after the arc's edge."""
+    before = arc.path[-1].values
+    after = flip(function, arc.path[-1], arc.pin)
+    if after is None:
+        raise ArcError(f"{arc.name}: no defined state after the edge")
+    return tuple((output, before[output], after.values[output])
+                 for output in function.outputs if output != arc.output)
+
+
 def unate(arcs: list[Arc], pin: str, output: str) -> str:
     senses = {arc.in_edge == arc.out_edge for arc in arcs
               if arc.pin == pin and arc.output == output}

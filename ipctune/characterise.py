@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+import math
 import os
 import re
 import shutil
@@ -94,7 +95,7 @@ def grid(tech=None) -> Grid:
     if not isinstance(settle, dict):
         raise CharacteriseError("settle_kohm must map cell names to kohm")
     for cell, value in settle.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
             raise CharacteriseError(f"settle_kohm of {cell} must be a positive number, not {value!r}")
     return Grid(slews, loads, tuple((cell, float(value) * 1e3) for cell, value in sorted(settle.items())))
 
@@ -168,13 +169,26 @@ def edge_time(arc: arclib.Arc) -> float:
     return len(arc.path) * SETUP_STEP
 
 
-def arc_deck(cell: str, netlist: Path, arc: arclib.Arc, corner: Corner, table: Grid) -> str:
+def columns(arc: arclib.Arc, others: tuple[str, ...] = ()) -> list[str]:
+    """Waveforms that an arc's deck writes, in order."""
+    return [f"v({arc.pin})", f"v({arc.output})", "i(vvpwr)", f"i(v{arc.pin})",
+            *(f"v({output})" for output in others)]
+
+
+def arc_deck(cell: str, netlist: Path, arc: arclib.Arc, corner: Corner, table: Grid,
+             others: tuple[str, ...] = ()) -> str:
+    """The deck that runs every table point of one arc.
+
+    Every output in `others` carries the load of the table point beside the
+    arc's own. A mutex grant rises only once the other grant has fallen
+    through its own load, so a table taken with that load left off is early.
+    """
     names = ports(netlist, cell)
     inputs = [name for name, _ in arc.path[0].inputs]
     edge_at = edge_time(arc)
     slews = " ".join(f"{value * 1e-9:.6g}" for value in table.slews)
     loads = " ".join(f"{value * 1e-12:.6g}" for value in table.loads)
-    probes = " ".join([f"v({arc.pin})", f"v({arc.output})", "i(vvpwr)", f"i(v{arc.pin})"])
+    probes = " ".join(columns(arc, others))
 
     lines = [f"* {cell} {arc.name} at {corner.name}",
              ngspice.header(corner.process, corner.temp, [netlist]),
@@ -184,6 +198,7 @@ def arc_deck(cell: str, netlist: Path, arc: arclib.Arc, corner: Corner, table: G
     lines += [_source(pin, arc, corner.vdd, edge_at) for pin in inputs]
     lines += [f"XDUT {' '.join(names)} {cell}",
               f"CLOAD {arc.output} 0 {{load}}",
+              *(f"CLOAD_{output} {output} 0 {{load}}" for output in others),
               ".control",
               "set num_threads=1",
               "set wr_singlescale",
@@ -300,26 +315,43 @@ def split_points(path: Path, columns: list[str], count: int):
             for index, block in enumerate(blocks)]
 
 
-def measure_point(time, waves, arc: arclib.Arc, vdd: float, load: float, edge_at: float):
-    """Delay, output transition, internal energy and input charge of one run."""
+def measure_point(time, waves, arc: arclib.Arc, vdd: float, load: float, edge_at: float,
+                  others: tuple[tuple[str, int, int], ...] = ()):
+    """Delay, output transition, internal energy and input charge of one run.
+
+    others holds each other loaded output with its level before and after
+    the edge. Each must stand at its level when the edge starts and when the
+    run ends, and the C V squared of each output that rises leaves the
+    internal energy.
+    """
     stimulus = waves[f"v({arc.pin.lower()})"]
     response = waves[f"v({arc.output.lower()})"]
     supply = -waves["i(vvpwr)"]
     driver = -waves[f"i(v{arc.pin.lower()})"]
     stop = float(time[-1])
+    tolerance = SETTLED_PCT / 100 * vdd
 
     before = vdd if arc.out_edge == "fall" else 0.0
-    measure.settled(time, response, before, edge_at, SETTLED_PCT / 100 * vdd)
+    measure.settled(time, response, before, edge_at, tolerance)
     after = vdd - before
-    measure.settled(time, response, after, stop, SETTLED_PCT / 100 * vdd)
+    measure.settled(time, response, after, stop, tolerance)
+    for output, first, last in others:
+        column = f"v({output.lower()})"
+        if column not in waves:
+            raise measure.MeasureError(f"{output}: no waveform")
+        try:
+            measure.settled(time, waves[column], first * vdd, edge_at, tolerance)
+            measure.settled(time, waves[column], last * vdd, stop, tolerance)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{output}: {error}") from None
 
     delay = measure.delay(time, stimulus, response, vdd, arc.in_edge, arc.out_edge, edge_at)
     transition = measure.transition(time, response, vdd, arc.out_edge, edge_at)
 
     quiet = measure.integral(time, supply, edge_at - 0.2e-9, edge_at) / 0.2e-9
     energy = vdd * (measure.integral(time, supply, edge_at, stop) - quiet * (stop - edge_at))
-    if arc.out_edge == "rise":
-        energy -= load * vdd * vdd
+    rising = (arc.out_edge == "rise") + sum(last > first for _, first, last in others)
+    energy -= rising * load * vdd * vdd
 
     charge = measure.integral(time, driver, edge_at, stop)
     capacitance = abs(charge) / vdd
@@ -335,17 +367,18 @@ class Job:
     folder:  Path
     arc:     arclib.Arc | None = None
     states:  tuple = ()
+    others:  tuple[tuple[str, int, int], ...] = ()
 
 
 def run_arc(job: Job) -> ArcTables:
     arc, table, corner = job.arc, job.table, job.corner
     where = f"{job.cell} {arc.name} at {corner.name}"
-    deck = arc_deck(job.cell, job.netlist, arc, corner, table)
+    others = tuple(output for output, _, _ in job.others)
+    deck = arc_deck(job.cell, job.netlist, arc, corner, table, others)
     try:
         ngspice.run(deck, job.folder, "arc")
-        columns = [f"v({arc.pin.lower()})", f"v({arc.output.lower()})", "i(vvpwr)",
-                   f"i(v{arc.pin.lower()})"]
-        runs = split_points(job.folder / "points.txt", columns, len(table.slews) * len(table.loads))
+        names = [column.lower() for column in columns(arc, others)]
+        runs = split_points(job.folder / "points.txt", names, len(table.slews) * len(table.loads))
     except ngspice.SimulationError as error:
         if error.point is not None:
             row, column = error.point
@@ -360,7 +393,7 @@ def run_arc(job: Job) -> ArcTables:
         row, column = divmod(index, len(table.loads))
         load = table.loads[column] * 1e-12
         try:
-            values = measure_point(time, waves, arc, corner.vdd, load, edge_at)
+            values = measure_point(time, waves, arc, corner.vdd, load, edge_at, job.others)
         except measure.MeasureError as error:
             raise CharacteriseError(f"{where}, slew {table.slews[row]} ns, load "
                                     f"{table.loads[column]} pF: {error}") from None
@@ -445,7 +478,8 @@ def jobs_for(cell: str, corner: Corner, table: Grid, folder: Path,
         return []
     netlist = netlist_path(cell, netlists)
     base = Path(folder) / corner.name / cell
-    jobs = [Job(cell, netlist, corner, table, base / arc.name, arc=arc)
+    jobs = [Job(cell, netlist, corner, table, base / arc.name, arc=arc,
+                others=arclib.other_outputs(function, arc))
             for arc in arclib.find_arcs(function)]
     jobs.append(Job(cell, netlist, corner, table, base / "leakage",
                     states=tuple(arclib.reachable(function))))

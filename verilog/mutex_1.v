@@ -55,12 +55,12 @@ module mutex_1 (
     specify
         if (~R2) (negedge R1 => (G1 : R1)) = 0.2209;
         if (R2)  (negedge R1 => (G1 : R1)) = 0.2200;
-                 (posedge R1 => (G1 : R1)) = 0.4165;
-                 (negedge R2 => (G1 : R2)) = 0.5322;
-                 (negedge R1 => (G2 : R1)) = 0.5323;
+                 (posedge R1 => (G1 : R1)) = 0.4164;
+                 (negedge R2 => (G1 : R2)) = 0.5567;
+                 (negedge R1 => (G2 : R1)) = 0.5568;
         if (~R1) (negedge R2 => (G2 : R2)) = 0.2230;
-        if (R1)  (negedge R2 => (G2 : R2)) = 0.2230;
-                 (posedge R2 => (G2 : R2)) = 0.4187;
+        if (R1)  (negedge R2 => (G2 : R2)) = 0.2231;
+                 (posedge R2 => (G2 : R2)) = 0.4185;
     endspecify
 
 endmodule
