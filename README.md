@@ -224,7 +224,7 @@ The measurements follow the table below.
 | Delay | 50% of the input ramp to 50% of the output |
 | Transition | 20% to 80% of the output, which is also the input slew of the index |
 | Input | a straight ramp, 0 to 100% in the slew over 0.6 |
-| Internal energy | energy from VPWR from the input edge until the output has settled, less the quiet current before the edge, less C V² of the load on a rising output |
+| Internal energy | energy from VPWR from the input edge until the output has settled, less the quiet current before the edge, less C V² of the load on each output that rises |
 | Pin capacitance | charge from the input's source over the swing, at the middle table point, the greatest over the pin's arcs for each edge |
 | Leakage | power from every source at the DC operating point of each input vector and held state, the state set by `.nodeset` (on an inner net through the instance) and read back |
 
@@ -267,14 +267,14 @@ In the same tt file the input capacitance is 7.06 fF on A of inv_4, 2.47 fF on A
 | mutex_1 | tt | 52.2 | 9 | 96 |
 | mutex_1 | ss | 48.7 | 9 | 96 |
 
-mutex_1 is characterised for requests that change one at a time. A simultaneous request from no grant has no defined winner in the transistor cell, so its statetable row gives X on both grants, and sign-off's logic check follows the cell's own vector list in `signoff/ipc.toml`. The Verilog model grants client 1 on an exact tie and keeps client 2 waiting. A grant rises through two series pfets from the other latch node, so each run waits 150 kohm times the load, instead of 60 kohm, before the output is judged settled (`settle_kohm` in the technology file). The figures of mutex_1 at the middle table point, read from the Liberty files of commit 039c5e2, rebuilt by `make views` from the tuned cells, are given below. G1 and G2 agree within 1.5% at that point.
+mutex_1 is characterised for requests that change one at a time. A simultaneous request from no grant has no defined winner in the transistor cell, so its statetable row gives X on both grants, and sign-off's logic check follows the cell's own vector list in `signoff/ipc.toml`. The Verilog model grants client 1 on an exact tie and keeps client 2 waiting. A grant rises through two series pfets from the other latch node, so each run waits 150 kohm times the load, instead of 60 kohm, before the output is judged settled (`settle_kohm` in the technology file). While an arc of mutex_1 is characterised, the other grant carries the same load as the arc's own grant. A handover waits for the releasing grant to fall through its own load before the new grant rises, so a handover arc is early against its table when the releasing grant carries more load than the rising one, and late when it carries less. The figures of mutex_1 at the middle table point, read from the Liberty files of commit f6d6dce, are given below. G1 and G2 agree within 1.5% at that point.
 
 | Arc of G1 | Condition | tt delay (ps) | tt transition (ps) | ss delay (ps) | ss transition (ps) |
 |---|---|---|---|---|---|
-| R1 rising, G1 rising | R2 low | 416.5 | 350.6 | 596.9 | 463.6 |
+| R1 rising, G1 rising | R2 low | 416.4 | 350.4 | 596.7 | 463.3 |
 | R1 falling, G1 falling | R2 low | 220.9 | 105.7 | 306.9 | 165.8 |
-| R1 falling, G1 falling | R2 high, G1 held | 220.0 | 104.4 | 305.8 | 163.7 |
-| R2 falling, G1 rising | R1 high, handover | 532.2 | 350.3 | 750.0 | 463.1 |
+| R1 falling, G1 falling | R2 high, G1 held | 220.0 | 104.4 | 305.9 | 163.7 |
+| R2 falling, G1 rising | R1 high, handover | 556.7 | 350.7 | 782.0 | 463.4 |
 
 The input capacitance of R1 and R2 in the same tt file is 2.38 and 2.36 fF.
 
@@ -393,6 +393,15 @@ The tolerances were to be chosen so that neighbouring decades of the nand pair a
 
 On commit 9eb7b7a, at the starting sizes, `taskset -c 0,1 signoff sim signoff/ipc.toml mutex` ran the bench at both corners in 26 s of wall time on 2 cores. That time was not measured again for the tuned mutex_1.
 
+The bench `mutex_arcs` simulates the handover arcs of mutex_1 again and compares them with the committed Liberty of each corner. `ipctune/benches/mutex_arcs.py` runs the deck `benches/mutex_arcs.sp` on the netlist that `signoff extract` writes. One client is granted, the other requests one phase later, and the first releases one phase after that in a straight ramp of the table point's slew over 0.6. Both grants carry the table's load, and a phase is 2 ns plus 150 kohm times that load. The runs cover the first, middle and last slew by the first, middle and last load from each client, 18 runs a corner in two ngspice sessions, with reltol 1e-5 and a largest step of 5 ps. The delay and transition of the releasing and of the acquiring grant are set against the table entries, 72 comparisons a corner, which the bench writes to `mutex_arcs.csv` in its run folder. `mutex_handover_arcs` holds the largest difference within the allowance of sign-off's arcs check (5% of the ngspice figure, or 2 ps where that is more), and `mutex_handover_arcs_error` prints that difference in percent of the ngspice figure.
+
+The figures of `signoff run signoff/ipc.toml` on commit f6d6dce are given below. At both corners the largest difference is that of a grant rising in a handover at 0.01 ns and 8.82 fF, with the table early.
+
+| Figure | tt | ss |
+|---|---|---|
+| Largest difference over its allowance | 0.191 | 0.143 |
+| Largest difference | -0.95% | -0.72% |
+
 ### 7.4 Drive
 
 The drive bench (`ipctune/benches/drive.py`) sets each drive cell and c2_2 beside its kit counterpart. inv_4 and buf_2 run in their own cost decks (section 8.1), and each kit cell runs in a copy of the same deck through a wrapper with the ports of our cell, so both see the same kit inv_1 driver, the same stimulus and the same load. Delay is the mean of the output's rising and falling delays, and energy the charge drawn from the cell's and the driver's supplies over one rise and fall of A, times the supply. c2_2 runs beside sky130_fd_sc_hd__maj3_2, with X fed back to C, in the handshake bench of section 7.1 (`benches/handshake_c2_2.sp`), on 17.5 fF and with the delay and energy of that bench averaged over both orders. tie has no delay or energy to set beside sky130_fd_sc_hd__conb_1 and is compared by area only. The rows of the bench are stretch rows without a limit, so it gates nothing.
@@ -435,6 +444,8 @@ The planted fault `tests/faults/tie_diode.patch` gates the HI pfet by HI in both
 `tests/test_keeper.py` runs both keeper decks on stand-ins with the load of each cell (8.75 and 17.5 fF), and a stand-in with a weak pull-up fails to flip in each. A sign-off run without c2_2 and a run of a cell that has no deck fail. `tests/test_drive.py` runs the drive bench on switch stand-ins of every cell and kit cell. Delays agree with ln 2 R C and energies with C V² for inv_4, buf_2 and their kit cells, and c2_2 runs beside maj3_2 on twice the tuning load. The ratios follow which side is ours with unequal figures in both orders. A kit output just inside the rail band passes and one just short of it fails. A deck without waveforms, a missing or garbled c2_2 waveform file, a missing kit netlist, a kit pin without a port, a port that no kit pin reaches and a deck with two instances of the cell each fail. The area table is checked against a small LEF, and cells one grid step apart in height, a garbled LEF and an absent macro fail. `tests/test_tie.py` puts HI at 90.1% and 89.9% of the supply and LO at 9.9%, 10.1%, -9.9% and -10.1%, each passing or failing its row as it should. A stand-in with a resistive pull-up agrees with the hand-calculated RC response within 0.5%, and one ten times weaker fails `tie_hi`. The drawn schematic passes and its diode-connected twin fails at tt. A missing or garbled waveform file, a waveform that ends before the sample, a supply that never reaches its corner's value, an unknown port, ports in another order, a missing deck and a missing netlist each fail.
 
 `tests/test_resolution.py` checks the estimator on synthetic latches and sweeps. A fit recovers a known time constant within 1%, and sweeps with a flat top decade, a floor, two offsets a side, slopes 10.1% apart and a smallest offset of 99 brackets are refused, each with its reason, while slopes 9.9% apart and a smallest offset of exactly 100 brackets pass. The search brackets balance points that are positive, negative, zero and 200 others drawn with a fixed seed, and fails past its budget or where the voltage never moves. The regeneration rate of an exponential comes back within 0.5%. Synthetic waveforms fix the winner, resolution time, glitch and overlap of one run of each latch, and a run without a settled winner, a run won on the wrong side of the balance, a garbled deck in an ngspice session and a missing waveform file each fail. `tests/test_mutex.py` checks the printed figures, the largest fit error and slope difference with unequal values in both orders, the handover timing against a hand calculation and the handover and power-up measures on synthetic waves.
+
+`tests/test_mutex_arcs.py` checks the arc bench against a small hand-written Liberty in `tests/cases/bench/mutex_arcs/`, whose every table has a value of its own, so a lookup of the wrong group, edge, pin or axis gives a wrong figure. Delays and transitions of synthetic handovers from each client agree with the hand values, and a grant 30 mV off its rail before the edge or at the end passes while one 40 mV off fails. Differences just inside and just past 5%, and where the 2 ps floor decides, each pass or fail the row as they should, and the largest share is picked in every order of three comparisons. A missing or garbled Liberty, a missing or doubled timing group, a table without the grid point or indexed load first, thresholds other than 50%, 20% and 80%, a garbled unit and a technology file without a grid each fail.
 
 ## 8. Sizing
 
