@@ -258,7 +258,10 @@ what covers it.
        needs to win. The mutex bench put it at 2.197 ps (tt) and 2.647 ps
        (ss) on commit 7be918e, so a tie went to client 2, and at -0.460 ps
        and -0.906 ps on commit 78b4366, after the g2b gates were joined by
-       a poly loop, so a tie goes to client 1.
+       a poly loop, so at the bench's conditions a tie goes to client 1.
+       The cell has no fixed winner on an exact tie, since slower request
+       edges were seen to give it to client 2, and the Verilog model's
+       choice of client 1 is a convention.
    * - 4
      - The frame set no side clearance for li1 or met1, so nothing kept the
        li1 and met1 of abutted cells apart.

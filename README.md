@@ -383,7 +383,7 @@ The table below gives the figures of `signoff sim signoff/ipc.toml mutex` on com
 | Largest difference between neighbouring decades | 2.35% | 1.82% | 1.60% | 2.45% |
 | Losing grant at most (share of the supply) | 0.88% | 42.8% | 0.86% | 39.3% |
 
-In the run on commit 039c5e2 the time constant of mutex_1 is 0.827 times that of the nand pair at tt and 0.729 times at ss, against 0.834 and 0.759 on commit 78b4366 at the starting sizes. `mutex_tau_ratio` therefore holds at both corners, and so do `mutex_fit_error` (2.11% and 1.20%), `mutex_exclusion` (no run with both grants high) and `mutex_glitch` (0.88% and 0.86%). Client 1 wins when it leads by more than the balance separation, which is a little under zero in both runs, so on an exact tie the extracted cell grants client 1, as the Verilog model does. With both g2b contacts in one row, on commit 7be918e at the starting sizes, the balance stood at 2.197 ps (tt) and 2.647 ps (ss), and an exact tie went to client 2. In the run on commit 039c5e2, no handover run, from either client at either corner, had both grants above half the supply, and both stood together at no more than 32.1% (tt) and 33.5% (ss) of the supply. From both latch nodes low, one grant rose and both stood together at no more than 5.0% (tt) and 15.6% (ss) of the supply, so the one-pass overlap of the switch-level model does not appear in the extracted cell.
+In the run on commit 039c5e2 the time constant of mutex_1 is 0.827 times that of the nand pair at tt and 0.729 times at ss, against 0.834 and 0.759 on commit 78b4366 at the starting sizes. `mutex_tau_ratio` therefore holds at both corners, and so do `mutex_fit_error` (2.11% and 1.20%), `mutex_exclusion` (no run with both grants high) and `mutex_glitch` (0.88% and 0.86%). Client 1 wins when it leads by more than the balance separation, which is a little under zero in both runs, so at the bench's conditions (ideal request ramps of 0.204 ns and 8.75 fF on each grant) an exact tie goes to client 1. The balance separation moves with the request edge rate, the grant loads and mismatch, so the cell has no fixed winner on an exact tie. In single runs of the extracted cells of commit 5f6ce17, with both requests through sky130_fd_sc_hd__inv_1 drivers on identical input ramps and 8.75 fF on each grant, an exact tie went to client 2 with 2 ns ramps and to client 1 with 0.1 ns ramps, at tt and at ss. The Verilog model's choice of client 1 is a convention. With both g2b contacts in one row, on commit 7be918e at the starting sizes, the balance stood at 2.197 ps (tt) and 2.647 ps (ss), and an exact tie went to client 2. In the run on commit 039c5e2, no handover run, from either client at either corner, had both grants above half the supply, and both stood together at no more than 32.1% (tt) and 33.5% (ss) of the supply. From both latch nodes low, one grant rose and both stood together at no more than 5.0% (tt) and 15.6% (ss) of the supply, so the one-pass overlap of the switch-level model does not appear in the extracted cell.
 
 The plot below shows the resolution times of `signoff run signoff/ipc.toml` on commit 039c5e2, with the tuned mutex_1. It is drawn by `doc/mutex_resolution.py` from the bench's printed figures.
 
