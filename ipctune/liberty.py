@@ -289,21 +289,24 @@ def table(group: Group) -> tuple[list[float], list[float] | None, list[list[floa
     return index_1, index_2, values
 
 
+def number(text: str | None) -> float | None:
+    """The value of a numeric attribute, or None for one that is missing or garbled."""
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        return None
+
+
 def units(library: Group) -> tuple[float, float]:
     """Factors from the library's time and capacitance units to ns and pF."""
     unit = library.attributes.get("time_unit", "1ns")
     match = re.fullmatch(r"\s*([\d.eE+-]*)\s*([a-z]+)\s*", unit.lower())
-    if match is None or match.group(2) not in TIME_NS:
+    size = number(match.group(1) or "1") if match else None
+    if size is None or match.group(2) not in TIME_NS:
         raise library.error(f"time_unit {unit!r} is not understood", "time_unit")
-    try:
-        time = float(match.group(1) or 1) * TIME_NS[match.group(2)]
-    except ValueError:
-        raise library.error(f"time_unit {unit!r} is not understood", "time_unit") from None
     load = library.complex_attribute("capacitive_load_unit") or ["1", "pf"]
-    try:
-        if len(load) != 2 or load[1].lower() not in CAP_PF:
-            raise ValueError
-        return time, float(load[0]) * CAP_PF[load[1].lower()]
-    except ValueError:
+    scale = number(load[0]) if len(load) == 2 else None
+    if scale is None or load[1].lower() not in CAP_PF:
         raise library.error(f"capacitive_load_unit {load} is not understood",
-                            "capacitive_load_unit") from None
+                            "capacitive_load_unit")
+    return size * TIME_NS[match.group(2)], scale * CAP_PF[load[1].lower()]

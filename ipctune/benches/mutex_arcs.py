@@ -16,7 +16,7 @@ from ipctune import measure, ngspice
 from ipctune.benches.deck import (DECKS, BenchError, Setup, check_netlists, compose, read_waves,
                                   report, signoff_setup)
 from ipctune.characterise import CharacteriseError, corners, grid
-from ipctune.liberty import Group, LibertyError, read_liberty, table, template, units
+from ipctune.liberty import Group, LibertyError, number, read_liberty, table, template, units
 from ipctune.tech import ROOT, load_tech
 
 CELL    = "mutex_1"
@@ -97,20 +97,13 @@ def check_thresholds(library: Group) -> None:
     for key, value in wanted.items():
         for edge in ("rise", "fall"):
             stated = library.attributes.get(f"{key}_{edge}")
-            if _number(stated) != value:
+            if number(stated) != value:
                 raise BenchError(f"{WHAT}: {library.source} gives {key}_{edge} {stated}, "
                                  f"the bench measures at {value}")
     derate = library.attributes.get("slew_derate_from_library", "1")
-    if _number(derate) != 1:
+    if number(derate) != 1:
         raise BenchError(f"{WHAT}: {library.source} gives slew_derate_from_library {derate}, "
                          f"the bench measures 20% to 80% as it is")
-
-
-def _number(text: str | None) -> float | None:
-    try:
-        return float(text)
-    except (TypeError, ValueError):
-        return None
 
 
 def arc_tables(library: Group, arc: Arc) -> dict[str, tuple[list[float], list[float], list]]:
