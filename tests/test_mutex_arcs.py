@@ -144,7 +144,8 @@ def test_committed_thresholds_pass(library):
     ("slew_lower_threshold_pct_rise", "10"),
     ("slew_lower_threshold_pct_fall", "30"),
     ("slew_upper_threshold_pct_rise", "90"),
-    ("slew_upper_threshold_pct_fall", "70")])
+    ("slew_upper_threshold_pct_fall", "70"),
+    ("input_threshold_pct_fall",      "fifty")])
 def test_other_thresholds_fail(library, key, value):
     library.attributes[key] = value
     with pytest.raises(BenchError, match=f"gives {key} {value}, the bench measures at"):
@@ -157,27 +158,16 @@ def test_missing_threshold_fails(library):
         mutex_arcs.check_thresholds(library)
 
 
-def test_slew_derate_fails(library):
-    library.attributes["slew_derate_from_library"] = "0.6"
-    with pytest.raises(BenchError, match="slew_derate_from_library 0.6"):
+@pytest.mark.parametrize("value", ["0.6", "one"])
+def test_slew_derate_fails(library, value):
+    library.attributes["slew_derate_from_library"] = value
+    with pytest.raises(BenchError, match=f"slew_derate_from_library {value}"):
         mutex_arcs.check_thresholds(library)
 
 
 def test_slew_derate_defaults_to_one(library):
     del library.attributes["slew_derate_from_library"]
     mutex_arcs.check_thresholds(library)
-
-
-def test_garbled_threshold_fails(library):
-    library.attributes["input_threshold_pct_fall"] = "fifty"
-    with pytest.raises(BenchError, match="input_threshold_pct_fall fifty"):
-        mutex_arcs.check_thresholds(library)
-
-
-def test_garbled_slew_derate_fails(library):
-    library.attributes["slew_derate_from_library"] = "one"
-    with pytest.raises(BenchError, match="slew_derate_from_library"):
-        mutex_arcs.check_thresholds(library)
 
 
 # -----------------------------------------------------------------------------
