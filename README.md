@@ -267,7 +267,7 @@ In the same tt file the input capacitance is 7.06 fF on A of inv_4, 2.47 fF on A
 | mutex_1 | tt | 52.2 | 9 | 96 |
 | mutex_1 | ss | 48.7 | 9 | 96 |
 
-mutex_1 is characterised for requests that change one at a time. A simultaneous request from no grant has no defined winner in the transistor cell, so its statetable row gives X on both grants, and sign-off's logic check follows the cell's own vector list in `signoff/ipc.toml`. The Verilog model grants client 1 on an exact tie and keeps client 2 waiting. A grant rises through two series pfets from the other latch node, so each run waits 150 kohm times the load, instead of 60 kohm, before the output is judged settled (`settle_kohm` in the technology file). While an arc of mutex_1 is characterised, the other grant carries the same load as the arc's own grant. A handover waits for the releasing grant to fall through its own load before the new grant rises, so a handover arc is early against its table when the releasing grant carries more load than the rising one, and late when it carries less. The figures of mutex_1 at the middle table point, read from the Liberty files of commit f6d6dce, are given below. G1 and G2 agree within 1.5% at that point.
+mutex_1 is characterised for requests that change one at a time. A simultaneous request from no grant has no defined winner in the transistor cell, so its statetable row gives X on both grants, and sign-off's logic check follows the cell's own vector list in `signoff/ipc.toml`. The Verilog model grants client 1 on an exact tie and keeps client 2 waiting. A grant rises through two series pfets from the other latch node, so each run waits 150 kohm times the load, instead of 60 kohm, before the output is judged settled (`settle_kohm` in the technology file). While an arc of mutex_1 is characterised, the other grant carries the same load as the arc's own grant. A handover waits for the releasing grant to fall through its own load before the new grant rises, so a handover is later than its table when the releasing grant carries more load than the rising one, and earlier when it carries less. The figures of mutex_1 at the middle table point, read from the Liberty files of commit f6d6dce, are given below. G1 and G2 agree within 1.5% at that point.
 
 | Arc of G1 | Condition | tt delay (ps) | tt transition (ps) | ss delay (ps) | ss transition (ps) |
 |---|---|---|---|---|---|
