@@ -507,6 +507,19 @@ def test_compare_looks_up_each_arc_at_its_point(library):
     assert (item.slew, item.load, item.spice) == (SLEWS[1], LOADS[0], 0.38e-9)
 
 
+@pytest.mark.parametrize("kind", ["delay", "transition"])
+@pytest.mark.parametrize("value, error", [(1e-15, None), (0.0, "0 s"), (-1e-15, "-1e-15 s"),
+                                          (float("nan"), "nan s")])
+def test_time_that_is_not_positive_fails(library, kind, value, error):
+    found = results()
+    found[1][3][ACQUIRE_2][kind] = value
+    if error is None:
+        assert len(mutex_arcs.compare(found, library)) == 8
+        return
+    with pytest.raises(BenchError, match=f"client 2 gives {ACQUIRE_2.name} {kind} {re.escape(error)}"):
+        mutex_arcs.compare(found, library)
+
+
 def test_compare_checks_thresholds_first(library):
     library.attributes["output_threshold_pct_rise"] = "40"
     with pytest.raises(BenchError, match="output_threshold_pct_rise 40"):

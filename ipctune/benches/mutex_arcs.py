@@ -293,6 +293,9 @@ def compare(results, library: Group) -> list[Comparison]:
         for arc, figures in found.items():
             tables = arc_tables(library, arc)
             for kind, value in figures.items():
+                if not value > 0:
+                    raise BenchError(f"{WHAT}: handover from client {holder} gives {arc.name} "
+                                     f"{kind} {value:.6g} s, not a positive time")
                 compared.append(Comparison(arc, kind, slew, load,
                                            entry(tables, kind, slew, load), value))
     return compared

@@ -445,7 +445,7 @@ The planted fault `tests/faults/tie_diode.patch` gates the HI pfet by HI in both
 
 `tests/test_resolution.py` checks the estimator on synthetic latches and sweeps. A fit recovers a known time constant within 1%, and sweeps with a flat top decade, a floor, two offsets a side, slopes 10.1% apart and a smallest offset of 99 brackets are refused, each with its reason, while slopes 9.9% apart and a smallest offset of exactly 100 brackets pass. The search brackets balance points that are positive, negative, zero and 200 others drawn with a fixed seed, and fails past its budget or where the voltage never moves. The regeneration rate of an exponential comes back within 0.5%. Synthetic waveforms fix the winner, resolution time, glitch and overlap of one run of each latch, and a run without a settled winner, a run won on the wrong side of the balance, a garbled deck in an ngspice session and a missing waveform file each fail. `tests/test_mutex.py` checks the printed figures, the largest fit error and slope difference with unequal values in both orders, the handover timing against a hand calculation and the handover and power-up measures on synthetic waves.
 
-`tests/test_mutex_arcs.py` checks the arc bench against a small hand-written Liberty in `tests/cases/bench/mutex_arcs/`, whose every table has a value of its own, so a lookup of the wrong group, edge, pin or axis gives a wrong figure. Delays and transitions of synthetic handovers from each client agree with the hand values, and a grant 30 mV off its rail before the edge or at the end passes while one 40 mV off fails. Differences just inside and just past 5%, and where the 2 ps floor decides, each pass or fail the row as they should, and the largest share is picked in every order of three comparisons. A missing or garbled Liberty, a missing or doubled timing group, a table without the grid point or indexed load first, thresholds other than 50%, 20% and 80%, a garbled unit and a technology file without a grid each fail.
+`tests/test_mutex_arcs.py` checks the arc bench against a small hand-written Liberty in `tests/cases/bench/mutex_arcs/`, whose every table has a value of its own, so a lookup of the wrong group, edge, pin or axis gives a wrong figure. Delays and transitions of synthetic handovers from each client agree with the hand values, and a grant 30 mV off its rail before the edge or at the end passes while one 40 mV off fails. Differences just inside and just past 5%, and where the 2 ps floor decides, each pass or fail the row as they should, and the largest share is picked in every order of three comparisons. A missing or garbled Liberty, a missing or doubled timing group, a table without the grid point or indexed load first, thresholds other than 50%, 20% and 80%, a garbled unit, a technology file without a grid, and a simulated delay or transition of 0 s, -1 fs or NaN each fail, while 1 fs passes.
 
 ## 8. Sizing
 
