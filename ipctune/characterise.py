@@ -375,6 +375,9 @@ def run_arc(job: Job) -> ArcTables:
     where = f"{job.cell} {arc.name} at {corner.name}"
     others = tuple(output for output, _, _ in job.others)
     deck = arc_deck(job.cell, job.netlist, arc, corner, table, others)
+    # The deck appends every table point to points.txt, so a file left by an
+    # earlier run in this folder would add its points to these.
+    (Path(job.folder) / "points.txt").unlink(missing_ok=True)
     try:
         ngspice.run(deck, job.folder, "arc")
         names = [column.lower() for column in columns(arc, others)]

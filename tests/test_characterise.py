@@ -659,6 +659,18 @@ def test_settle_window_that_is_not_finite_fails(value):
         ch.grid({"characterisation": entry})
 
 
+# Run folder
+
+def test_second_run_in_one_folder_gives_the_same_tables(tmp_path):
+    job = next(job for job in ch.jobs_for("swinv_1", TT, COPY_GRID, tmp_path, CASES, INVERTER)
+               if job.arc is not None)
+    first = ch.run_arc(job)
+    second = ch.run_arc(job)
+    assert len(runs_of(job, COPY_GRID)) == len(COPY_GRID.slews) * len(COPY_GRID.loads)
+    for kind in ("delay", "transition", "energy"):
+        assert np.array_equal(getattr(first, kind), getattr(second, kind))
+
+
 # Measured edge
 
 def test_inverter_edge_lands_at_1ns(tmp_path):
