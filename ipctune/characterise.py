@@ -94,6 +94,9 @@ def grid(tech=None) -> Grid:
     settle = entry.get("settle_kohm", {})
     if not isinstance(settle, dict):
         raise CharacteriseError("settle_kohm must map cell names to kohm")
+    unknown = sorted(set(settle) - set(FUNCTIONS))
+    if unknown:
+        raise CharacteriseError(f"settle_kohm names {', '.join(unknown)}, not a cell of the library")
     for cell, value in settle.items():
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
             raise CharacteriseError(f"settle_kohm of {cell} must be a positive number, not {value!r}")

@@ -134,10 +134,17 @@ def test_settle_window_of_each_cell():
     assert "+ 150000*c" in ch.arc_deck("rc_1", job.netlist, job.arc, TT, job.table)
 
 
-@pytest.mark.parametrize("value", [0, -5, "slow", True, None])
+@pytest.mark.parametrize("value", [0, -5, "slow", True, None, float("nan"), float("inf")])
 def test_garbled_settle_window_fails(value):
     entry = {"slews_ns": list(GRID.slews), "loads_pf": list(GRID.loads), "settle_kohm": {"mutex_1": value}}
     with pytest.raises(ch.CharacteriseError, match="settle_kohm of mutex_1"):
+        ch.grid({"characterisation": entry})
+
+
+def test_settle_window_of_an_unknown_cell_fails():
+    entry = {"slews_ns": list(GRID.slews), "loads_pf": list(GRID.loads),
+             "settle_kohm": {"mutex_1": 150, "mutex1": 150}}
+    with pytest.raises(ch.CharacteriseError, match="settle_kohm names mutex1, not a cell"):
         ch.grid({"characterisation": entry})
 
 
@@ -648,15 +655,6 @@ def test_missing_other_output_column_fails(tmp_path, monkeypatch):
     with pytest.raises(ch.CharacteriseError, match=r"swcz_1 Br_Yr_A1 at tt: .*expected time "
                                                    r"v\(b\) v\(y\) i\(vvpwr\) i\(vb\) v\(z\)"):
         ch.run_arc(job)
-
-
-# Settle window
-
-@pytest.mark.parametrize("value", [float("nan"), float("inf")])
-def test_settle_window_that_is_not_finite_fails(value):
-    entry = {"slews_ns": list(GRID.slews), "loads_pf": list(GRID.loads), "settle_kohm": {"mutex_1": value}}
-    with pytest.raises(ch.CharacteriseError, match="settle_kohm of mutex_1"):
-        ch.grid({"characterisation": entry})
 
 
 # Run folder
