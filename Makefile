@@ -41,6 +41,7 @@ $(VENV)/.installed: pyproject.toml
 
 cells: venv
 	$(PY) -m ipctune cells $(CELLS)
+	$(PY) -m ipctune.implants $(CELLS:%=build/gds/%.gds)
 	$(PY) -m ipctune tech --out build
 
 extract: cells
@@ -61,6 +62,7 @@ signoff: lib block
 sizes: venv
 	$(PY) -m ipctune sizes
 	$(PY) -m ipctune.frame build/sizes/gds/*.gds
+	$(PY) -m ipctune.implants build/sizes/gds/*.gds
 	$(call timed,signoff run sizes,signoff run signoff/sizes.toml --only $(SIZES_CHECKS))
 
 # Yield rule table and double cuts on every cell and range corner, judged

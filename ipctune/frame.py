@@ -9,7 +9,7 @@ import sys
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
-from typing import Iterable, NamedTuple
+from typing import Callable, Iterable, NamedTuple
 
 import gdstk
 import yaml
@@ -84,6 +84,8 @@ class Rules:
     rail_width:     float
     li1_rail_width: float
     tie_height:     float
+    implant_tie:    float
+    implant_side:   float
     cut:            float
     grid:           float
     met1_pitch:     float
@@ -116,6 +118,8 @@ class Rules:
             rail_width=_length(tech, "frame", "rail_width"),
             li1_rail_width=_length(tech, "frame", "li1_rail_width"),
             tie_height=_length(tech, "frame", "tie_height"),
+            implant_tie=_length(tech, "frame", "implant_tie"),
+            implant_side=_length(tech, "frame", "implant_side"),
             cut=_length(tech, "frame", "cut"),
             grid=_length(tech, "grid"),
             met1_pitch=_length(tech, "tracks", "met1", "pitch"),
@@ -344,6 +348,14 @@ class _Cell:
             if not merged or len(merged) != 1 or not merged[0].matches(strip):
                 self.report("tie_strip", strip.cx, y,
                             f"tap under {net} is not [0, {self.width:.3f}] x [{low:.3f}, {high:.3f}]")
+
+        reach = rules.tie_height / 2 + rules.implant_tie
+        for (net, y, low, high), layer in zip(self.rail_rows(2 * reach), ("psdm", "nsdm")):
+            band = Box(-rules.implant_side, low, self.width + rules.implant_side, high)
+            merged = _merge(b for b in self.shapes[layer] if b.overlaps_rows(low, high))
+            if not merged or len(merged) != 1 or not merged[0].matches(band):
+                self.report("tie_implant", band.cx, y,
+                            f"{layer} over the {net} tie is not [{band.x0:.3f}, {band.x1:.3f}] x [{low:.3f}, {high:.3f}]")
 
         for net, y, low, high in li1_rails:
             pieces = [b for b in self.shapes["li1"] if b.overlaps_rows(low, high)]
@@ -593,9 +605,14 @@ def _polygon_box(points) -> Box | None:
     return box
 
 
-def read_gds(path: str | Path, cell_name: str | None = None,
-             tech: dict | None = None) -> tuple[list[tuple], list[tuple]]:
-    """Flat rectangles and labels of the top cell, named after the file by default."""
+def read_gds(path: str | Path, cell_name: str | None = None, tech: dict | None = None,
+             layers: Iterable[str] | None = None) -> tuple[list[tuple], list[tuple]]:
+    """Flat rectangles and labels of the top cell, named after the file by default.
+
+    With layers given, only shapes and texts on those tech layers are read,
+    and every other layer of the file is passed over, so a routed block can
+    be read for its device layers.
+    """
     path = Path(path)
     rules = Rules.from_tech(load_tech() if tech is None else tech)
     if not path.is_file():
@@ -608,6 +625,13 @@ def read_gds(path: str | Path, cell_name: str | None = None,
     if abs(precision - DATABASE_UNIT) > DATABASE_UNIT * 1e-6:
         raise FrameError(f"{path} has a database unit of {precision} m, expected 1 nm")
 
+    chosen = None
+    if layers is not None:
+        chosen = {pair for pair, layer in rules.layers.items() if layer in set(layers)}
+        unknown = set(layers) - rules.names
+        if unknown:
+            raise FrameError(f"no tech layer {', '.join(sorted(unknown))}")
+
     name = cell_name or path.stem
     cells = [cell for cell in library.cells if cell.name == name]
     if not cells:
@@ -617,6 +641,8 @@ def read_gds(path: str | Path, cell_name: str | None = None,
     rects = []
     for polygon in cell.get_polygons(depth=None):
         key = (polygon.layer, polygon.datatype)
+        if chosen is not None and key not in chosen:
+            continue
         if key not in rules.layers:
             raise FrameError(f"{path}: shape on unknown layer {key[0]}/{key[1]}")
         box = _polygon_box(polygon.points)
@@ -627,6 +653,8 @@ def read_gds(path: str | Path, cell_name: str | None = None,
     labels = []
     for label in cell.get_labels(depth=None):
         key = (label.layer, label.texttype)
+        if chosen is not None and key not in chosen:
+            continue
         if key not in rules.layers:
             raise FrameError(f"{path}: text {label.text!r} on unknown layer {key[0]}/{key[1]}")
         x, y = label.origin
@@ -650,9 +678,13 @@ def check_gds(path: str | Path, tech: dict | None = None,
 # Command line
 # -----------------------------------------------------------------------------
 
-def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m ipctune.frame",
-                                     description="Check cell layouts against the ipc12t frame.")
+def run_files(argv: list[str] | None, prog: str, description: str,
+              check: Callable[[Path, dict], tuple[list, str]]) -> int:
+    """Command line of a GDS check: exit 0 when clean, 1 on a finding, 2 on input it cannot read.
+
+    check gives a file's findings and the line printed when there are none.
+    """
+    parser = argparse.ArgumentParser(prog=prog, description=description)
     parser.add_argument("gds", nargs="+", type=Path, help="cell GDS, top cell named after the file")
     parser.add_argument("--tech", type=Path, help="tech file in place of the project one")
     args = parser.parse_args(argv)
@@ -666,7 +698,7 @@ def main(argv: list[str] | None = None) -> int:
     status = 0
     for path in args.gds:
         try:
-            findings = check_gds(path, tech)
+            findings, clean = check(path, tech)
         except FrameError as error:
             print(f"{path}: error: {error}", file=sys.stderr)
             status = 2
@@ -676,8 +708,13 @@ def main(argv: list[str] | None = None) -> int:
         if findings:
             status = max(status, 1)
         else:
-            print(f"{path}: no findings")
+            print(f"{path}: {clean}")
     return status
+
+
+def main(argv: list[str] | None = None) -> int:
+    return run_files(argv, "python -m ipctune.frame", "Check cell layouts against the ipc12t frame.",
+                     lambda path, tech: (check_gds(path, tech), "no findings"))
 
 
 if __name__ == "__main__":

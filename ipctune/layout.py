@@ -73,6 +73,7 @@ def _frame_elements(params):
     li_rail = nm(FRAME["li1_rail_width"]) // 2
     tie = nm(FRAME["tie_height"]) // 2
     implant = tie + nm(FRAME["implant_tie"])
+    overhang = nm(FRAME["implant_side"])
     well = nm(FRAME["well_extension"])
     well_top = HEIGHT + tie + nm(FRAME["nwell_over_tie"])
     shapes = {}
@@ -92,8 +93,8 @@ def _frame_elements(params):
     add("li_vpwr", "li1", 0, HEIGHT - li_rail, width, HEIGHT + li_rail)
     add("ptap", "tap", 0, -tie, width, tie)
     add("ntap", "tap", 0, HEIGHT - tie, width, HEIGHT + tie)
-    add("psdm_tie", "psdm", 0, -implant, width, implant)
-    add("nsdm_tie", "nsdm", 0, HEIGHT - implant, width, HEIGHT + implant)
+    add("psdm_tie", "psdm", -overhang, -implant, width + overhang, implant)
+    add("nsdm_tie", "nsdm", -overhang, HEIGHT - implant, width + overhang, HEIGHT + implant)
     for column in range(sites):
         x = site_centre(column)
         for y, side in ((0, "s"), (HEIGHT, "n")):

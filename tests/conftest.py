@@ -6,6 +6,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import gdstk
 import numpy as np
 
 from ipctune import arcs as arclib
@@ -26,6 +27,24 @@ def patched_copy(source: Path, patch: Path, folder: Path) -> Path:
                    check=True)
     assert copy.read_text() != Path(source).read_text()
     return copy
+
+
+def write_gds(path, rects, labels, tech, name=None, extra=()):
+    """A GDS of tech-layer rectangles and labels, and any extra gdstk shapes, top cell named after the file."""
+    pairs = {layer: tuple(pair) for layer, pair in tech["layers"].items()}
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell(name or Path(path).stem)
+    for layer, x0, y0, x1, y1 in rects:
+        number, datatype = pairs[layer]
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+    for layer, text, x, y in labels:
+        number, texttype = pairs[layer]
+        cell.add(gdstk.Label(text, (x, y), layer=number, texttype=texttype))
+    for shape in extra:
+        cell.add(shape)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(path)
+    return path
 
 
 def synthetic_model(name: str) -> ch.CellModel:

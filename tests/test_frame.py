@@ -15,6 +15,7 @@ import yaml
 
 from ipctune import frame
 from ipctune.frame import FrameError, check_gds, check_shapes, read_gds
+from conftest import write_gds
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = sorted((REPO / "tests" / "cases" / "frame").glob("*.yaml"))
@@ -52,8 +53,8 @@ def frame_shapes(sites, tied):
             ("tap",  0, 3.99, width, 4.17),
             ("li1",  0, -0.10, width, 0.10),
             ("li1",  0, 3.98, width, 4.18),
-            ("psdm", 0, -0.19, width, 0.19),
-            ("nsdm", 0, 3.89, width, 4.27),
+            ("psdm", -0.23, -0.215, width + 0.23, 0.215),
+            ("nsdm", -0.23, 3.865, width + 0.23, 4.295),
         ]
         for k in range(sites):
             for y in (0.0, HEIGHT):
@@ -164,20 +165,6 @@ def load_case(path):
 
 def rules_of(findings):
     return {finding.rule for finding in findings}
-
-
-def write_gds(path, rects, labels, tech, name=None):
-    pairs = {layer: tuple(pair) for layer, pair in tech["layers"].items()}
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell = library.new_cell(name or path.stem)
-    for layer, x0, y0, x1, y1 in rects:
-        number, datatype = pairs[layer]
-        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
-    for layer, text, x, y in labels:
-        number, texttype = pairs[layer]
-        cell.add(gdstk.Label(text, (x, y), layer=number, texttype=texttype))
-    library.write_gds(path)
-    return path
 
 
 @pytest.fixture(scope="module")

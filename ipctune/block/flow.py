@@ -12,7 +12,9 @@ import sys
 import time
 from pathlib import Path
 
+from ipctune import implants
 from ipctune.block import BlockError, kit_file, placement, stream, timing
+from ipctune.frame import FrameError
 
 DESIGN   = "pipe4_arb2"
 CELLS    = ("tap", "fill", "inv_1", "inv_4", "buf_2", "tie", "c2_1", "c2_2", "mutex_1")
@@ -75,6 +77,17 @@ def place_and_route(out: Path, threads: int, script: Path = SCRIPT,
     return steps
 
 
+def check_implants(gds: Path) -> int:
+    """Diffusion and tap shapes of the streamed block, each inside its implant by nsd.5a or psd.5a."""
+    try:
+        findings, count = implants.check_gds(gds)
+    except FrameError as error:
+        raise BlockError(str(error)) from error
+    if findings:
+        raise BlockError(f"{gds}: {len(findings)} implant enclosure findings, first {findings[0]}")
+    return count
+
+
 def run(out: Path, threads: int,
         views: Path = VIEWS) -> tuple[list[tuple[str, float]], dict, tuple[str, str, float]]:
     if out.exists():
@@ -97,6 +110,7 @@ def run(out: Path, threads: int,
     gds = [views / "gds" / f"{cell}.gds" for cell in CELLS]
     timed("stream", lambda: stream.stream(out / f"{DESIGN}.def", lef_files(views), gds,
                                           out / f"{DESIGN}.gds"))
+    timed("implants", lambda: check_implants(out / f"{DESIGN}.gds"))
 
     def taps():
         placed = placement.read_def(out / f"{DESIGN}.def")

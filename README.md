@@ -9,9 +9,9 @@ The commands below are all a fresh clone needs, and CI runs `make test`, `make s
 | Command | What it does |
 |---|---|
 | `make` | generates every cell, extracts it, characterises it at tt and ss, places and routes the block pipe4_arb2 and runs `signoff run signoff/ipc.toml` |
-| `make block` | places and routes pipe4_arb2 with OpenROAD, writes its GDS and checks its taps and disabled timing arcs |
+| `make block` | places and routes pipe4_arb2 with OpenROAD, writes its GDS and checks its implant enclosures, taps and disabled timing arcs |
 | `make test` | runs the unit tests with pytest, then `make` |
-| `make sizes` | draws every corner of the width ranges under its own name, runs the frame check on each and `signoff run signoff/sizes.toml --only drc,lvs,lef` |
+| `make sizes` | draws every corner of the width ranges under its own name, runs the frame and implant checks on each and `signoff run signoff/sizes.toml --only drc,lvs,lef` |
 | `make dfm` | checks every cell and every range corner against the yield rule table and for single cuts where two fit (section 4) |
 
 Four targets are run by hand, never by `make`, `make test` or CI. `make tune` sizes inv_1, inv_4, buf_2, c2_1, c2_2 and mutex_1 against their post-layout cost, writes `tune/report.md` and the chosen widths into `cells/` (section 8). `make views` copies the built LEF, site LEF, track file, Liberty and Verilog to their committed paths before a commit, and sign-off compares the committed views with the ones just built. `make bench-char` times the characterisation of the same six cells at each corner. `make bench-block` runs the block flow and prints the seconds of each step with the block's figures.
@@ -59,6 +59,7 @@ The frame of every cell is listed below.
 | Site | `ipc12t`, 0.46 um by 4.08 um |
 | Rails | met1, 0.48 um, centred on y = 0 (VGND) and y = 4.08 um (VPWR) |
 | Ties | 0.18 um tap strips centred on the rails, one licon and one mcon in every site column |
+| Tie implants | psdm over the VGND tie and nsdm over the VPWR tie, 0.43 um tall, reaching 0.23 um past each cell side |
 | nfet strip | bottom edge at 0.705 um |
 | pfet strip | top edge at 3.375 um |
 | nwell bottom | 1.91 um in every cell |
@@ -67,6 +68,8 @@ The frame of every cell is listed below.
 | Pin access | one pin a column, each reaching at least two met1 tracks clear of the rails |
 | Labels | each pin label inside its pin, and at most one lower-case li1 label on li1 for an inner net that a bench probes |
 | Poly loop channels | 0.145 to 0.325 um and 3.755 to 3.935 um |
+
+The tap strips run to the cell sides, so abutted cells join them into one strip along the row. Where a row ends or a fill cell follows, a strip ends at the side, and its implant must reach 0.125 um past that end (nsd.5a, psd.5a). The tie implants therefore overhang each side by half a site. A shorter overhang would leave a gap under the 0.38 um implant space across a one-site fill, while at half a site the overhangs of the two neighbours meet. Neither of sign-off's decks checks this enclosure. The kit's KLayout deck `sky130A_mr.drc` holds no nsd.5a or psd.5a, and the Magic deck checks those rules only as spacing across a butted junction. `python -m ipctune.implants` therefore checks that every diffusion and tap shape lies 0.125 um inside each implant that it touches. `make cells` runs it on every cell, `make sizes` on every range corner and `make block` on the routed pipe4_arb2, and each fails on a finding.
 
 The strips stand 0.615 um off the tie strips. The gap holds a poly channel on each side, where a cell can join two gates of one input around the gates between them.
 
@@ -578,7 +581,7 @@ OpenROAD's own totals agree with the figures read from the DEF: its detailed rou
 
 | Path | Contents |
 |---|---|
-| `ipctune/` | package: technology loader, CDL reader, switch-level evaluator, frame checker, yield checker (`dfm.py`), templates, views, characteriser, Liberty reader and writer, Verilog writer |
+| `ipctune/` | package: technology loader, CDL reader, switch-level evaluator, frame checker, implant enclosure checker (`implants.py`), yield checker (`dfm.py`), templates, views, characteriser, Liberty reader and writer, Verilog writer |
 | `ipctune/cells/` | one generator a family: `inv.py` (inv_1, inv_4), `buf.py` (buf_2), `tie.py`, `c2.py` (c2_1, c2_2), `mutex.py`, and `wells.py` (tap, fill) |
 | `cells/` | hand-written CDL schematics, with the widths that `make tune` chose |
 | `ipctune/tune/` | the tuner: evaluation and cache, pattern search, width sweep and report |
@@ -589,6 +592,6 @@ OpenROAD's own totals agree with the figures read from the DEF: its detailed rou
 | `signoff/` | sign-off configurations (`ipc.toml` for the library, `sizes.toml` for the range corners, `tune.toml` for the tuner's extractions), locked limits and the pending list |
 | `tests/` | unit tests, with own inputs in `tests/cases/` and the planted faults of sign-off in `tests/faults/` |
 | `block/` | pipe4_arb2: netlist, SDC, OpenROAD script and gate-level testbench |
-| `ipctune/block/` | the block flow, its GDS writer and its tap, disabled-arc and gate-level checks |
+| `ipctune/block/` | the block flow, its GDS writer and its implant, tap, disabled-arc and gate-level checks |
 | `doc/block.rst` | the datasheet of pipe4_arb2 |
 | `doc/design_review.rst` | the design review of the plan and what covers each fault |
