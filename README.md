@@ -69,7 +69,7 @@ The frame of every cell is listed below.
 | Labels | each pin label inside its pin, and at most one lower-case li1 label on li1 for an inner net that a bench probes |
 | Poly loop channels | 0.145 to 0.325 um and 3.755 to 3.935 um |
 
-The tap strips run to the cell sides, so abutted cells join them into one strip along the row. Where a row ends or a fill cell follows, a strip ends at the side, and its implant must reach 0.125 um past that end (nsd.5a, psd.5a). The tie implants therefore overhang each side by half a site. A shorter overhang would leave a gap under the 0.38 um implant space across a one-site fill, while at half a site the overhangs of the two neighbours meet. Neither of sign-off's decks checks this enclosure. The kit's KLayout deck `sky130A_mr.drc` holds no nsd.5a or psd.5a, and the Magic deck checks those rules only as spacing across a butted junction. `python -m ipctune.implants` therefore checks that every diffusion and tap shape lies 0.125 um inside each implant that it touches. `make cells` runs it on every cell, `make sizes` on every range corner and `make block` on the routed pipe4_arb2, and each fails on a finding.
+The tap strips run to the cell sides, so abutted cells join them into one strip along the row. Where a row ends or a fill cell follows, a strip ends at the side, and its implant must reach 0.125 um past that end (nsd.5a, psd.5a). The tie implants therefore overhang each side by half a site. A shorter overhang would leave a gap under the 0.38 um implant space across a one-site fill, while at half a site the overhangs of the two neighbours meet. Neither of sign-off's decks checks this enclosure. The kit's KLayout deck `sky130A_mr.drc` holds no nsd.5a or psd.5a, and the Magic deck cites them only in spacing rules (diffusion to tap across a butted junction, and precision resistor to diffusion). `python -m ipctune.implants` therefore checks that every diffusion and tap shape lies 0.125 um inside each implant that it touches. `make cells` runs it on every cell, `make sizes` on every range corner and `make block` on the routed pipe4_arb2, and each fails on a finding.
 
 The strips stand 0.615 um off the tie strips. The gap holds a poly channel on each side, where a cell can join two gates of one input around the gates between them.
 
