@@ -627,8 +627,9 @@ def read_gds(path: str | Path, cell_name: str | None = None, tech: dict | None =
 
     chosen = None
     if layers is not None:
-        chosen = {pair for pair, layer in rules.layers.items() if layer in set(layers)}
-        unknown = set(layers) - rules.names
+        layers = set(layers)
+        chosen = {pair for pair, layer in rules.layers.items() if layer in layers}
+        unknown = layers - rules.names
         if unknown:
             raise FrameError(f"no tech layer {', '.join(sorted(unknown))}")
 

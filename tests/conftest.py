@@ -2,16 +2,26 @@
 # conftest.py  helpers shared by the tests
 # =============================================================================
 
+import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import gdstk
 import numpy as np
+import pytest
 
 from ipctune import arcs as arclib
 from ipctune import characterise as ch
 from ipctune.switch import FUNCTIONS
+
+REPO = Path(__file__).resolve().parents[1]
+
+# Generated cells and their widths in sites
+GENERATED = ("tap", "fill", "inv_1", "c2_1", "mutex_1", "inv_4", "buf_2", "tie", "c2_2")
+SITES = {"tap": 1, "fill": 1, "inv_1": 3, "inv_4": 6, "buf_2": 6, "tie": 3,
+         "c2_1": 9, "c2_2": 10, "mutex_1": 13}
 
 # Drive cells and the tie, with their areas from the LEF of commit 9e00ed7
 DRIVE_CELLS = ["inv_4", "buf_2", "tie", "c2_2"]
@@ -59,3 +69,40 @@ def synthetic_model(name: str) -> ch.CellModel:
     model.leakage = {node: 0.1 * (index + 1)
                      for index, node in enumerate(arclib.reachable(function))}
     return model
+
+
+def ipctune(*arguments, cwd):
+    """The package's command line, run from outside the repository."""
+    environment = dict(os.environ, PYTHONPATH=os.pathsep.join(
+        filter(None, [str(REPO), os.environ.get("PYTHONPATH")])))
+    return subprocess.run([sys.executable, "-m", "ipctune", *arguments], cwd=cwd, env=environment,
+                          capture_output=True, text=True, timeout=600)
+
+
+@pytest.fixture(scope="session")
+def generated(tmp_path_factory):
+    """Folder of generated cells, found or made on first use inside a test."""
+    state = {}
+
+    def folder():
+        if "error" in state:
+            pytest.fail(state["error"])
+        if "dir" in state:
+            return state["dir"]
+
+        build = REPO / "build" / "gds"
+        if all((build / f"{name}.gds").is_file() for name in GENERATED):
+            state["dir"] = build
+            return build
+
+        work = tmp_path_factory.mktemp("build")
+        result = ipctune("cells", *GENERATED, "--out", str(work), cwd=work)
+        missing = [name for name in GENERATED if not (work / "gds" / f"{name}.gds").is_file()]
+        if result.returncode != 0 or missing:
+            state["error"] = (f"cell generator failed (exit {result.returncode}, missing {missing})\n"
+                              f"{result.stderr[-2000:]}")
+            pytest.fail(state["error"])
+        state["dir"] = work / "gds"
+        return state["dir"]
+
+    return folder

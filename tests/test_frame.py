@@ -4,7 +4,6 @@
 
 import copy
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -15,14 +14,11 @@ import yaml
 
 from ipctune import frame
 from ipctune.frame import FrameError, check_gds, check_shapes, read_gds
-from conftest import write_gds
+from conftest import GENERATED, SITES, ipctune, write_gds
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = sorted((REPO / "tests" / "cases" / "frame").glob("*.yaml"))
 CELLS = ("tap", "fill", "inv_1", "c2_1")
-GENERATED = CELLS + ("mutex_1", "inv_4", "buf_2", "tie", "c2_2")
-SITES = {"tap": 1, "fill": 1, "inv_1": 3, "inv_4": 6, "buf_2": 6, "tie": 3,
-         "c2_1": 9, "c2_2": 10, "mutex_1": 13}
 SITE = 0.46
 HEIGHT = 4.08
 
@@ -532,43 +528,6 @@ def test_command_line(tmp_path, tech, capsys):
 # -----------------------------------------------------------------------------
 # Generated cells
 # -----------------------------------------------------------------------------
-
-def ipctune(*arguments, cwd):
-    """The package's command line, run from outside the repository."""
-    environment = dict(os.environ, PYTHONPATH=os.pathsep.join(
-        filter(None, [str(REPO), os.environ.get("PYTHONPATH")])))
-    return subprocess.run([sys.executable, "-m", "ipctune", *arguments], cwd=cwd, env=environment,
-                          capture_output=True, text=True, timeout=600)
-
-
-@pytest.fixture(scope="session")
-def generated(tmp_path_factory):
-    """Folder of generated cells, found or made on first use inside a test."""
-    state = {}
-
-    def folder():
-        if "error" in state:
-            pytest.fail(state["error"])
-        if "dir" in state:
-            return state["dir"]
-
-        build = REPO / "build" / "gds"
-        if all((build / f"{name}.gds").is_file() for name in GENERATED):
-            state["dir"] = build
-            return build
-
-        work = tmp_path_factory.mktemp("build")
-        result = ipctune("cells", *GENERATED, "--out", str(work), cwd=work)
-        missing = [name for name in GENERATED if not (work / "gds" / f"{name}.gds").is_file()]
-        if result.returncode != 0 or missing:
-            state["error"] = (f"cell generator failed (exit {result.returncode}, missing {missing})\n"
-                              f"{result.stderr[-2000:]}")
-            pytest.fail(state["error"])
-        state["dir"] = work / "gds"
-        return state["dir"]
-
-    return folder
-
 
 @pytest.mark.parametrize("name", GENERATED)
 def test_generated_cell_clean(name, tech, generated):

@@ -14,12 +14,9 @@ from ipctune import implants, layout
 from ipctune.cells import inv
 from ipctune.frame import FrameError, check_gds as frame_check, load_tech, read_gds
 from ipctune.implants import Finding, check_gds, check_shapes
-from conftest import write_gds
+from conftest import GENERATED, SITES, write_gds
 
 REPO = Path(__file__).resolve().parents[1]
-GENERATED = ("tap", "fill", "inv_1", "inv_4", "buf_2", "tie", "c2_1", "c2_2", "mutex_1")
-SITES = {"tap": 1, "fill": 1, "inv_1": 3, "inv_4": 6, "buf_2": 6, "tie": 3,
-         "c2_1": 9, "c2_2": 10, "mutex_1": 13}
 SITE = 0.46
 HEIGHT = 4.08
 
@@ -168,24 +165,19 @@ def test_command_line_exit_codes(tmp_path, tech):
 # Generated cells and rows
 # -----------------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def generated(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("build")
-    result = subprocess.run([sys.executable, "-m", "ipctune", "cells", *GENERATED, "--out", str(folder)],
-                            cwd=folder, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr[-2000:]
-    return folder / "gds"
-
-
 @pytest.mark.parametrize("name", GENERATED)
 def test_generated_cell_clean(name, tech, generated):
-    findings, count = check_gds(generated / f"{name}.gds", tech)
+    findings, count = check_gds(generated() / f"{name}.gds", tech)
     assert findings == [], "\n".join(map(str, findings))
     assert (count == 0) == (name == "fill")
 
 
-def row_cell(generated, rows):
-    """A top cell of rows of generated cells, each row (cells, flipped about its VGND rail)."""
+def row_cell(folder, rows):
+    """A library of rows of the cells in folder, each row given as (names, flipped).
+
+    A flipped row is mirrored about x so that it shares VPWR with the row
+    below, and a name ending in /my is mirrored about y.
+    """
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     masters = {}
     top = library.new_cell("rows")
@@ -195,7 +187,7 @@ def row_cell(generated, rows):
             mirrored = name.endswith("/my")
             name = name.removesuffix("/my")
             if name not in masters:
-                source = gdstk.read_gds(str(generated / f"{name}.gds"), unit=1e-6)
+                source = gdstk.read_gds(str(folder / f"{name}.gds"), unit=1e-6)
                 masters[name] = next(cell for cell in source.cells if cell.name == name)
                 library.add(masters[name])
             width = SITES[name] * SITE
@@ -215,10 +207,10 @@ def test_rows_with_fill_and_row_ends_are_clean(tmp_path, tech, generated):
         (["fill", "mutex_1/my", "fill", "buf_2", "inv_4/my", "fill", "c2_2", "fill"], True),
     ]
     path = tmp_path / "rows.gds"
-    row_cell(generated, rows).write_gds(path)
+    row_cell(generated(), rows).write_gds(path)
     findings, count = check_gds(path, tech)
     assert findings == [], "\n".join(map(str, findings))
-    assert count == sum(len(read_gds(generated / f"{name.removesuffix('/my')}.gds", tech=tech,
+    assert count == sum(len(read_gds(generated() / f"{name.removesuffix('/my')}.gds", tech=tech,
                                      layers=("diff", "tap"))[0]) for names, _ in rows for name in names)
 
 
